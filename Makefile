@@ -1,0 +1,69 @@
+# astutesink build, tests and sign-off
+
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CORNER ?= tt
+CONFIG := signoff/astutesink.toml
+
+LEAVES := unit_sink ref_bias steer_pair ls_driver
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+LOGIC := build/logic/dac_logic.spice
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DECKS := benches/settling.sp benches/power.sp benches/codes.sp
+
+.PHONY: all netlists array synth decks test check signoff ramp clean
+.PHONY: $(addprefix bench-,linearity compliance settling power ramp codes refloop startup driver overlap op)
+
+all: netlists array synth decks
+
+# LEAF CELLS FROM XSCHEM
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/$(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
+
+# UNIT ARRAY NETLIST
+array: spice/unit_array.spice
+
+spice/unit_array.spice: scripts/unit_array.tcl array/assignment.txt
+	tclsh scripts/unit_array.tcl array/assignment.txt $@
+
+# LOGIC SYNTHESIS
+synth: $(LOGIC)
+
+$(LOGIC): rtl/dac_logic.sv rtl/synth.tcl scripts/verilog_spice.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp TERM=xterm yosys -q -l build/logic/yosys.log -c rtl/synth.tcl
+	tclsh scripts/verilog_spice.tcl build/logic/dac_logic.v \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@ \
+	  dvdd vss clk rst_n 'code[7:0]' 't[15:1]' 'b[3:0]'
+
+# CLOCKED WHOLE-CIRCUIT DECKS
+decks: $(DECKS)
+
+$(DECKS) &: scripts/decks.tcl tcl/stimulus.tcl
+	tclsh scripts/decks.tcl benches
+
+# TESTS AND SIGN-OFF
+test:
+	tclsh tests/all.tcl
+
+bench-%: all
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+signoff: all
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# MAIN FUNCTION: THE CODE RAMP AT TYPICAL, WITH ITS TRANSFER CURVE
+ramp: all
+	signoff sim $(CONFIG) ramp --corner tt
+	tclsh scripts/plot_transfer.tcl build/signoff/astutesink.sim.ramp/spec/ramp/tt/ramp.txt doc/transfer.png
+
+check: all test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,132 @@
+# Clocked ramp through all 256 codes, run as four quarter-ramps from reset side by side. Each quarter overlaps the
+# next by one code, so every step is measured inside one run.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl stimulus.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+    if {![info exists env($name)]} {
+        error "$name is not set; the ramp runs under signoff"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set quarters {{0 64} {64 128} {128 192} {192 255}}
+
+# DECKS
+set number 0
+foreach range $quarters {
+    lassign $range first last
+    set codes [lrepeat $stimulus::lead $first]
+    for {set code $first} {$code <= $last} {incr code} {
+        lappend codes $code
+    }
+    set lines [list "ramp quarter $number, codes $first to $last" \
+        ".include \"$env(SIGNOFF_HEADER)\"" \
+        ".include \"$env(SIGNOFF_NETLIST)\"" \
+        ".include \"$env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\"" \
+        ".include \"$root/spice/unit_array.spice\"" \
+        ".include \"$root/spice/dac_core.spice\"" \
+        ".include \"$root/build/logic/dac_logic.spice\"" \
+        ".include \"$root/spice/astutesink.spice\"" \
+        [stimulus::dut_line] \
+        "vavdd avdd 0 {vdd}" \
+        "vdvdd dvdd 0 {vddl}" \
+        "vdump dump 0 {vdd}" \
+        "vout out 0 1.5" \
+        {*}[stimulus::reference_lines] \
+        {*}[stimulus::control_lines] \
+        {*}[stimulus::code_lines $codes] \
+        ".control" \
+        "save i(vout)" \
+        "tran 0.2n [stimulus::format_time [stimulus::edge [llength $codes]]]" \
+        "let sink = -i(vout)" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata quarter$number.txt sink" \
+        ".endc" \
+        ".end"]
+    set channel [open [file join $folder quarter$number.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    incr number
+}
+
+# FOUR RUNS SIDE BY SIDE
+set script [string map [list FOLDER $folder] {
+    cd "FOLDER"
+    status=0
+    for deck in quarter0 quarter1 quarter2 quarter3; do
+        rm -f $deck.txt
+        stdbuf -oL ngspice -b $deck.sp > $deck.log 2>&1 &
+        pids="$pids $!"
+    done
+    for pid in $pids; do
+        wait $pid || status=1
+    done
+    exit $status
+}]
+if {[catch {exec bash -c $script >@ stdout 2>@ stderr}]} {
+    error "a quarter-ramp simulation failed; see quarter*.log in $folder"
+}
+set failures {}
+for {set number 0} {$number < 4} {incr number} {
+    set channel [open [file join $folder quarter$number.log]]
+    set log [read $channel]
+    close $channel
+    if {[regexp -line {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $log line]} {
+        lappend failures "quarter$number: $line"
+    }
+}
+if {[llength $failures]} {
+    error "ngspice reported: [join $failures {; }]"
+}
+
+# SETTLED CURRENT OF EACH CODE, 70 TO 95 NS AFTER ITS EDGE
+set samples {}
+set number 0
+foreach range $quarters {
+    lassign $range first last
+    set columns [measure::read_columns [file join $folder quarter$number.txt]]
+    set times [dict get $columns time]
+    set sink [dict get $columns sink]
+    set quarter {}
+    set index $stimulus::lead
+    for {set code $first} {$code <= $last} {incr code} {
+        set edge [stimulus::edge $index]
+        lappend quarter [measure::window_mean $times $sink [expr {$edge + 70e-9}] [expr {$edge + 95e-9}]]
+        incr index
+    }
+    lappend samples $quarter
+    incr number
+}
+
+# SMALLEST STEP
+# Steps are taken inside each quarter, so no step spans two runs.
+set lsb [expr {([lindex $samples end end] - [lindex $samples 0 0]) / 255.0}]
+set smallest {}
+foreach range $quarters quarter $samples {
+    lassign [measure::min_step $quarter] step position
+    if {$smallest eq "" || $step < [lindex $smallest 0]} {
+        set smallest [list $step [expr {[lindex $range 0] + $position}]]
+    }
+}
+puts "min_step_lsb = [expr {[lindex $smallest 0] / $lsb}]"
+puts "min_step_code = [lindex $smallest 1]"
+puts "lsb_ua = [expr {$lsb * 1e6}]"
+
+# TRANSFER CURVE
+set channel [open [file join $folder ramp.txt] w]
+puts $channel "code sink"
+foreach range $quarters quarter $samples {
+    set code [lindex $range 0]
+    foreach sample $quarter {
+        if {$code == [lindex $range 0] && $code != 0} {
+            incr code
+            continue
+        }
+        puts $channel "$code $sample"
+        incr code
+    }
+}
+close $channel

@@ -1,0 +1,20 @@
+source [file join [file dirname [info script]] .. tcl measure.tcl]
+source [file join [file dirname [info script]] .. tcl stimulus.tcl]
+
+set columns [measure::read_columns [file join $env(SIGNOFF_DIR) settling.txt]]
+set times [dict get $columns time]
+set out [dict get $columns v(out)]
+
+# FINAL LEVELS, LAST 25 NS BEFORE THE NEXT CHANGE
+set up_edge [stimulus::edge $stimulus::settle_up_edge]
+set down_edge [stimulus::edge $stimulus::settle_down_edge]
+set end_edge [stimulus::edge [expr {2 * $stimulus::settle_down_edge - $stimulus::settle_up_edge}]]
+set full [measure::window_mean $times $out [expr {$down_edge - 30e-9}] [expr {$down_edge - 5e-9}]]
+set zero [measure::window_mean $times $out [expr {$end_edge - 30e-9}] [expr {$end_edge - 5e-9}]]
+set half_lsb [expr {abs($zero - $full) / 255.0 / 2}]
+
+set up [measure::settle_time $times $out $full $half_lsb $up_edge]
+set down [measure::settle_time $times $out $zero $half_lsb $down_edge]
+puts "settle_up_ns = [expr {$up * 1e9}]"
+puts "settle_down_ns = [expr {$down * 1e9}]"
+puts "swing_v = [expr {$zero - $full}]"

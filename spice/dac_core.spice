@@ -1,0 +1,79 @@
+.subckt dac_core iref out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 avdd dvdd vss
+
+* REFERENCE AND BIAS
+* iref and vbn are one net here; the loop bench breaks it between the two ports.
+xbias iref iref vcn avdd vss ref_bias
+
+* UNIT ARRAY
+xarray seg_t15 seg_t14 seg_t13 seg_t12 seg_t11 seg_t10 seg_t9 seg_t8 seg_t7 seg_t6 seg_t5 seg_t4 seg_t3 seg_t2 seg_t1
++ seg_b3 seg_b2 seg_b1 seg_b0 dump iref vcn vss unit_array
+
+* STEERING PAIRS
+xsw_t15 seg_t15 out dump on_t15 onb_t15 vss steer_pair
+xsw_t14 seg_t14 out dump on_t14 onb_t14 vss steer_pair
+xsw_t13 seg_t13 out dump on_t13 onb_t13 vss steer_pair
+xsw_t12 seg_t12 out dump on_t12 onb_t12 vss steer_pair
+xsw_t11 seg_t11 out dump on_t11 onb_t11 vss steer_pair
+xsw_t10 seg_t10 out dump on_t10 onb_t10 vss steer_pair
+xsw_t9 seg_t9 out dump on_t9 onb_t9 vss steer_pair
+xsw_t8 seg_t8 out dump on_t8 onb_t8 vss steer_pair
+xsw_t7 seg_t7 out dump on_t7 onb_t7 vss steer_pair
+xsw_t6 seg_t6 out dump on_t6 onb_t6 vss steer_pair
+xsw_t5 seg_t5 out dump on_t5 onb_t5 vss steer_pair
+xsw_t4 seg_t4 out dump on_t4 onb_t4 vss steer_pair
+xsw_t3 seg_t3 out dump on_t3 onb_t3 vss steer_pair
+xsw_t2 seg_t2 out dump on_t2 onb_t2 vss steer_pair
+xsw_t1 seg_t1 out dump on_t1 onb_t1 vss steer_pair
+xsw_b3 seg_b3 out dump on_b3 onb_b3 vss steer_pair
+xsw_b2 seg_b2 out dump on_b2 onb_b2 vss steer_pair
+xsw_b1 seg_b1 out dump on_b1 onb_b1 vss steer_pair
+xsw_b0 seg_b0 out dump on_b0 onb_b0 vss steer_pair
+
+* DRIVERS
+xdrv_t15 t15 on_t15 onb_t15 dvdd avdd vss ls_driver
+xdrv_t14 t14 on_t14 onb_t14 dvdd avdd vss ls_driver
+xdrv_t13 t13 on_t13 onb_t13 dvdd avdd vss ls_driver
+xdrv_t12 t12 on_t12 onb_t12 dvdd avdd vss ls_driver
+xdrv_t11 t11 on_t11 onb_t11 dvdd avdd vss ls_driver
+xdrv_t10 t10 on_t10 onb_t10 dvdd avdd vss ls_driver
+xdrv_t9 t9 on_t9 onb_t9 dvdd avdd vss ls_driver
+xdrv_t8 t8 on_t8 onb_t8 dvdd avdd vss ls_driver
+xdrv_t7 t7 on_t7 onb_t7 dvdd avdd vss ls_driver
+xdrv_t6 t6 on_t6 onb_t6 dvdd avdd vss ls_driver
+xdrv_t5 t5 on_t5 onb_t5 dvdd avdd vss ls_driver
+xdrv_t4 t4 on_t4 onb_t4 dvdd avdd vss ls_driver
+xdrv_t3 t3 on_t3 onb_t3 dvdd avdd vss ls_driver
+xdrv_t2 t2 on_t2 onb_t2 dvdd avdd vss ls_driver
+xdrv_t1 t1 on_t1 onb_t1 dvdd avdd vss ls_driver
+xdrv_b3 b3 on_b3 onb_b3 dvdd avdd vss ls_driver
+xdrv_b2 b2 on_b2 onb_b2 dvdd avdd vss ls_driver
+xdrv_b1 b1 on_b1 onb_b1 dvdd avdd vss ls_driver
+xdrv_b0 b0 on_b0 onb_b0 dvdd avdd vss ls_driver
+
+* WIRE LOADS
+* Estimates for the schematic, removed once the array is extracted. Gate lines run along 18 rows of about 270 um, with the reference fingers in the ring.
+xc_vbn iref vss cparasitic c=2p
+xc_vcn vcn vss cparasitic c=2p
+xc_out out vss cparasitic c=1p
+xc_dump dump vss cparasitic c=1p
+xc_t15 seg_t15 vss cparasitic c=150f
+xc_t14 seg_t14 vss cparasitic c=150f
+xc_t13 seg_t13 vss cparasitic c=150f
+xc_t12 seg_t12 vss cparasitic c=150f
+xc_t11 seg_t11 vss cparasitic c=150f
+xc_t10 seg_t10 vss cparasitic c=150f
+xc_t9 seg_t9 vss cparasitic c=150f
+xc_t8 seg_t8 vss cparasitic c=150f
+xc_t7 seg_t7 vss cparasitic c=150f
+xc_t6 seg_t6 vss cparasitic c=150f
+xc_t5 seg_t5 vss cparasitic c=150f
+xc_t4 seg_t4 vss cparasitic c=150f
+xc_t3 seg_t3 vss cparasitic c=150f
+xc_t2 seg_t2 vss cparasitic c=150f
+xc_t1 seg_t1 vss cparasitic c=150f
+xc_b3 seg_b3 vss cparasitic c=100f
+xc_b2 seg_b2 vss cparasitic c=70f
+xc_b1 seg_b1 vss cparasitic c=50f
+xc_b0 seg_b0 vss cparasitic c=40f
+
+.ends dac_core

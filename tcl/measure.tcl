@@ -1,0 +1,348 @@
+namespace eval measure {}
+
+# INPUT CHECKS
+proc measure::Fail {caller message} {
+    return -level 2 -code error -errorcode [list MEASURE $caller] "measure::$caller: $message"
+}
+
+proc measure::IsFinite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < inf}
+}
+
+proc measure::CheckNumbers {caller name values {minimum 1}} {
+    if {[catch {llength $values} count]} {
+        Fail $caller "$name is not a list"
+    }
+    if {$count < $minimum} {
+        Fail $caller "$name has $count values, at least $minimum needed"
+    }
+    set index 0
+    foreach value $values {
+        if {![IsFinite $value]} {
+            Fail $caller "$name entry $index is '$value', not a finite number"
+        }
+        incr index
+    }
+}
+
+proc measure::CheckNumber {caller name value} {
+    if {![IsFinite $value]} {
+        Fail $caller "$name is '$value', not a finite number"
+    }
+}
+
+# WRDATA FILES
+proc measure::read_columns {path} {
+    if {$path eq ""} {
+        Fail read_columns "no file name given"
+    }
+    if {![file isfile $path] || ![file readable $path]} {
+        Fail read_columns "cannot read '$path'"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set names {}
+    set columns {}
+    set rows 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+
+        # header
+        if {[llength $names] == 0} {
+            foreach field $fields {
+                if {[string is double -strict $field]} {
+                    Fail read_columns "'$path' line $number holds numbers where the header of vector names should be"
+                }
+            }
+            if {[llength [lsort -unique $fields]] != [llength $fields]} {
+                Fail read_columns "'$path' header repeats a vector name"
+            }
+            set names $fields
+            set columns [lrepeat [llength $names] {}]
+            continue
+        }
+
+        # data row
+        if {[llength $fields] != [llength $names]} {
+            Fail read_columns "'$path' line $number has [llength $fields] fields, the header has [llength $names]"
+        }
+        set column 0
+        foreach field $fields {
+            if {![IsFinite $field]} {
+                Fail read_columns "'$path' line $number field [expr {$column + 1}] is '$field', not a finite number"
+            }
+            lset columns $column end+1 $field
+            incr column
+        }
+        incr rows
+    }
+
+    if {[llength $names] == 0} {
+        Fail read_columns "'$path' is empty"
+    }
+    if {$rows == 0} {
+        Fail read_columns "'$path' has a header but no rows"
+    }
+    set result [dict create]
+    foreach name $names values $columns {
+        dict set result $name $values
+    }
+    return $result
+}
+
+# WORST VALUES
+proc measure::worst {values} {
+    CheckNumbers worst values $values
+    set worst_value [lindex $values 0]
+    set worst_index 0
+    set index 0
+    foreach value $values {
+        if {abs($value) > abs($worst_value)} {
+            set worst_value $value
+            set worst_index $index
+        }
+        incr index
+    }
+    return [list $worst_value $worst_index]
+}
+
+proc measure::min_step {values} {
+    CheckNumbers min_step values $values 2
+    set smallest {}
+    set smallest_index 0
+    for {set k 1} {$k < [llength $values]} {incr k} {
+        set step [expr {[lindex $values $k] - [lindex $values $k-1]}]
+        if {$smallest eq "" || $step < $smallest} {
+            set smallest $step
+            set smallest_index $k
+        }
+    }
+    return [list $smallest $smallest_index]
+}
+
+# STATIC LINEARITY
+proc measure::endpoint_fit {currents} {
+    CheckNumbers endpoint_fit currents $currents 3
+    set count [llength $currents]
+    set first [lindex $currents 0]
+    set lsb [expr {([lindex $currents end] - $first) / ($count - 1.0)}]
+    if {$lsb == 0.0 || ![IsFinite $lsb]} {
+        Fail endpoint_fit "LSB is $lsb, the end points must differ"
+    }
+
+    set inl {}
+    set dnl {}
+    for {set k 0} {$k < $count} {incr k} {
+        set current [lindex $currents $k]
+        lappend inl [expr {($current - $first) / $lsb - $k}]
+        if {$k > 0} {
+            lappend dnl [expr {($current - [lindex $currents $k-1]) / $lsb - 1.0}]
+        }
+    }
+
+    lassign [worst $inl] inl_max inl_code
+    lassign [worst $dnl] dnl_max dnl_index
+    return [dict create lsb $lsb inl $inl dnl $dnl \
+        inl_max $inl_max inl_code $inl_code dnl_max $dnl_max dnl_code [expr {$dnl_index + 1}]]
+}
+
+proc measure::fs_error_pct {full_scale reference ratio} {
+    CheckNumber fs_error_pct full_scale $full_scale
+    CheckNumber fs_error_pct reference $reference
+    CheckNumber fs_error_pct ratio $ratio
+    set ideal [expr {double($ratio) * $reference}]
+    if {$ideal == 0.0} {
+        Fail fs_error_pct "ratio times reference is zero"
+    }
+    return [expr {100.0 * ($full_scale / $ideal - 1.0)}]
+}
+
+# OUTPUT RESISTANCE
+proc measure::rout_slope {volts amps from to} {
+    CheckNumbers rout_slope volts $volts
+    CheckNumbers rout_slope amps $amps
+    CheckNumber rout_slope from $from
+    CheckNumber rout_slope to $to
+    if {[llength $volts] != [llength $amps]} {
+        Fail rout_slope "volts has [llength $volts] values and amps has [llength $amps]"
+    }
+
+    set xs {}
+    set ys {}
+    foreach v $volts i $amps {
+        if {$v >= $from && $v <= $to} {
+            lappend xs $v
+            lappend ys $i
+        }
+    }
+    set count [llength $xs]
+    if {$count < 3} {
+        Fail rout_slope "$count points between $from and $to V, at least 3 needed"
+    }
+
+    set x_mean [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set y_mean [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
+        set sxx [expr {$sxx + ($x - $x_mean) ** 2}]
+    }
+    if {$sxx == 0.0} {
+        Fail rout_slope "every point between $from and $to V has the same voltage"
+    }
+    set slope [expr {$sxy / $sxx}]
+    if {$slope == 0.0} {
+        Fail rout_slope "slope is zero, the output resistance is unbounded"
+    }
+    return [expr {1.0 / $slope}]
+}
+
+# SETTLING
+proc measure::settle_time {times values final tolerance start} {
+    CheckNumbers settle_time times $times 2
+    CheckNumbers settle_time values $values 2
+    CheckNumber settle_time final $final
+    CheckNumber settle_time tolerance $tolerance
+    CheckNumber settle_time start $start
+    if {[llength $times] != [llength $values]} {
+        Fail settle_time "times has [llength $times] values and values has [llength $values]"
+    }
+    if {$tolerance <= 0} {
+        Fail settle_time "tolerance is $tolerance, it must be positive"
+    }
+    for {set k 1} {$k < [llength $times]} {incr k} {
+        if {[lindex $times $k] < [lindex $times $k-1]} {
+            Fail settle_time "times fall at index $k"
+        }
+    }
+    if {[lindex $times end] < $start} {
+        Fail settle_time "data ends at [lindex $times end], before the start at $start"
+    }
+    if {[lindex $times 0] > $start} {
+        Fail settle_time "data begins at [lindex $times 0], after the start at $start"
+    }
+
+    # Resample at start, so a crossing inside the first interval is interpolated.
+    set ts [list $start]
+    set vs {}
+    set previous_t [lindex $times 0]
+    set previous_v [lindex $values 0]
+    foreach t $times v $values {
+        if {$t <= $start} {
+            set previous_t $t
+            set previous_v $v
+            continue
+        }
+        if {[llength $vs] == 0} {
+            lappend vs [expr {$previous_v + ($v - $previous_v) * ($start - $previous_t) / ($t - $previous_t)}]
+        }
+        lappend ts $t
+        lappend vs $v
+    }
+    if {[llength $vs] == 0} {
+        lappend vs $previous_v
+    }
+
+    set last_out -1
+    for {set k 0} {$k < [llength $vs]} {incr k} {
+        if {abs([lindex $vs $k] - $final) > $tolerance} {
+            set last_out $k
+        }
+    }
+    if {$last_out == [llength $vs] - 1} {
+        Fail settle_time "value [lindex $vs end] at the end is outside $final +- $tolerance"
+    }
+    if {$last_out < 0} {
+        return 0.0
+    }
+
+    set t0 [lindex $ts $last_out]
+    set v0 [lindex $vs $last_out]
+    set t1 [lindex $ts $last_out+1]
+    set v1 [lindex $vs $last_out+1]
+    set edge [expr {$v0 > $final ? $final + $tolerance : $final - $tolerance}]
+    return [expr {$t0 + ($edge - $v0) / ($v1 - $v0) * ($t1 - $t0) - $start}]
+}
+
+# WAVEFORM SAMPLES
+proc measure::CheckWaveform {caller times values} {
+    CheckNumbers $caller times $times 2
+    CheckNumbers $caller values $values 2
+    if {[llength $times] != [llength $values]} {
+        Fail $caller "times has [llength $times] values and values has [llength $values]"
+    }
+    for {set k 1} {$k < [llength $times]} {incr k} {
+        if {[lindex $times $k] < [lindex $times $k-1]} {
+            Fail $caller "times fall at index $k"
+        }
+    }
+}
+
+proc measure::Interpolate {times values at} {
+    set k 1
+    while {[lindex $times $k] < $at} {
+        incr k
+    }
+    set t0 [lindex $times $k-1]
+    set t1 [lindex $times $k]
+    set v0 [lindex $values $k-1]
+    set v1 [lindex $values $k]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * double($at - $t0) / ($t1 - $t0)}]
+}
+
+# Mean of a piecewise-linear waveform over from..to, so unequal time steps weigh by their length.
+proc measure::window_mean {times values from to} {
+    CheckWaveform window_mean $times $values
+    CheckNumber window_mean from $from
+    CheckNumber window_mean to $to
+    if {$to <= $from} {
+        Fail window_mean "window $from to $to is empty"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        Fail window_mean "window $from to $to is outside the data, [lindex $times 0] to [lindex $times end]"
+    }
+    set points [list [list $from [Interpolate $times $values $from]]]
+    foreach t $times v $values {
+        if {$t > $from && $t < $to} {
+            lappend points [list $t $v]
+        }
+    }
+    lappend points [list $to [Interpolate $times $values $to]]
+    set area 0.0
+    for {set k 1} {$k < [llength $points]} {incr k} {
+        lassign [lindex $points $k-1] t0 v0
+        lassign [lindex $points $k] t1 v1
+        set area [expr {$area + ($t1 - $t0) * ($v0 + $v1) / 2}]
+    }
+    return [expr {$area / double($to - $from)}]
+}
+
+# First time the waveform reaches level, from either side.
+proc measure::first_crossing {times values level} {
+    CheckWaveform first_crossing $times $values
+    CheckNumber first_crossing level $level
+    set side [expr {[lindex $values 0] >= $level}]
+    if {[lindex $values 0] == $level} {
+        return [lindex $times 0]
+    }
+    for {set k 1} {$k < [llength $values]} {incr k} {
+        set v [lindex $values $k]
+        if {($v >= $level) != $side || $v == $level} {
+            set t0 [lindex $times $k-1]
+            set v0 [lindex $values $k-1]
+            return [expr {$t0 + ([lindex $times $k] - $t0) * double($level - $v0) / ($v - $v0)}]
+        }
+    }
+    Fail first_crossing "values never reach $level"
+}

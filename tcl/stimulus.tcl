@@ -1,0 +1,80 @@
+# Bench stimulus for the whole circuit: clock, reset and code lines, each through 50 ohm with 1 ns edges.
+# Rising clock edges fall at first_edge + k * period. Code k is set up half a period before edge k and is loaded there.
+
+namespace eval stimulus {
+    variable period 100e-9
+    variable first_edge 200e-9
+    variable edge_time 1e-9
+    variable reset_release 100e-9
+
+    # Two cycles of code 0 after reset come before every sequence.
+    variable lead 2
+    variable settle_up_edge 2
+    variable settle_down_edge 12
+    variable codes_sequence {0 255 0 1 2 4 8 16 32 64 128 254 253 251 247 239 223 191 127 48 80 96 112 144 160 176 192 208 224 240 15 255}
+}
+
+proc stimulus::edge {index} {
+    variable period
+    variable first_edge
+    return [expr {$first_edge + $index * $period}]
+}
+
+proc stimulus::format_time {seconds} {
+    return [format %.4gn [expr {$seconds * 1e9}]]
+}
+
+# CLOCK AND RESET
+proc stimulus::control_lines {} {
+    variable period
+    variable first_edge
+    variable edge_time
+    variable reset_release
+    set high [expr {$period / 2 - $edge_time}]
+    return [list \
+        "vclk clk_src 0 pulse(0 {vddl} [format_time [expr {$first_edge - $edge_time / 2}]] 1n 1n [format_time $high] [format_time $period])" \
+        "rclk clk_src clk 50" \
+        "vrst rst_src 0 pwl(0 0 [format_time $reset_release] 0 [format_time [expr {$reset_release + $edge_time}]] {vddl})" \
+        "rrst rst_src rst_n 50"]
+}
+
+# CODE LINES
+# Each bit gets its own piecewise-linear source, with a breakpoint only where the bit changes.
+proc stimulus::code_lines {codes} {
+    variable period
+    variable edge_time
+    set lines {}
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        set level 0
+        set points [list 0 0]
+        set index 0
+        foreach code $codes {
+            if {![string is integer -strict $code] || $code < 0 || $code > 255} {
+                error "code '$code' is not an integer from 0 to 255"
+            }
+            set wanted [expr {($code >> $bit) & 1}]
+            if {$wanted != $level} {
+                set start [expr {[edge $index] - $period / 2}]
+                lappend points [format_time $start] [expr {$level ? "{vddl}" : 0}] \
+                    [format_time [expr {$start + $edge_time}]] [expr {$wanted ? "{vddl}" : 0}]
+                set level $wanted
+            }
+            incr index
+        }
+        lappend lines "vcode$bit code${bit}_src 0 pwl([join $points { }])" "rcode$bit code${bit}_src code$bit 50"
+    }
+    return $lines
+}
+
+# REFERENCE AND LOADS
+proc stimulus::reference_lines {} {
+    return [list \
+        "iref 0 iref_src 10u" \
+        "rref iref_src 0 10meg" \
+        "cref iref_src 0 1p" \
+        "vref_meter iref_src iref 0"]
+}
+
+proc stimulus::dut_line {} {
+    return "xdut avdd dvdd 0 iref out dump clk rst_n code7 code6 code5 code4 code3 code2 code1 code0 astutesink"
+}

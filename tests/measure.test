@@ -1,0 +1,316 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl measure.tcl]
+set cases [file join $here cases]
+
+# Numbers match when every element agrees to 1e-9 relative, or 1e-12 absolute.
+proc close_to {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($e - $a) > 1e-9 * abs($e) + 1e-12} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch close close_to
+
+# Ramp of 16 codes, 4 uA LSB on a 2 uA offset. Code 5 is pulled down by 0.2 LSB
+# and code 6 by 0.45 LSB, so INL peaks at code 6 and DNL at code 7.
+proc dict_get_default {dictionary key default} {
+    expr {[dict exists $dictionary $key] ? [dict get $dictionary $key] : $default}
+}
+proc bent_ramp {{sign 1}} {
+    set currents {}
+    for {set k 0} {$k < 16} {incr k} {
+        set bend [dict_get_default {5 -0.2 6 -0.45} $k 0.0]
+        lappend currents [expr {$sign * (2e-6 + 4e-6 * ($k + $bend))}]
+    }
+    return $currents
+}
+
+# READ_COLUMNS
+test read_columns-1.1 {vector names from the header of an ngspice file} -body {
+    dict keys [measure::read_columns [file join $cases wrdata_resistor.txt]]
+} -result {v-sweep v(in) i(vin)}
+
+test read_columns-1.2 {current column of a 1 kohm sweep} -body {
+    dict get [measure::read_columns [file join $cases wrdata_resistor.txt]] i(vin)
+} -match close -result {0 -2.5e-4 -5e-4 -7.5e-4 -1e-3}
+
+test read_columns-1.3 {sweep column keeps its order} -body {
+    dict get [measure::read_columns [file join $cases wrdata_resistor.txt]] v-sweep
+} -match close -result {0 0.25 0.5 0.75 1.0}
+
+test read_columns-2.1 {missing file} -body {
+    measure::read_columns [file join $cases wrdata_absent.txt]
+} -returnCodes error -match glob -result {measure::read_columns: cannot read *wrdata_absent.txt'}
+
+test read_columns-2.2 {empty file} -body {
+    measure::read_columns [file join $cases wrdata_empty.txt]
+} -returnCodes error -match glob -result {measure::read_columns: *wrdata_empty.txt' is empty}
+
+test read_columns-2.3 {numbers where the header should be} -body {
+    measure::read_columns [file join $cases wrdata_no_header.txt]
+} -returnCodes error -match glob -result {measure::read_columns: *line 1 holds numbers where the header*}
+
+test read_columns-2.4 {header without rows} -body {
+    measure::read_columns [file join $cases wrdata_header_only.txt]
+} -returnCodes error -match glob -result {measure::read_columns: *has a header but no rows}
+
+test read_columns-2.5 {row with a field missing} -body {
+    measure::read_columns [file join $cases wrdata_short_row.txt]
+} -returnCodes error -match glob -result {measure::read_columns: *line 3 has 2 fields, the header has 3}
+
+test read_columns-2.6 {letter O in place of a zero} -body {
+    measure::read_columns [file join $cases wrdata_garbled_field.txt]
+} -returnCodes error -match glob -result {measure::read_columns: *line 3 field 2 is '2.5000O000e-01', not a finite number}
+
+test read_columns-2.7 {nan from a failed simulation} -body {
+    measure::read_columns [file join $cases wrdata_nan_field.txt]
+} -returnCodes error -match glob -result {measure::read_columns: *line 2 field 3 is 'nan', not a finite number}
+
+test read_columns-2.8 {no file name} -body {
+    measure::read_columns ""
+} -returnCodes error -result {measure::read_columns: no file name given}
+
+# ENDPOINT_FIT
+test endpoint_fit-1.1 {LSB of the bent ramp} -body {
+    dict get [measure::endpoint_fit [bent_ramp]] lsb
+} -match close -result 4e-6
+
+test endpoint_fit-1.2 {INL of the bent ramp} -body {
+    dict get [measure::endpoint_fit [bent_ramp]] inl
+} -match close -result {0 0 0 0 0 -0.2 -0.45 0 0 0 0 0 0 0 0 0}
+
+test endpoint_fit-1.3 {DNL of the bent ramp, codes 1 to 15} -body {
+    dict get [measure::endpoint_fit [bent_ramp]] dnl
+} -match close -result {0 0 0 0 -0.2 -0.25 0.45 0 0 0 0 0 0 0 0}
+
+test endpoint_fit-1.4 {INL peak, sign and code} -body {
+    set fit [measure::endpoint_fit [bent_ramp]]
+    list [dict get $fit inl_max] [dict get $fit inl_code]
+} -match close -result {-0.45 6}
+
+test endpoint_fit-1.5 {DNL peak, sign and code} -body {
+    set fit [measure::endpoint_fit [bent_ramp]]
+    list [dict get $fit dnl_max] [dict get $fit dnl_code]
+} -match close -result {0.45 7}
+
+test endpoint_fit-1.6 {negative sink currents give the same INL} -body {
+    dict get [measure::endpoint_fit [bent_ramp -1]] inl
+} -match close -result {0 0 0 0 0 -0.2 -0.45 0 0 0 0 0 0 0 0 0}
+
+test endpoint_fit-1.7 {negative sink currents give a negative LSB} -body {
+    dict get [measure::endpoint_fit [bent_ramp -1]] lsb
+} -match close -result -4e-6
+
+test endpoint_fit-1.8 {gain error alone leaves INL at zero} -body {
+    dict get [measure::endpoint_fit {1e-6 3e-6 5e-6 7e-6}] inl_max
+} -match close -result 0
+
+test endpoint_fit-2.1 {two codes are too few} -body {
+    measure::endpoint_fit {0 1}
+} -returnCodes error -result {measure::endpoint_fit: currents has 2 values, at least 3 needed}
+
+test endpoint_fit-2.2 {equal end points} -body {
+    measure::endpoint_fit {1e-6 2e-6 1e-6}
+} -returnCodes error -match glob -result {measure::endpoint_fit: LSB is 0.0*}
+
+test endpoint_fit-2.3 {text among the currents} -body {
+    measure::endpoint_fit {0 1e-6 abc 3e-6}
+} -returnCodes error -result {measure::endpoint_fit: currents entry 2 is 'abc', not a finite number}
+
+test endpoint_fit-2.4 {infinite current} -body {
+    measure::endpoint_fit {0 1e-6 2e-6 inf}
+} -returnCodes error -result {measure::endpoint_fit: currents entry 3 is 'inf', not a finite number}
+
+# WORST
+test worst-1.1 {negative peak after a smaller positive} -body {
+    measure::worst {0.2 -0.5}
+} -match close -result {-0.5 1}
+
+test worst-1.2 {negative peak before a smaller positive} -body {
+    measure::worst {-0.5 0.2}
+} -match close -result {-0.5 0}
+
+test worst-1.3 {positive peak before a smaller negative} -body {
+    measure::worst {0.5 -0.2}
+} -match close -result {0.5 0}
+
+test worst-1.4 {positive peak after a smaller negative} -body {
+    measure::worst {-0.2 0.5}
+} -match close -result {0.5 1}
+
+test worst-1.5 {peak in the middle} -body {
+    measure::worst {0.1 -0.3 0.7 0.2}
+} -match close -result {0.7 2}
+
+test worst-2.1 {empty list} -body {
+    measure::worst {}
+} -returnCodes error -result {measure::worst: values has 0 values, at least 1 needed}
+
+# FS_ERROR_PCT
+test fs_error_pct-1.1 {full scale 1 % above 102 times 10 uA} -body {
+    measure::fs_error_pct 1.0302e-3 10e-6 102
+} -match close -result 1.0
+
+test fs_error_pct-1.2 {full scale 2 % below} -body {
+    measure::fs_error_pct 0.9996e-3 10e-6 102
+} -match close -result -2.0
+
+test fs_error_pct-2.1 {zero ratio} -body {
+    measure::fs_error_pct 1e-3 10e-6 0
+} -returnCodes error -result {measure::fs_error_pct: ratio times reference is zero}
+
+test fs_error_pct-2.2 {missing reference} -body {
+    measure::fs_error_pct 1e-3 "" 102
+} -returnCodes error -result {measure::fs_error_pct: reference is '', not a finite number}
+
+# ROUT_SLOPE
+# 2 Mohm between 1 and 3 V, with a steep knee below 1 V that must stay out of the fit.
+set volts {0.0 0.5 1.0 1.5 2.0 2.5 3.0}
+set amps {}
+foreach v $volts {
+    lappend amps [expr {$v < 1.0 ? 1e-3 * $v : 1e-3 + ($v - 1.0) / 2e6}]
+}
+
+test rout_slope-1.1 {2 Mohm above the knee} -body {
+    measure::rout_slope $volts $amps 1.0 3.0
+} -match close -result 2e6
+
+test rout_slope-1.2 {current falling with voltage gives a negative resistance} -body {
+    measure::rout_slope $volts [lmap i $amps {expr {2e-3 - $i}}] 1.0 3.0
+} -match close -result -2e6
+
+# The scatter is orthogonal to the line, so the fit gives 1 Mohm, where the end points alone would give 1.07 Mohm.
+test rout_slope-1.3 {least squares through scattered points} -body {
+    measure::rout_slope {1 2 3 4} {1.1e-6 1.7e-6 3.3e-6 3.9e-6} 0 5
+} -match close -result 1e6
+
+test rout_slope-2.1 {two points in the window} -body {
+    measure::rout_slope $volts $amps 2.2 3.0
+} -returnCodes error -result {measure::rout_slope: 2 points between 2.2 and 3.0 V, at least 3 needed}
+
+test rout_slope-2.2 {flat current} -body {
+    measure::rout_slope {1 2 3} {1e-3 1e-3 1e-3} 1 3
+} -returnCodes error -result {measure::rout_slope: slope is zero, the output resistance is unbounded}
+
+test rout_slope-2.3 {lists of different length} -body {
+    measure::rout_slope {1 2 3} {1e-3 2e-3} 1 3
+} -returnCodes error -result {measure::rout_slope: volts has 3 values and amps has 2}
+
+# SETTLE_TIME
+# Overshoot that leaves the 0.05 band last at 3 ns, going from 1.06 to 0.97.
+# The band edge at 1.05 is crossed 1/9 of the way, at 3.111 ns.
+set times {0 1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 7e-9}
+set response {0 0.5 1.2 1.06 0.97 1.01 1.0 1.0}
+
+test settle_time-1.1 {overshoot from below} -body {
+    measure::settle_time $times $response 1.0 0.05 0
+} -match close -result [expr {3e-9 + 1e-9 / 9}]
+
+test settle_time-1.2 {time counted from the start} -body {
+    measure::settle_time $times $response 1.0 0.05 1e-9
+} -match close -result [expr {2e-9 + 1e-9 / 9}]
+
+test settle_time-1.3 {mirrored response from above} -body {
+    measure::settle_time $times [lmap v $response {expr {2.0 - $v}}] 1.0 0.05 0
+} -match close -result [expr {3e-9 + 1e-9 / 9}]
+
+test settle_time-1.4 {start between two samples} -body {
+    measure::settle_time $times $response 1.0 0.05 2.5e-9
+} -match close -result [expr {0.5e-9 + 1e-9 / 9}]
+
+test settle_time-1.5 {already settled at the start} -body {
+    measure::settle_time $times $response 1.0 0.05 5e-9
+} -match close -result 0
+
+test settle_time-1.6 {start inside the last excursion} -body {
+    measure::settle_time {0 1e-9 2e-9} {0 2 1} 1.0 0.1 0.5e-9
+} -match close -result [expr {1e-9 + 0.9e-9 - 0.5e-9}]
+
+test settle_time-2.1 {never settles} -body {
+    measure::settle_time $times {0 0.5 1.2 1.06 0.97 1.01 1.0 1.3} 1.0 0.05 0
+} -returnCodes error -match glob -result {measure::settle_time: value 1.3 at the end is outside 1.0 +- 0.05}
+
+test settle_time-2.2 {data ends before the start} -body {
+    measure::settle_time $times $response 1.0 0.05 8e-9
+} -returnCodes error -result {measure::settle_time: data ends at 7e-9, before the start at 8e-9}
+
+test settle_time-2.3 {zero tolerance} -body {
+    measure::settle_time $times $response 1.0 0 0
+} -returnCodes error -result {measure::settle_time: tolerance is 0, it must be positive}
+
+test settle_time-2.4 {time running backwards} -body {
+    measure::settle_time {0 2e-9 1e-9} {0 1 1} 1.0 0.05 0
+} -returnCodes error -result {measure::settle_time: times fall at index 2}
+
+# MIN_STEP
+test min_step-1.1 {smallest step late in the list} -body {
+    measure::min_step {0 1 1.5 3}
+} -match close -result {0.5 2}
+
+test min_step-1.2 {smallest step early in the list} -body {
+    measure::min_step {0 0.5 1.5 3}
+} -match close -result {0.5 1}
+
+test min_step-1.3 {falling step of a non-monotonic curve} -body {
+    measure::min_step {0 1 0.8 2}
+} -match close -result {-0.2 2}
+
+test min_step-2.1 {one value} -body {
+    measure::min_step {1}
+} -returnCodes error -result {measure::min_step: values has 1 values, at least 2 needed}
+
+# WINDOW_MEAN
+# Step from 0 to 2 at 2 ns on a coarse and uneven grid; its mean over 1 to 5 ns is 1.5.
+set step_times {0 1e-9 1.9e-9 2.1e-9 4e-9 6e-9}
+set step_values {0 0 0 2 2 2}
+
+test window_mean-1.1 {mean across a step, uneven steps} -body {
+    measure::window_mean $step_times $step_values 1e-9 5e-9
+} -match close -result 1.5
+
+test window_mean-1.2 {window that starts and ends between samples} -body {
+    measure::window_mean {0 1 2} {0 2 4} 0.5 1.5
+} -match close -result 2.0
+
+test window_mean-1.3 {window before the step is zero} -body {
+    measure::window_mean $step_times $step_values 0 1.5e-9
+} -match close -result 0.0
+
+test window_mean-2.1 {window outside the data} -body {
+    measure::window_mean $step_times $step_values 1e-9 7e-9
+} -returnCodes error -result {measure::window_mean: window 1e-9 to 7e-9 is outside the data, 0 to 6e-9}
+
+test window_mean-2.2 {empty window} -body {
+    measure::window_mean $step_times $step_values 2e-9 2e-9
+} -returnCodes error -result {measure::window_mean: window 2e-9 to 2e-9 is empty}
+
+test window_mean-2.3 {garbled sample} -body {
+    measure::window_mean {0 1 2} {0 O 4} 0.5 1.5
+} -returnCodes error -result {measure::window_mean: values entry 1 is 'O', not a finite number}
+
+# FIRST_CROSSING
+test first_crossing-1.1 {rising supply passes 90 % of 3.3 V} -body {
+    measure::first_crossing {0 1e-6 2e-6 3e-6} {0 0 3.3 3.3} 2.97
+} -match close -result 1.9e-6
+
+test first_crossing-1.2 {falling waveform} -body {
+    measure::first_crossing {0 1 2} {4 2 0} 1
+} -match close -result 1.5
+
+test first_crossing-1.3 {first of two crossings} -body {
+    measure::first_crossing {0 1 2 3 4} {0 2 0 2 0} 1
+} -match close -result 0.5
+
+test first_crossing-2.1 {level never reached} -body {
+    measure::first_crossing {0 1 2} {0 1 2} 3
+} -returnCodes error -result {measure::first_crossing: values never reach 3}
+
+cleanupTests
