@@ -12,10 +12,17 @@ LOGIC := build/logic/dac_logic.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DECKS := benches/settling.sp benches/power.sp benches/codes.sp
 
-.PHONY: all netlists array synth decks test check signoff ramp clean
+.PHONY: all setup netlists array synth decks test check signoff ramp clean
 .PHONY: $(addprefix bench-,linearity compliance settling power ramp codes refloop startup driver overlap op)
 
 all: netlists array synth decks
+
+# PACKAGES
+# ngspice, xschem, Yosys and signoff come with the machine; these come from Debian.
+setup:
+	apt-get update
+	DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends make tcl tcllib coreutils gnuplot-nox
+	mkdir -p $(HOME)/.xschem
 
 # LEAF CELLS FROM XSCHEM
 netlists: $(NETLISTS)

@@ -10,7 +10,15 @@ vsrc src 0 pulse(0 {vddl} 20n 1n 1n 49n 100n)
 rsrc src d 50
 
 * DEVICE UNDER TEST AND ITS LOAD
-xdrv d on onb dvdd avdd 0 ls_driver
+xdrv d on onb vsw dvdd avdd 0 ls_driver
+
+* SWITCH RAIL FROM THE BIAS GENERATOR AT 10 uA
+xbias iref iref vcn vsw avdd 0 ref_bias
+iref 0 iref_src 10u
+rref iref_src 0 10meg
+cref iref_src 0 1p
+vref_meter iref_src iref 0
+bhalf half 0 v = v(vsw) / 2
 xpair seg out dump on onb 0 steer_pair
 xwon on 0 cparasitic c=5f
 xwonb onb 0 cparasitic c=5f
@@ -19,16 +27,16 @@ xwseg seg 0 cparasitic c=50f
 * The array is replaced by the current of a 16-unit segment, which the flip time hardly depends on.
 iseg seg 0 64u
 
-.save v(d) v(on) v(onb) v(seg)
+.save v(d) v(on) v(onb) v(seg) v(half) v(vsw)
 .tran 10p 100n
 
 * FLIP TIMES
 .meas tran d_rise when v(d)='vddl/2' rise=1
-.meas tran on_rise when v(on)='vdd/2' rise=1
-.meas tran onb_fall when v(onb)='vdd/2' fall=1
+.meas tran on_rise when v(on)=v(half) rise=1
+.meas tran onb_fall when v(onb)=v(half) fall=1
 .meas tran d_fall when v(d)='vddl/2' fall=1
-.meas tran on_fall when v(on)='vdd/2' fall=1
-.meas tran onb_rise when v(onb)='vdd/2' rise=1
+.meas tran on_fall when v(on)=v(half) fall=1
+.meas tran onb_rise when v(onb)=v(half) rise=1
 .meas tran flip_rise_ns param='(max(on_rise, onb_fall) - d_rise)*1e9'
 .meas tran flip_fall_ns param='(max(on_fall, onb_rise) - d_fall)*1e9'
 .meas tran flip_ns param='max(flip_rise_ns, flip_fall_ns)'

@@ -19,21 +19,21 @@ vref_meter iref_src iref_pin 0
 * CODE LINES
 * One swept value sets all 19 driver inputs, each through 50 ohm.
 vcode code 0 0
-bt15 t15_src 0 v = {vddl} * (floor((v(code) + 0.5) / 16) >= 15 ? 1 : 0)
-bt14 t14_src 0 v = {vddl} * (floor((v(code) + 0.5) / 16) >= 14 ? 1 : 0)
-bt13 t13_src 0 v = {vddl} * (floor((v(code) + 0.5) / 16) >= 13 ? 1 : 0)
-bt12 t12_src 0 v = {vddl} * (floor((v(code) + 0.5) / 16) >= 12 ? 1 : 0)
-bt11 t11_src 0 v = {vddl} * (floor((v(code) + 0.5) / 16) >= 11 ? 1 : 0)
-bt10 t10_src 0 v = {vddl} * (floor((v(code) + 0.5) / 16) >= 10 ? 1 : 0)
-bt9 t9_src 0 v = {vddl} * (floor((v(code) + 0.5) / 16) >= 9 ? 1 : 0)
-bt8 t8_src 0 v = {vddl} * (floor((v(code) + 0.5) / 16) >= 8 ? 1 : 0)
-bt7 t7_src 0 v = {vddl} * (floor((v(code) + 0.5) / 16) >= 7 ? 1 : 0)
-bt6 t6_src 0 v = {vddl} * (floor((v(code) + 0.5) / 16) >= 6 ? 1 : 0)
-bt5 t5_src 0 v = {vddl} * (floor((v(code) + 0.5) / 16) >= 5 ? 1 : 0)
-bt4 t4_src 0 v = {vddl} * (floor((v(code) + 0.5) / 16) >= 4 ? 1 : 0)
-bt3 t3_src 0 v = {vddl} * (floor((v(code) + 0.5) / 16) >= 3 ? 1 : 0)
-bt2 t2_src 0 v = {vddl} * (floor((v(code) + 0.5) / 16) >= 2 ? 1 : 0)
-bt1 t1_src 0 v = {vddl} * (floor((v(code) + 0.5) / 16) >= 1 ? 1 : 0)
+bt15 t15_src 0 v = {vddl} * (v(code) > 239.5 ? 1 : 0)
+bt14 t14_src 0 v = {vddl} * (v(code) > 223.5 ? 1 : 0)
+bt13 t13_src 0 v = {vddl} * (v(code) > 207.5 ? 1 : 0)
+bt12 t12_src 0 v = {vddl} * (v(code) > 191.5 ? 1 : 0)
+bt11 t11_src 0 v = {vddl} * (v(code) > 175.5 ? 1 : 0)
+bt10 t10_src 0 v = {vddl} * (v(code) > 159.5 ? 1 : 0)
+bt9 t9_src 0 v = {vddl} * (v(code) > 143.5 ? 1 : 0)
+bt8 t8_src 0 v = {vddl} * (v(code) > 127.5 ? 1 : 0)
+bt7 t7_src 0 v = {vddl} * (v(code) > 111.5 ? 1 : 0)
+bt6 t6_src 0 v = {vddl} * (v(code) > 95.5 ? 1 : 0)
+bt5 t5_src 0 v = {vddl} * (v(code) > 79.5 ? 1 : 0)
+bt4 t4_src 0 v = {vddl} * (v(code) > 63.5 ? 1 : 0)
+bt3 t3_src 0 v = {vddl} * (v(code) > 47.5 ? 1 : 0)
+bt2 t2_src 0 v = {vddl} * (v(code) > 31.5 ? 1 : 0)
+bt1 t1_src 0 v = {vddl} * (v(code) > 15.5 ? 1 : 0)
 bb3 b3_src 0 v = {vddl} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
 bb2 b2_src 0 v = {vddl} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
 bb1 b1_src 0 v = {vddl} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))

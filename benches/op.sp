@@ -2,7 +2,7 @@
 .include ../spice/unit_array.spice
 
 * DEVICE UNDER TEST
-xref vbn vbn vcn avdd 0 ref_bias
+xref vbn vbn vcn vsw avdd 0 ref_bias
 xarray t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 dump vbn vcn 0 unit_array
 
 * SUPPLY, REFERENCE AND SEGMENT NODES

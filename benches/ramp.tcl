@@ -39,7 +39,7 @@ foreach range $quarters {
         {*}[stimulus::code_lines $codes] \
         ".control" \
         "save i(vout)" \
-        "tran 0.2n [stimulus::format_time [stimulus::edge [llength $codes]]]" \
+        "tran 1n [stimulus::format_time [stimulus::edge [llength $codes]]]" \
         "let sink = -i(vout)" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -116,17 +116,14 @@ puts "min_step_code = [lindex $smallest 1]"
 puts "lsb_ua = [expr {$lsb * 1e6}]"
 
 # TRANSFER CURVE
+# Each code after the first of a quarter is written with its step from that same quarter.
 set channel [open [file join $folder ramp.txt] w]
-puts $channel "code sink"
+puts $channel "code sink step"
+puts $channel "0 [lindex $samples 0 0] NaN"
 foreach range $quarters quarter $samples {
-    set code [lindex $range 0]
-    foreach sample $quarter {
-        if {$code == [lindex $range 0] && $code != 0} {
-            incr code
-            continue
-        }
-        puts $channel "$code $sample"
-        incr code
+    for {set index 1} {$index < [llength $quarter]} {incr index} {
+        set sample [lindex $quarter $index]
+        puts $channel "[expr {[lindex $range 0] + $index}] $sample [expr {$sample - [lindex $quarter $index-1]}]"
     }
 }
 close $channel

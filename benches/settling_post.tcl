@@ -13,7 +13,9 @@ set full [measure::window_mean $times $out [expr {$down_edge - 30e-9}] [expr {$d
 set zero [measure::window_mean $times $out [expr {$end_edge - 30e-9}] [expr {$end_edge - 5e-9}]]
 set half_lsb [expr {abs($zero - $full) / 255.0 / 2}]
 
-set up [measure::settle_time $times $out $full $half_lsb $up_edge]
+# The rising step is judged only up to the next change of code.
+set last [lsearch -sorted -real -bisect $times $down_edge]
+set up [measure::settle_time [lrange $times 0 $last] [lrange $out 0 $last] $full $half_lsb $up_edge]
 set down [measure::settle_time $times $out $zero $half_lsb $down_edge]
 puts "settle_up_ns = [expr {$up * 1e9}]"
 puts "settle_down_ns = [expr {$down * 1e9}]"

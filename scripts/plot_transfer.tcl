@@ -20,8 +20,7 @@ set ylabel "output current (uA)"
 plot "TABLE" skip 1 using 1:($2 * 1e6) with lines lw 2
 set ylabel "step (uA)"
 set xlabel "code"
-previous = NaN
-plot "TABLE" skip 1 using 1:(step = ($2 - previous) * 1e6, previous = $2, step) with points pt 7 ps 0.4
+plot "TABLE" skip 1 using 1:($3 * 1e6) with points pt 7 ps 0.4
 unset multiplot
 }]
 exec gnuplot << $script

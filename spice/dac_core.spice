@@ -2,7 +2,7 @@
 
 * REFERENCE AND BIAS
 * iref and vbn are one net here; the loop bench breaks it between the two ports.
-xbias iref iref vcn avdd vss ref_bias
+xbias iref iref vcn vsw avdd vss ref_bias
 
 * UNIT ARRAY
 xarray seg_t15 seg_t14 seg_t13 seg_t12 seg_t11 seg_t10 seg_t9 seg_t8 seg_t7 seg_t6 seg_t5 seg_t4 seg_t3 seg_t2 seg_t1
@@ -30,30 +30,31 @@ xsw_b1 seg_b1 out dump on_b1 onb_b1 vss steer_pair
 xsw_b0 seg_b0 out dump on_b0 onb_b0 vss steer_pair
 
 * DRIVERS
-xdrv_t15 t15 on_t15 onb_t15 dvdd avdd vss ls_driver
-xdrv_t14 t14 on_t14 onb_t14 dvdd avdd vss ls_driver
-xdrv_t13 t13 on_t13 onb_t13 dvdd avdd vss ls_driver
-xdrv_t12 t12 on_t12 onb_t12 dvdd avdd vss ls_driver
-xdrv_t11 t11 on_t11 onb_t11 dvdd avdd vss ls_driver
-xdrv_t10 t10 on_t10 onb_t10 dvdd avdd vss ls_driver
-xdrv_t9 t9 on_t9 onb_t9 dvdd avdd vss ls_driver
-xdrv_t8 t8 on_t8 onb_t8 dvdd avdd vss ls_driver
-xdrv_t7 t7 on_t7 onb_t7 dvdd avdd vss ls_driver
-xdrv_t6 t6 on_t6 onb_t6 dvdd avdd vss ls_driver
-xdrv_t5 t5 on_t5 onb_t5 dvdd avdd vss ls_driver
-xdrv_t4 t4 on_t4 onb_t4 dvdd avdd vss ls_driver
-xdrv_t3 t3 on_t3 onb_t3 dvdd avdd vss ls_driver
-xdrv_t2 t2 on_t2 onb_t2 dvdd avdd vss ls_driver
-xdrv_t1 t1 on_t1 onb_t1 dvdd avdd vss ls_driver
-xdrv_b3 b3 on_b3 onb_b3 dvdd avdd vss ls_driver
-xdrv_b2 b2 on_b2 onb_b2 dvdd avdd vss ls_driver
-xdrv_b1 b1 on_b1 onb_b1 dvdd avdd vss ls_driver
-xdrv_b0 b0 on_b0 onb_b0 dvdd avdd vss ls_driver
+xdrv_t15 t15 on_t15 onb_t15 vsw dvdd avdd vss ls_driver
+xdrv_t14 t14 on_t14 onb_t14 vsw dvdd avdd vss ls_driver
+xdrv_t13 t13 on_t13 onb_t13 vsw dvdd avdd vss ls_driver
+xdrv_t12 t12 on_t12 onb_t12 vsw dvdd avdd vss ls_driver
+xdrv_t11 t11 on_t11 onb_t11 vsw dvdd avdd vss ls_driver
+xdrv_t10 t10 on_t10 onb_t10 vsw dvdd avdd vss ls_driver
+xdrv_t9 t9 on_t9 onb_t9 vsw dvdd avdd vss ls_driver
+xdrv_t8 t8 on_t8 onb_t8 vsw dvdd avdd vss ls_driver
+xdrv_t7 t7 on_t7 onb_t7 vsw dvdd avdd vss ls_driver
+xdrv_t6 t6 on_t6 onb_t6 vsw dvdd avdd vss ls_driver
+xdrv_t5 t5 on_t5 onb_t5 vsw dvdd avdd vss ls_driver
+xdrv_t4 t4 on_t4 onb_t4 vsw dvdd avdd vss ls_driver
+xdrv_t3 t3 on_t3 onb_t3 vsw dvdd avdd vss ls_driver
+xdrv_t2 t2 on_t2 onb_t2 vsw dvdd avdd vss ls_driver
+xdrv_t1 t1 on_t1 onb_t1 vsw dvdd avdd vss ls_driver
+xdrv_b3 b3 on_b3 onb_b3 vsw dvdd avdd vss ls_driver
+xdrv_b2 b2 on_b2 onb_b2 vsw dvdd avdd vss ls_driver
+xdrv_b1 b1 on_b1 onb_b1 vsw dvdd avdd vss ls_driver
+xdrv_b0 b0 on_b0 onb_b0 vsw dvdd avdd vss ls_driver
 
 * WIRE LOADS
 * Estimates for the schematic, removed once the array is extracted. Gate lines run along 18 rows of about 270 um, with the reference fingers in the ring.
 xc_vbn iref vss cparasitic c=2p
 xc_vcn vcn vss cparasitic c=2p
+xc_vsw vsw vss cparasitic c=1p
 xc_out out vss cparasitic c=1p
 xc_dump dump vss cparasitic c=1p
 xc_t15 seg_t15 vss cparasitic c=150f

@@ -63,8 +63,31 @@ C {lab_pin.sym} 1220 270 0 1 {name=p37 lab=clamp2}
 C {lab_pin.sym} 1180 300 0 0 {name=p38 lab=clamp2}
 C {lab_pin.sym} 1220 330 0 1 {name=p39 lab=vss}
 C {lab_pin.sym} 1220 300 0 1 {name=p40 lab=vss}
+T {mirror output into the switch rail, twice M7} 1670 90 0 0 0.2 0.2 {}
+T {replica of the steering switch at the current density of a 64 uA segment} 1670 190 0 0 0.2 0.2 {}
+T {diode, sets the segment node level to about 0.8 V, above the 0.65 V the unit stack needs at ss, 125 C} 1670 290 0 0 0.2 0.2 {}
+T {decouples vsw against the charge that the switch gates draw} 1970 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 100 0 0 {name=M8 l=4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 70 0 1 {name=p47 lab=avdd}
+C {lab_pin.sym} 1580 100 0 0 {name=p48 lab=pg}
+C {lab_pin.sym} 1620 130 0 1 {name=p49 lab=vsw}
+C {lab_pin.sym} 1620 100 0 1 {name=p50 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=MS l=0.45u w=0.65u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 170 0 1 {name=p51 lab=vsw}
+C {lab_pin.sym} 1580 200 0 0 {name=p52 lab=vsw}
+C {lab_pin.sym} 1620 230 0 1 {name=p53 lab=sr}
+C {lab_pin.sym} 1620 200 0 1 {name=p54 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=MD l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 1 {name=p55 lab=sr}
+C {lab_pin.sym} 1580 300 0 0 {name=p56 lab=sr}
+C {lab_pin.sym} 1620 330 0 1 {name=p57 lab=vss}
+C {lab_pin.sym} 1620 300 0 1 {name=p58 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1900 200 0 0 {name=CSW model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 170 0 1 {name=p59 lab=vsw}
+C {lab_pin.sym} 1900 230 0 1 {name=p60 lab=vss}
 C {iopin.sym} -300 -100 0 0 {name=p41 lab=iref}
 C {iopin.sym} -300 -80 0 0 {name=p42 lab=vbn}
 C {iopin.sym} -300 -60 0 0 {name=p43 lab=vcn}
-C {iopin.sym} -300 -40 0 0 {name=p44 lab=avdd}
-C {iopin.sym} -300 -20 0 0 {name=p45 lab=vss}
+C {iopin.sym} -300 -40 0 0 {name=p46 lab=vsw}
+C {iopin.sym} -300 -20 0 0 {name=p44 lab=avdd}
+C {iopin.sym} -300 0 0 0 {name=p45 lab=vss}
