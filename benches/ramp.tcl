@@ -1,5 +1,5 @@
-# Clocked ramp through all 256 codes, run as four quarter-ramps from reset side by side. Each quarter overlaps the
-# next by one code, so every step is measured inside one run.
+# Clocked ramp through all 256 codes, run as eight part-ramps from reset side by side. Each part overlaps the next
+# by one code, so every step is measured inside one run. Eight parts keep each run near six minutes of one core.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
@@ -11,17 +11,20 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
     }
 }
 set folder $env(SIGNOFF_DIR)
-set quarters {{0 64} {64 128} {128 192} {192 255}}
+set parts {}
+for {set first 0} {$first < 255} {incr first 32} {
+    lappend parts [list $first [expr {min($first + 32, 255)}]]
+}
 
 # DECKS
 set number 0
-foreach range $quarters {
+foreach range $parts {
     lassign $range first last
     set codes [lrepeat $stimulus::lead $first]
     for {set code $first} {$code <= $last} {incr code} {
         lappend codes $code
     }
-    set lines [list "ramp quarter $number, codes $first to $last" \
+    set lines [list "ramp part $number, codes $first to $last" \
         ".include \"$env(SIGNOFF_HEADER)\"" \
         ".include \"$env(SIGNOFF_NETLIST)\"" \
         ".include \"$env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\"" \
@@ -43,20 +46,21 @@ foreach range $quarters {
         "let sink = -i(vout)" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata quarter$number.txt sink" \
+        "wrdata part$number.txt sink" \
         ".endc" \
         ".end"]
-    set channel [open [file join $folder quarter$number.sp] w]
+    set channel [open [file join $folder part$number.sp] w]
     puts $channel [join $lines \n]
     close $channel
     incr number
 }
 
-# FOUR RUNS SIDE BY SIDE
+# ALL PARTS SIDE BY SIDE
 set script [string map [list FOLDER $folder] {
     cd "FOLDER"
     status=0
-    for deck in quarter0 quarter1 quarter2 quarter3; do
+    for deck in part*.sp; do
+        deck=${deck%.sp}
         rm -f $deck.txt
         stdbuf -oL ngspice -b $deck.sp > $deck.log 2>&1 &
         pids="$pids $!"
@@ -67,15 +71,15 @@ set script [string map [list FOLDER $folder] {
     exit $status
 }]
 if {[catch {exec bash -c $script >@ stdout 2>@ stderr}]} {
-    error "a quarter-ramp simulation failed; see quarter*.log in $folder"
+    error "a part-ramp simulation failed; see part*.log in $folder"
 }
 set failures {}
-for {set number 0} {$number < 4} {incr number} {
-    set channel [open [file join $folder quarter$number.log]]
+for {set number 0} {$number < [llength $parts]} {incr number} {
+    set channel [open [file join $folder part$number.log]]
     set log [read $channel]
     close $channel
     if {[regexp -line {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $log line]} {
-        lappend failures "quarter$number: $line"
+        lappend failures "part$number: $line"
     }
 }
 if {[llength $failures]} {
@@ -85,28 +89,28 @@ if {[llength $failures]} {
 # SETTLED CURRENT OF EACH CODE, 70 TO 95 NS AFTER ITS EDGE
 set samples {}
 set number 0
-foreach range $quarters {
+foreach range $parts {
     lassign $range first last
-    set columns [measure::read_columns [file join $folder quarter$number.txt]]
+    set columns [measure::read_columns [file join $folder part$number.txt]]
     set times [dict get $columns time]
     set sink [dict get $columns sink]
-    set quarter {}
+    set part {}
     set index $stimulus::lead
     for {set code $first} {$code <= $last} {incr code} {
         set edge [stimulus::edge $index]
-        lappend quarter [measure::window_mean $times $sink [expr {$edge + 70e-9}] [expr {$edge + 95e-9}]]
+        lappend part [measure::window_mean $times $sink [expr {$edge + 70e-9}] [expr {$edge + 95e-9}]]
         incr index
     }
-    lappend samples $quarter
+    lappend samples $part
     incr number
 }
 
 # SMALLEST STEP
-# Steps are taken inside each quarter, so no step spans two runs.
+# Steps are taken inside each part, so no step spans two runs.
 set lsb [expr {([lindex $samples end end] - [lindex $samples 0 0]) / 255.0}]
 set smallest {}
-foreach range $quarters quarter $samples {
-    lassign [measure::min_step $quarter] step position
+foreach range $parts part $samples {
+    lassign [measure::min_step $part] step position
     if {$smallest eq "" || $step < [lindex $smallest 0]} {
         set smallest [list $step [expr {[lindex $range 0] + $position}]]
     }
@@ -116,14 +120,14 @@ puts "min_step_code = [lindex $smallest 1]"
 puts "lsb_ua = [expr {$lsb * 1e6}]"
 
 # TRANSFER CURVE
-# Each code after the first of a quarter is written with its step from that same quarter.
+# Each code after the first of a part is written with its step from that same part.
 set channel [open [file join $folder ramp.txt] w]
 puts $channel "code sink step"
 puts $channel "0 [lindex $samples 0 0] NaN"
-foreach range $quarters quarter $samples {
-    for {set index 1} {$index < [llength $quarter]} {incr index} {
-        set sample [lindex $quarter $index]
-        puts $channel "[expr {[lindex $range 0] + $index}] $sample [expr {$sample - [lindex $quarter $index-1]}]"
+foreach range $parts part $samples {
+    for {set index 1} {$index < [llength $part]} {incr index} {
+        set sample [lindex $part $index]
+        puts $channel "[expr {[lindex $range 0] + $index}] $sample [expr {$sample - [lindex $part $index-1]}]"
     }
 }
 close $channel
