@@ -10,10 +10,8 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LOGIC := build/logic/dac_logic.spice
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DECKS := benches/settling.sp benches/power.sp benches/codes.sp
-
 .PHONY: all setup netlists array synth decks test check signoff ramp clean
-.PHONY: $(addprefix bench-,linearity compliance settling power ramp codes refloop startup driver overlap op)
+BENCHES := linearity compliance settling power ramp codes refloop startup driver overlap op
 
 all: netlists array synth decks
 
@@ -34,10 +32,9 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
 
 # UNIT ARRAY NETLIST
-array: spice/unit_array.spice
-
-spice/unit_array.spice: scripts/unit_array.tcl array/assignment.txt
-	tclsh scripts/unit_array.tcl array/assignment.txt $@
+# Generated files are committed and typed out again on every build, so a build never runs on a stale copy.
+array:
+	tclsh scripts/unit_array.tcl array/assignment.txt spice/unit_array.spice
 
 # LOGIC SYNTHESIS
 synth: $(LOGIC)
@@ -50,16 +47,16 @@ $(LOGIC): rtl/dac_logic.sv rtl/synth.tcl scripts/verilog_spice.tcl
 	  dvdd vss clk rst_n 'code[7:0]' 't[15:1]' 'b[3:0]'
 
 # CLOCKED WHOLE-CIRCUIT DECKS
-decks: $(DECKS)
-
-$(DECKS) &: scripts/decks.tcl tcl/stimulus.tcl
+decks:
 	tclsh scripts/decks.tcl benches
 
 # TESTS AND SIGN-OFF
 test:
 	tclsh tests/all.tcl
 
-bench-%: all
+# One bench at one corner, as bench-NAME CORNER=ss_cold
+.PHONY: $(addprefix bench-,$(BENCHES))
+$(addprefix bench-,$(BENCHES)): bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 signoff: all

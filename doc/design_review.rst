@@ -19,15 +19,15 @@ each case that held for the plan, with what was done about it and the row or run
      - At ss, -40 C, dvdd 1.08 V an HV device whose gate sits at dvdd has 0.15 to 0.28 V of overdrive. A driver
        sized for an LV pair under such a cascode never flips against a latch PMOS with 2 V of overdrive.
      - high
-     - The HV input NMOS of ls_driver is 10u/0.45u against a 0.3u/1u latch PMOS. It flips in 2.3 ns at ss, -40 C,
+     - The HV input NMOS of ls_driver is 10u/0.45u against a 0.3u/1u latch PMOS. It flips in 1.62 ns at ss, -40 C,
        avdd 3.6 V, dvdd 1.08 V.
      - Row driver_flip (ss_cold at avdd 3.6 V), and the locked rows at ss_cold.
    * - R2
      - A clocked ramp of 256 codes through the whole circuit runs 25 to 51 minutes, past the 30-minute run limit.
      - high
-     - The ramp bench runs four quarter-ramps from reset side by side, each overlapping the next by one code. Every
-       whole-circuit bench sets minutes. The transient step limit is 1 ns, which cut a 2.4 us run from 6.4 to 2.2
-       minutes with the same settling figures.
+     - The ramp bench runs eight part-ramps from reset side by side, each overlapping the next by one code, about
+       5.3 CPU minutes each at tt. Every whole-circuit bench sets minutes. The transient step limit is 1 ns, which cut
+       a 2.4 us run from 6.4 to 2.2 minutes with the same settling figures.
      - Row ramp at tt, and the CI wall time recorded in the README.
    * - R3
      - A reference that arrives before avdd has no path and charges the 60 to 85 pF gate line toward the source's
@@ -41,13 +41,15 @@ each case that held for the plan, with what was done about it and the row or run
        compliance window.
      - medium
      - M1 is biased at 0.183 V and M2 at 0.135 V of VDSat (tt), with Vds(M1) at 1.50 VDSat. A unit stays within
-       0.1 % of its current down to 0.41 V on its drain at ss_hot.
+       0.1 % of its current down to 0.41 V on its drain at ss_hot. The full-scale change over 0.8 to 2.7 V is at most
+       0.026 LSB.
      - Row compliance at ss_hot and ff_hot.
    * - R5
      - The 10 uA reference charges the gate line in 6 to 9 us and the loop settles in about 5 us more, so start-up
        takes 11 to 13 us of the 20 us and grows with the unit area.
      - medium
-     - M1 is kept at 75 um2. No start-up boost is needed at this area.
+     - M1 is kept at 75 um2. No start-up boost is needed at this area. The slowest order settles in 8.3 us
+       (ss_hot, supplies and reference together).
      - Row startup, three orders of supplies and reference, at every corner.
    * - R6
      - signoff draws the same 8 seeds at every corner, so a sampled row sees 8 mismatch patterns and not 32.
@@ -80,8 +82,21 @@ each case that held for the plan, with what was done about it and the row or run
      - With both switch gates near avdd at once and out at 0.8 V, the pair passes about 0.7 mA from dump into out,
        about 2 pC a transition against 0.4 pC for one LSB over a 100 ns clock. No locked row sees it.
      - high
-     - The outputs of ls_driver are a cross-coupled NOR pair, so one gate rises only once the other has fallen. The
-       gates cross between 1.0 V and 1.56 V over the corners, just high enough for both switches to carry the
-       segment during the handover. The error charge is 0.013 to 0.019 pC a transition. In a scratch copy with plain output inverters
-       the overlap bench gave 1.14 pC at ff_hot, with current driven backwards out of the out pin.
+     - The switch gates swing only from 0 V to the rail vsw (1.63 to 1.98 V over the corners), so with both gates
+       high the segment node cannot rise above about 1.2 V and the pair cannot pass such a current. The driver's
+       output inverters let the rising gate lead, so both switches carry the segment at the crossing. The error
+       charge is 0.010 to 0.054 pC a transition. In a scratch copy of the earlier driver, with gates at avdd and
+       plain output inverters, the overlap bench gave 1.14 pC at ff_hot.
      - Row overlap_charge at every corner (out at 0.8 V, code alternating 0 and 1 at 10 MHz).
+   * - S2
+     - Switch gates that swing to avdd leave an off segment's node near 2.1 V and an on one at the output voltage.
+       When every segment changes over, the step couples through the cascodes' gate-drain capacitance into vcn,
+       which fell by 66 mV and recovered in about 0.6 us. The codes bench read 4.45 LSB at tt.
+     - high
+     - Found in the first whole-circuit runs. The switch rail vsw is generated in ref_bias by a replica of the switch
+       at the current density of a 64 uA segment over a diode, and decoupled by a 100 um by 100 um MIM capacitor. An on switch is then a second
+       cascode and the segment node stays near 0.8 V in both states. This changes the plan, so the new rail was
+       worked through as the plan was: in a scratch deck at out 0.8 V and ss_hot, a 64 uA segment kept 0.66 V on its node and its full
+       current; vsw comes from the same mirror as vcn, so it has no zero-current state while iref flows; while vsw is
+       low both switches are off, as in R10.
+     - Row codes at every corner (0.392 LSB at tt), rows compliance and startup.

@@ -1,0 +1,163 @@
+# astutesink
+
+astutesink is an 8-bit current-steering sink DAC for IHP SG13G2 that sets the excitation current of RTD and bridge
+sensors. It sinks 0 to 1.02 mA in 4 uA steps into its output pin while that pin sits anywhere from 0.8 V to 2.7 V, and
+its full scale is 102 times a 10 uA reference current. The analog core runs on sg13_hv devices from avdd (3.0 to
+3.6 V), the input register and decoder on sg13g2_stdcell from dvdd (1.08 to 1.32 V), from -40 C to 125 C.
+
+The unit sources are low-swing cascode mirrors. A triode device in the bias generator sets the cascode gate vcn so
+that every bottom device sits at 1.5 VDSat, and the reference branch is a 5-finger replica of the 2-finger unit
+stack. The four MSBs drive fifteen thermometer segments of 16 units and the four LSBs drive binary segments of 8, 4,
+2 and 1 units. Each segment is steered to out or to dump by an NMOS pair whose gates swing from 0 V to vsw, a rail that
+the bias generator sets with a replica of the switch, so an on switch acts as a second cascode and the segment node
+hardly moves when the segment changes over.
+
+This is a first cut at transistor level. Every block is a schematic, no layout is drawn yet, and the wire loads are
+estimates.
+
+## Block diagram
+
+```
+code[7:0], clk, rst_n
+   |
+ dac_logic (dvdd) ---- t[15:1], b[3:0] ----> ls_driver x19 (dvdd to vsw)
+ input register, 4-to-15 decoder                  | on, onb (0 V to vsw)
+                                                  v
+ iref --> ref_bias --- vbn, vcn ---> unit_array ---> steer_pair x19 ---> out
+             |                       16x16 units     seg nodes     \---> dump
+             +-- vsw (switch rail)   + dummy ring    spare unit ---------^
+```
+
+| Block | View | Contents |
+|---|---|---|
+| unit_sink | xschem | M1 15u/5u (2 fingers) under cascode M2 20u/2u, 4 uA |
+| ref_bias | xschem | M1R/M2R with 5 fingers each, vcn generator (M5 diode over triode M6), vsw generator (switch replica over a diode, 100 um by 100 um MIM capacitor), iref clamp of three diodes |
+| steer_pair | xschem | two sg13_hv_nmos 5u/0.45u with a common source at the segment node |
+| ls_driver | xschem | LV inverter, HV input pair 10u/0.45u, latch PMOS 0.3u/1u, output inverters on vsw |
+| unit_array | SPICE typed out by `scripts/unit_array.tcl` from `array/assignment.txt` | 18 x 18 unit_sink, common centroid, dummy ring |
+| dac_core | hand-written SPICE | the analog blocks and their estimated wire loads |
+| dac_logic | SystemVerilog, synthesised by Yosys to sg13g2_stdcell | 8 flip-flops with asynchronous reset, 4-to-15 decoder |
+| astutesink | hand-written SPICE | dac_logic and dac_core |
+
+## Pins
+
+| Pin | Range | Function |
+|---|---|---|
+| avdd | 3.0 to 3.6 V | bias generator, drivers |
+| dvdd | 1.08 to 1.32 V | logic, driver inputs |
+| vss | 0 V | one ground for both domains and the substrate |
+| iref | 10 uA into the pin | sets the full scale, 102 times the current that enters |
+| out | 0.8 to 2.7 V | sinks 16 T + B units of 4 uA |
+| dump | tied to avdd | takes the current of segments that are off and of the spare unit |
+| clk | 10 MHz | loads the code on its rising edge |
+| rst_n | active low, asynchronous | clears the register, so every segment goes to dump |
+| code[7:0] | code[7] is the MSB | T = code[7:4], B = code[3:0] |
+
+## Results
+
+Every figure below comes from the schematics of the leaf cells with the kit's junction areas, the generated array
+netlist, the synthesised logic netlist and the estimated wire loads of dac_core. None comes from a layout or a model.
+The runs are named in the next section.
+
+| Row | Limit | Worst | Where | Run |
+|---|---|---|---|---|
+| inl | at most 1 LSB | 0.206 LSB | ss_cold, sample 5 | S1 |
+| dnl | at most 0.5 LSB | 0.141 LSB | ss_cold, sample 5 | S1 |
+| fs_error | -3 % to 3 % | -0.92 % | ss_cold, sample 6 | S1 |
+| compliance | at most 0.5 LSB | 0.026 LSB | ss_cold | S1 |
+| settle_up | at most 500 ns | 150 ns | ss_cold | S1 |
+| settle_down | at most 500 ns | 134 ns | ss_hot | S1 |
+| power | at most 600 uW | 112 uW | tt | S1 |
+| ramp | at least 0.5 LSB | 0.985 LSB | tt | R1 |
+| codes | at most 1 LSB | 0.392 LSB | tt | S1 |
+| ref_loop | at least 45 deg | 87.7 deg | ss_cold | S1 |
+| startup | at most 20 us | 8.3 us | ss_hot, supplies and reference together | S1 |
+| driver_flip (own row) | at most 5 ns | 1.62 ns | ss_cold with avdd 3.6 V | S1 |
+| overlap_charge (own row) | at most 0.1 pC | 0.054 pC | ss_cold | S1 |
+
+The rows model_inl, logic_bench, logic_reset, route, setup_slack and hold_slack are not measured yet, and sfdr and
+array_area are stretch rows with nothing to measure yet. They are listed in `signoff/pending`.
+
+Operating point at tt, 10 uA into iref, segment nodes at 1.5 V (run P1). M1 and M2 are one unit of the array.
+
+| Device | Vgs (V) | Vds (V) | Id (uA) | VDSat (V) | Vth (V) | gm (uS) | gds (uS) |
+|---|---|---|---|---|---|---|---|
+| M1 | 0.737 | 0.275 | 4.00 | 0.183 | 0.566 | 38.7 | 0.357 |
+| M2 | 0.731 | 1.225 | 4.00 | 0.135 | 0.663 | 62.0 | 0.242 |
+| M1R | 0.737 | 0.272 | 10.0 | 0.183 | 0.566 | 96.7 | 0.918 |
+| M2R | 0.733 | 0.465 | 10.0 | 0.136 | 0.664 | 153 | 1.00 |
+| M5 | 0.735 | 0.735 | 4.18 | 0.136 | 0.663 | 63.5 | 0.319 |
+| M6 | 1.006 | 0.271 | 4.18 | 0.333 | 0.576 | 18.5 | 3.61 |
+
+Vds(M1)/VDSat(M1) is 1.50.
+
+The transfer curve of run R1, with each step taken inside one part-ramp:
+
+![Transfer curve at tt](doc/transfer.png)
+
+## Runs
+
+| Run | Command | Commit | What it printed |
+|---|---|---|---|
+| S1 | `make signoff` (`signoff run signoff/astutesink.toml`) | b1b445c | SIGNOFF OPEN, 13 of 19 spec items passed, every built row met; 18 min wall, 128 CPU minutes on 8 cores |
+| R1 | `make ramp` | 7c1b700 | min_step_lsb = 0.985 at code 240, 5.5 min wall |
+| P1 | `signoff sim signoff/astutesink.toml op --corner tt` (what `make bench-op` runs) | 7c1b700 | the operating-point table above |
+
+S1 ran the ramp as four quarter-ramps (0.987 LSB). Commit 7c1b700 split it into eight part-ramps, and R1 is the
+figure of that bench.
+
+CPU minutes of each bench in run S1, all corners and samples together, measured from each run's start and end
+under the load of the whole run:
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| linearity | 32 (8 samples at 4 corners) | 44.9 |
+| ramp | 4 quarter-ramps at tt | 47.4 |
+| codes | 4 | 28.4 |
+| startup | 4, three supply orders each | 15.6 |
+| settling | 4 | 11.1 |
+| power | 1 | 3.3 |
+| compliance | 4 | 0.5 |
+| refloop | 4 | 0.4 |
+| overlap | 4 | 0.4 |
+| driver | 1 | 0.1 |
+
+In R1 the eight part-ramps took 42 CPU minutes, about 5.3 minutes each.
+
+## Use
+
+`signoff`, the project's sign-off command, must be on the PATH, with ngspice, xschem, Yosys and the IHP SG13G2 kit
+under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
+failed item is on the pending list, which is the state of this first cut. On a fresh machine, `make setup` installs
+the Debian packages that the scripts use (tcl, tcllib, gnuplot) and creates `~/.xschem`.
+
+The main job, the clocked code ramp through the whole circuit at tt, which prints its smallest step and writes the
+transfer curve to `doc/transfer.png`:
+
+```
+make setup ramp
+```
+
+The tests: netlists, array, synthesis and decks built from source, the tcltest cases of the measurement code, and
+`signoff run` on every configuration in `signoff/`:
+
+```
+make setup check
+```
+
+`make bench-NAME CORNER=ss_cold` runs one bench at one corner while working. CI runs `.ci/run`, which installs make
+and then calls `make setup check`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf cells |
+| `array/assignment.txt`, `scripts/unit_array.tcl`, `spice/unit_array.spice` | array assignment table, its netlist script and the generated netlist |
+| `spice/` | dac_core and astutesink |
+| `rtl/` | dac_logic and its Yosys script; `scripts/verilog_spice.tcl` turns the netlist into SPICE |
+| `benches/` | ngspice decks, their Tcl post scripts and the ramp command; `scripts/decks.tcl` types out the clocked decks |
+| `tcl/` | measurement library and bench stimulus |
+| `tests/` | tcltest cases and their inputs |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table and notes on design failures |
