@@ -105,29 +105,33 @@ foreach range $parts {
     incr number
 }
 
-# SMALLEST STEP
-# Steps are taken inside each part, so no step spans two runs.
-set lsb [expr {([lindex $samples end end] - [lindex $samples 0 0]) / 255.0}]
-set smallest {}
-foreach range $parts part $samples {
-    lassign [measure::min_step $part] step position
-    if {$smallest eq "" || $step < [lindex $smallest 0]} {
-        set smallest [list $step [expr {[lindex $range 0] + $position}]]
+# STEPS
+# Each step is taken inside one part, so no step spans two runs. The steps are stitched into one curve whose own
+# steps are exactly these.
+set currents [list [lindex $samples 0 0]]
+set stitched [list [lindex $samples 0 0]]
+foreach part $samples {
+    for {set index 1} {$index < [llength $part]} {incr index} {
+        set step [expr {[lindex $part $index] - [lindex $part $index-1]}]
+        lappend currents [lindex $part $index]
+        lappend stitched [expr {[lindex $stitched end] + $step}]
     }
 }
-puts "min_step_lsb = [expr {[lindex $smallest 0] / $lsb}]"
-puts "min_step_code = [lindex $smallest 1]"
+if {[llength $stitched] != 256} {
+    error "the parts cover [llength $stitched] codes, not 256"
+}
+
+set lsb [expr {([lindex $currents end] - [lindex $currents 0]) / 255.0}]
+lassign [measure::min_step $stitched] smallest code
+puts "min_step_lsb = [expr {$smallest / $lsb}]"
+puts "min_step_code = $code"
 puts "lsb_ua = [expr {$lsb * 1e6}]"
 
 # TRANSFER CURVE
-# Each code after the first of a part is written with its step from that same part.
 set channel [open [file join $folder ramp.txt] w]
 puts $channel "code sink step"
-puts $channel "0 [lindex $samples 0 0] NaN"
-foreach range $parts part $samples {
-    for {set index 1} {$index < [llength $part]} {incr index} {
-        set sample [lindex $part $index]
-        puts $channel "[expr {[lindex $range 0] + $index}] $sample [expr {$sample - [lindex $part $index-1]}]"
-    }
+puts $channel "0 [lindex $currents 0] NaN"
+for {set code 1} {$code < 256} {incr code} {
+    puts $channel "$code [lindex $currents $code] [expr {[lindex $stitched $code] - [lindex $stitched $code-1]}]"
 }
 close $channel

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 
 # Settling is counted from the moment both supplies have passed 90%, to within 0.5 LSB of the last microsecond's mean.
-set slowest {}
+set settles {}
 foreach order {together reference_first avdd_first} {
     set columns [measure::read_columns [file join $env(SIGNOFF_DIR) startup_$order.txt]]
     set times [dict get $columns time]
@@ -18,8 +18,6 @@ foreach order {together reference_first avdd_first} {
     set final [measure::window_mean $times $sink [expr {$end - 1e-6}] $end]
     set settle [measure::settle_time $times $sink $final [expr {$final / 255.0 / 2}] $supplies_up]
     puts "settle_${order}_us = [expr {$settle * 1e6}]"
-    if {$slowest eq "" || $settle > $slowest} {
-        set slowest $settle
-    }
+    lappend settles $settle
 }
-puts "settle_us = [expr {$slowest * 1e6}]"
+puts "settle_us = [expr {[tcl::mathfunc::max {*}$settles] * 1e6}]"

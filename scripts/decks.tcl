@@ -1,6 +1,3 @@
-# Usage: tclsh scripts/decks.tcl FOLDER
-# Types out the clocked whole-circuit decks (settling, power, codes) into FOLDER.
-
 source [file join [file dirname [info script]] .. tcl stimulus.tcl]
 
 set folder [lindex $argv 0]

@@ -1,6 +1,3 @@
-# Usage: tclsh scripts/plot_transfer.tcl RAMP_TABLE PNG
-# Plots the output current and each step against code, from the table that the ramp bench writes.
-
 lassign $argv table png
 if {$png eq "" || ![file readable $table]} {
     error "usage: tclsh scripts/plot_transfer.tcl RAMP_TABLE PNG (the ramp bench writes ramp.txt in its run folder)"

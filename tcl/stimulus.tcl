@@ -1,6 +1,3 @@
-# Bench stimulus for the whole circuit: clock, reset and code lines, each through 50 ohm with 1 ns edges.
-# Rising clock edges fall at first_edge + k * period. Code k is set up half a period before edge k and is loaded there.
-
 namespace eval stimulus {
     variable period 100e-9
     variable first_edge 200e-9
@@ -14,6 +11,7 @@ namespace eval stimulus {
     variable codes_sequence {0 255 0 1 2 4 8 16 32 64 128 254 253 251 247 239 223 191 127 48 80 96 112 144 160 176 192 208 224 240 15 255}
 }
 
+# Rising clock edge k, which loads code k of a sequence; the code is set up half a period earlier.
 proc stimulus::edge {index} {
     variable period
     variable first_edge

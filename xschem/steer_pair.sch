@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {64 uA segment drops about 30 mV at tt and 50 mV at ss, 125 C} -120 80 0 0 0.2 0.2 {}
+T {with its gate at vsw a 64 uA segment keeps 0.66 V on its node at out 0.8 V, ss, 125 C} -120 80 0 0 0.2 0.2 {}
 T {same size as M1 so either side carries the segment} 80 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M2 l=0.45u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -61,19 +61,19 @@ The runs are named in the next section.
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
-| inl | at most 1 LSB | 0.206 LSB | ss_cold, sample 5 | S1 |
-| dnl | at most 0.5 LSB | 0.141 LSB | ss_cold, sample 5 | S1 |
-| fs_error | -3 % to 3 % | -0.92 % | ss_cold, sample 6 | S1 |
-| compliance | at most 0.5 LSB | 0.026 LSB | ss_cold | S1 |
-| settle_up | at most 500 ns | 150 ns | ss_cold | S1 |
-| settle_down | at most 500 ns | 134 ns | ss_hot | S1 |
-| power | at most 600 uW | 112 uW | tt | S1 |
-| ramp | at least 0.5 LSB | 0.985 LSB | tt | R1 |
-| codes | at most 1 LSB | 0.392 LSB | tt | S1 |
-| ref_loop | at least 45 deg | 87.7 deg | ss_cold | S1 |
-| startup | at most 20 us | 8.3 us | ss_hot, supplies and reference together | S1 |
-| driver_flip (own row) | at most 5 ns | 1.62 ns | ss_cold with avdd 3.6 V | S1 |
-| overlap_charge (own row) | at most 0.1 pC | 0.054 pC | ss_cold | S1 |
+| inl | at most 1 LSB | 0.206 LSB | ss_cold, sample 5 | C1 |
+| dnl | at most 0.5 LSB | 0.141 LSB | ss_cold, sample 5 | C1 |
+| fs_error | -3 % to 3 % | -0.92 % | ss_cold, sample 6 | C1 |
+| compliance | at most 0.5 LSB | 0.026 LSB | ss_cold | C1 |
+| settle_up | at most 500 ns | 150 ns | ss_cold | C1 |
+| settle_down | at most 500 ns | 134 ns | ss_hot | C1 |
+| power | at most 600 uW | 112 uW | tt | C1 |
+| ramp | at least 0.5 LSB | 0.985 LSB | tt | C1, R1 |
+| codes | at most 1 LSB | 0.392 LSB | tt | C1 |
+| ref_loop | at least 45 deg | 87.7 deg | ss_cold | C1 |
+| startup | at most 20 us | 8.3 us | ss_hot, supplies and reference together | C1 |
+| driver_flip (own row) | at most 5 ns | 1.62 ns | ss_cold with avdd 3.6 V | C1 |
+| overlap_charge (own row) | at most 0.1 pC | 0.054 pC | ss_cold | C1 |
 
 The rows model_inl, logic_bench, logic_reset, route, setup_slack and hold_slack are not measured yet, and sfdr and
 array_area are stretch rows with nothing to measure yet. They are listed in `signoff/pending`.
@@ -99,30 +99,27 @@ The transfer curve of run R1, with each step taken inside one part-ramp:
 
 | Run | Command | Commit | What it printed |
 |---|---|---|---|
-| S1 | `make signoff` (`signoff run signoff/astutesink.toml`) | b1b445c | SIGNOFF OPEN, 13 of 19 spec items passed, every built row met; 18 min wall, 128 CPU minutes on 8 cores |
-| R1 | `make ramp` | 7c1b700 | min_step_lsb = 0.985 at code 240, 5.5 min wall |
+| C1 | `bash .ci/run` in a fresh clone, with an empty HOME | e0c883f | 63 passed, 0 failed; SIGNOFF OPEN with 13 of 19 spec items passed and every built row met; CI wall time 1312 s (21.9 min), 160 CPU minutes on 8 cores |
+| R1 | `make ramp` | 7c1b700 | min_step_lsb = 0.985 at code 240, 5.5 min wall, 42 CPU minutes |
 | P1 | `signoff sim signoff/astutesink.toml op --corner tt` (what `make bench-op` runs) | 7c1b700 | the operating-point table above |
 
-S1 ran the ramp as four quarter-ramps (0.987 LSB). Commit 7c1b700 split it into eight part-ramps, and R1 is the
-figure of that bench.
+Minutes of each bench in run C1, all corners and samples together. Each figure is the sum of the wall times of the
+bench's runs under the load of the whole run, so it overstates the CPU time. The whole run used 160 CPU minutes.
 
-CPU minutes of each bench in run S1, all corners and samples together, measured from each run's start and end
-under the load of the whole run:
-
-| Bench | Runs | CPU minutes |
+| Bench | Runs | Minutes |
 |---|---|---|
-| linearity | 32 (8 samples at 4 corners) | 44.9 |
-| ramp | 4 quarter-ramps at tt | 47.4 |
-| codes | 4 | 28.4 |
-| startup | 4, three supply orders each | 15.6 |
-| settling | 4 | 11.1 |
-| power | 1 | 3.3 |
+| ramp | 8 part-ramps at tt | 99.1 |
+| linearity | 32 (8 samples at 4 corners) | 52.2 |
+| codes | 4 | 45.0 |
+| startup | 4, three supply orders each | 24.3 |
+| settling | 4 | 18.3 |
+| power | 1 | 5.9 |
 | compliance | 4 | 0.5 |
-| refloop | 4 | 0.4 |
-| overlap | 4 | 0.4 |
+| refloop | 4 | 0.5 |
+| overlap | 4 | 0.5 |
 | driver | 1 | 0.1 |
 
-In R1 the eight part-ramps took 42 CPU minutes, about 5.3 minutes each.
+Run alone in R1, the eight part-ramps took 5.3 CPU minutes each.
 
 ## Use
 
