@@ -1,7 +1,7 @@
 Driver handover left a segment without a path
 =============================================
 
-The first cut of ls_driver crossed its two switch gates at 0.84 to 0.90 V at tt. During the handover neither
+The first cut of ls_driver crossed its two switch gates at 0.84 to 0.90 V at tt, in the driver bench. During the handover neither
 switch carried the segment current, and the seg node of a 64 uA segment fell to 0.12 V, taking the unit out of
 saturation for a few hundred picoseconds.
 

@@ -9,4 +9,5 @@ Cause: at -40 C the off devices of the drivers and the off switches carry curren
 nodes between them are close to floating and Newton's method fails at each code where a driver changes state.
 
 Fix: every simulation runs with `rshunt=1e12`, a 1 Tohm resistor from each node to ground. It adds at most a few
-picoamperes to any node, under 1e-6 LSB on the output, and 40 codes at ss_cold then took 25 s.
+picoamperes to any node, under 1e-6 LSB on the output. In a copy of the stalled deck, 40 codes at ss_cold then took
+25 s, and every linearity run of run C1 of the README took under 4 minutes.
