@@ -83,7 +83,7 @@ each case that held for the plan, with what was done about it and the row or run
        about 2 pC a transition against 0.4 pC for one LSB over a 100 ns clock. No locked row sees it.
      - high
      - The switch gates swing only from 0 V to the rail vsw (1.63 to 1.98 V over the corners), so with both gates
-       high the segment node cannot rise above about 1.2 V and the pair cannot pass such a current. The driver's
+       high the segment node stays below about 1.2 V, and only a small current flows from dump into out. The driver's
        output inverters let the rising gate lead, so both switches carry the segment at the crossing. The error
        charge is 0.010 to 0.054 pC a transition. In a scratch copy of the earlier driver, with gates at avdd and
        plain output inverters, the overlap bench gave 1.14 pC at ff_hot.

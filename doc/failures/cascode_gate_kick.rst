@@ -21,5 +21,5 @@ current density of a 64 uA segment, stacked on a diode. vsw was 1.63 V (ff_hot) 
 then works as a second cascode, so its seg node sits at about 0.8 V whether the segment goes to out or to dump, and
 the step on the seg nodes of a 16-unit segment falls from 0.65 V to about 0.05 V. The driver's output stage became two
 inverters on vsw. Because neither gate can rise above vsw, the seg node stays below about 1.2 V during a handover, so
-the two switches may overlap without driving current backwards into out. The codes bench read 0.39 LSB at tt afterwards, and the
+an overlap of the two switches drives only a small charge backwards into out (the overlap_charge row). The codes bench read 0.39 LSB at tt afterwards, and the
 compliance bench 0.02 LSB instead of 0.11 LSB (both `signoff sim ... --corner tt`).
