@@ -110,10 +110,12 @@ foreach range $parts {
 # steps are exactly these.
 set currents [list [lindex $samples 0 0]]
 set stitched [list [lindex $samples 0 0]]
+set steps [list NaN]
 foreach part $samples {
     for {set index 1} {$index < [llength $part]} {incr index} {
         set step [expr {[lindex $part $index] - [lindex $part $index-1]}]
         lappend currents [lindex $part $index]
+        lappend steps $step
         lappend stitched [expr {[lindex $stitched end] + $step}]
     }
 }
@@ -130,8 +132,7 @@ puts "lsb_ua = [expr {$lsb * 1e6}]"
 # TRANSFER CURVE
 set channel [open [file join $folder ramp.txt] w]
 puts $channel "code sink step"
-puts $channel "0 [lindex $currents 0] NaN"
-for {set code 1} {$code < 256} {incr code} {
-    puts $channel "$code [lindex $currents $code] [expr {[lindex $stitched $code] - [lindex $stitched $code-1]}]"
+for {set code 0} {$code < 256} {incr code} {
+    puts $channel "$code [lindex $currents $code] [lindex $steps $code]"
 }
 close $channel
