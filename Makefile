@@ -2,18 +2,20 @@
 
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= tt
 CONFIG := signoff/astutesink.toml
 
-LEAVES := unit_sink ref_bias steer_pair ls_driver
+LEAVES := unit_sink ref_bias ls_driver
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LOGIC := build/logic/dac_logic.spice
+LAYOUT := build/layout/unit_array.gds
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-.PHONY: all setup netlists array synth decks test check signoff ramp clean
-BENCHES := linearity compliance settling power ramp codes refloop startup driver overlap op
+.PHONY: all setup netlists array layout synth decks test rules check signoff ramp crossings vss-drop clean
+BENCHES := linearity compliance settling power ramp codes codes_low refloop startup driver overlap op
 
-all: netlists array synth decks
+all: netlists array layout synth decks
 
 # PACKAGES
 # ngspice, xschem, Yosys and signoff come with the machine; these come from Debian.
@@ -36,6 +38,19 @@ build/xschem/%.spice: xschem/%.sch
 array:
 	tclsh scripts/unit_array.tcl array/assignment.txt spice/unit_array.spice
 
+# UNIT ARRAY LAYOUT
+# Magic draws the array from the same table and writes its cells and GDS under build/layout; neither is committed.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/unit_array.tcl layout/geometry.tcl array/assignment.txt
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/unit_array.tcl
+
+doc/unit_array.png: $(LAYOUT) layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$(LAYOUT) -rd png=$@
+
+vss-drop:
+	tclsh scripts/vss_drop.tcl array/assignment.txt
+
 # LOGIC SYNTHESIS
 synth: $(LOGIC)
 
@@ -54,6 +69,10 @@ decks:
 test:
 	tclsh tests/all.tcl
 
+# KIT RULES ON THE DRAWN ARRAY
+rules: $(LAYOUT)
+	tclsh scripts/check_rules.tcl $(LAYOUT) unit_array
+
 # One bench at one corner, as bench-NAME CORNER=ss_cold
 .PHONY: $(addprefix bench-,$(BENCHES))
 $(addprefix bench-,$(BENCHES)): bench-%: all
@@ -67,7 +86,17 @@ ramp: all
 	signoff sim $(CONFIG) ramp --corner tt
 	tclsh scripts/plot_transfer.tcl build/signoff/astutesink.sim.ramp/spec/ramp/tt/ramp.txt doc/transfer.png
 
-check: all test signoff
+check: all test rules signoff
+
+# CORNER CROSSINGS, OUTSIDE CI
+# Each block's shortest bench once at the crossings that the locked corners do not hold; the table goes into
+# doc/crossings_table.rst, failures too.
+CROSSING_BENCHES ?= refloop driver overlap compliance startup settling
+CROSSINGS ?=
+crossings: all
+	tclsh scripts/crossings.tcl $(if $(CROSSINGS),-corners "$(CROSSINGS)") crossings/astutesink.toml build/crossings \
+	  $(CROSSING_BENCHES); status=$$?; \
+	tclsh scripts/crossings_table.tcl build/crossings doc/crossings_table.rst && exit $$status
 
 clean:
 	rm -rf build

@@ -13,7 +13,7 @@ rsrc src d 50
 xdrv d on onb vsw dvdd avdd 0 ls_driver
 
 * SWITCH RAIL FROM THE BIAS GENERATOR AT 10 uA
-xbias iref iref vcn vsw avdd 0 ref_bias
+xbias iref iref vcn vsw avdd dvdd 0 ref_bias
 iref 0 iref_src 10u
 rref iref_src 0 10meg
 cref iref_src 0 1p
@@ -24,8 +24,23 @@ xwon on 0 cparasitic c=5f
 xwonb onb 0 cparasitic c=5f
 xwseg seg 0 cparasitic c=50f
 
-* The array is replaced by the current of a 16-unit segment, which the flip time hardly depends on.
-iseg seg 0 64u
+* ONE THERMOMETER SEGMENT, 16 UNITS ON THE BIAS ABOVE
+xunit01 seg iref vcn 0 unit_sink
+xunit02 seg iref vcn 0 unit_sink
+xunit03 seg iref vcn 0 unit_sink
+xunit04 seg iref vcn 0 unit_sink
+xunit05 seg iref vcn 0 unit_sink
+xunit06 seg iref vcn 0 unit_sink
+xunit07 seg iref vcn 0 unit_sink
+xunit08 seg iref vcn 0 unit_sink
+xunit09 seg iref vcn 0 unit_sink
+xunit10 seg iref vcn 0 unit_sink
+xunit11 seg iref vcn 0 unit_sink
+xunit12 seg iref vcn 0 unit_sink
+xunit13 seg iref vcn 0 unit_sink
+xunit14 seg iref vcn 0 unit_sink
+xunit15 seg iref vcn 0 unit_sink
+xunit16 seg iref vcn 0 unit_sink
 
 .save v(d) v(on) v(onb) v(seg) v(half) v(vsw)
 .tran 10p 100n

@@ -2,11 +2,12 @@
 .include ../spice/unit_array.spice
 
 * DEVICE UNDER TEST
-xref vbn vbn vcn vsw avdd 0 ref_bias
+xref vbn vbn vcn vsw avdd dvdd 0 ref_bias
 xarray t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 dump vbn vcn 0 unit_array
 
 * SUPPLY, REFERENCE AND SEGMENT NODES
 va avdd 0 {vdd}
+vd dvdd 0 {vddl}
 iref 0 vbn 10u
 vdump dump 0 {vdd}
 vt15 t15 0 1.5

@@ -28,7 +28,6 @@ foreach range $parts {
         ".include \"$env(SIGNOFF_HEADER)\"" \
         ".include \"$env(SIGNOFF_NETLIST)\"" \
         ".include \"$env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\"" \
-        ".include \"$root/spice/unit_array.spice\"" \
         ".include \"$root/spice/dac_core.spice\"" \
         ".include \"$root/build/logic/dac_logic.spice\"" \
         ".include \"$root/spice/astutesink.spice\"" \

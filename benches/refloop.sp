@@ -2,7 +2,7 @@
 .include ../spice/unit_array.spice
 
 * DEVICE UNDER TEST
-xref iref vbn vcn vsw avdd 0 ref_bias
+xref iref vbn vcn vsw avdd dvdd 0 ref_bias
 xarray seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg dump vbn vcn 0 unit_array
 
 * WIRE LOADS
@@ -11,6 +11,7 @@ xcvcn vcn 0 cparasitic C=2p
 
 * SUPPLY, REFERENCE AND ARRAY NODES
 va avdd 0 {vdd}
+vd dvdd 0 {vddl}
 ir 0 iref 10u
 rr iref 0 10meg
 cr iref 0 1p

@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] .. tcl measure.tcl]
 
 # Settling is counted from the moment both supplies have passed 90%, to within 0.5 LSB of the last microsecond's mean.
 set settles {}
+set peaks {}
 foreach order {together reference_first avdd_first} {
     set columns [measure::read_columns [file join $env(SIGNOFF_DIR) startup_$order.txt]]
     set times [dict get $columns time]
@@ -19,5 +20,11 @@ foreach order {together reference_first avdd_first} {
     set settle [measure::settle_time $times $sink $final [expr {$final / 255.0 / 2}] $supplies_up]
     puts "settle_${order}_us = [expr {$settle * 1e6}]"
     lappend settles $settle
+
+    # PEAK OF THE OUT CURRENT AGAINST ITS FINAL VALUE
+    set peak [expr {[tcl::mathfunc::max {*}$sink] / $final}]
+    puts "peak_${order} = $peak"
+    lappend peaks $peak
 }
+puts "peak_ratio = [tcl::mathfunc::max {*}$peaks]"
 puts "settle_us = [expr {[tcl::mathfunc::max {*}$settles] * 1e6}]"

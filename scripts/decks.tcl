@@ -38,8 +38,9 @@ proc ns {index {offset 0}} {
 }
 
 # SETTLING
-# Code 255 is loaded at one edge and code 0 ten edges later; each gets a microsecond to settle.
-set codes [concat [lrepeat $stimulus::settle_up_edge 0] [lrepeat 10 255] [lrepeat 10 0]]
+# Code 255 is held, so the step up settles to a level free of bias tails. Code 0 carries no unit current, so one
+# microsecond shows the step down; its final level is the one before the step up.
+set codes [concat [lrepeat $stimulus::settle_up_edge 0] [lrepeat $stimulus::hold 255] [lrepeat 10 0]]
 write_deck [file join $folder settling.sp] "settling: code 0 to 255 and back at 10 MHz into 1 kohm and 20 pF" $codes [list \
     "* LOAD" \
     "vload load 0 {vdd}" \
@@ -48,7 +49,7 @@ write_deck [file join $folder settling.sp] "settling: code 0 to 255 and back at 
     "" \
     ".control" \
     "save v(out)" \
-    "tran 1n [ns 22]" \
+    "tran 1n [ns [llength $codes]]" \
     "set wr_singlescale" \
     "set wr_vecnames" \
     "wrdata settling.txt v(out)" \
@@ -71,16 +72,22 @@ write_deck [file join $folder power.sp] "power: codes alternating 0 and 255 at 1
     ".meas tran total_uw param='avdd_uw + dvdd_uw'"]
 
 # CODES
-# Every input bit and every segment is set and cleared; codes 0 and 255 set the line.
-set codes [concat [lrepeat $stimulus::lead 0] $stimulus::codes_sequence]
-write_deck [file join $folder codes.sp] "codes: 32 codes at 10 MHz that set and clear every bit and segment, out held at 1.5 V" $codes [list \
-    "vout out 0 1.5" \
-    "" \
-    ".control" \
-    "save i(vout)" \
-    "tran 1n [ns [llength $codes]]" \
-    "let sink = -i(vout)" \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "wrdata codes.txt sink" \
-    ".endc"]
+# Full scale is held after code 0, then every input bit and every segment is set and cleared. The same sequence runs
+# with out at 1.5 V and at the low end of the compliance window.
+set codes [concat [lrepeat $stimulus::lead 0] [lrepeat $stimulus::hold 255] $stimulus::codes_sequence]
+foreach {name volts title} {
+    codes 1.5 "codes: held full scale, then 30 codes at 10 MHz that set and clear every bit and segment, out held at 1.5 V"
+    codes_low 0.8 "codes_low: the codes sequence with out held at 0.8 V"
+} {
+    write_deck [file join $folder $name.sp] $title $codes [list \
+        "vout out 0 $volts" \
+        "" \
+        ".control" \
+        "save i(vout)" \
+        "tran 1n [ns [llength $codes]]" \
+        "let sink = -i(vout)" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata codes.txt sink" \
+        ".endc"]
+}

@@ -2,7 +2,7 @@
 
 * REFERENCE AND BIAS
 * iref and vbn are one net here; the loop bench breaks it between the two ports.
-xbias iref iref vcn vsw avdd vss ref_bias
+xbias iref iref vcn vsw avdd dvdd vss ref_bias
 
 * UNIT ARRAY
 xarray seg_t15 seg_t14 seg_t13 seg_t12 seg_t11 seg_t10 seg_t9 seg_t8 seg_t7 seg_t6 seg_t5 seg_t4 seg_t3 seg_t2 seg_t1
@@ -24,10 +24,10 @@ xsw_t4 seg_t4 out dump on_t4 onb_t4 vss steer_pair
 xsw_t3 seg_t3 out dump on_t3 onb_t3 vss steer_pair
 xsw_t2 seg_t2 out dump on_t2 onb_t2 vss steer_pair
 xsw_t1 seg_t1 out dump on_t1 onb_t1 vss steer_pair
-xsw_b3 seg_b3 out dump on_b3 onb_b3 vss steer_pair
-xsw_b2 seg_b2 out dump on_b2 onb_b2 vss steer_pair
-xsw_b1 seg_b1 out dump on_b1 onb_b1 vss steer_pair
-xsw_b0 seg_b0 out dump on_b0 onb_b0 vss steer_pair
+xsw_b3 seg_b3 out dump on_b3 onb_b3 vss steer_pair units=8
+xsw_b2 seg_b2 out dump on_b2 onb_b2 vss steer_pair units=4
+xsw_b1 seg_b1 out dump on_b1 onb_b1 vss steer_pair units=2
+xsw_b0 seg_b0 out dump on_b0 onb_b0 vss steer_pair units=1
 
 * DRIVERS
 xdrv_t15 t15 on_t15 onb_t15 vsw dvdd avdd vss ls_driver
@@ -51,30 +51,32 @@ xdrv_b1 b1 on_b1 onb_b1 vsw dvdd avdd vss ls_driver
 xdrv_b0 b0 on_b0 onb_b0 vsw dvdd avdd vss ls_driver
 
 * WIRE LOADS
-* Estimates for the schematic, removed once the array is extracted. Gate lines run along 18 rows of about 270 um, with the reference fingers in the ring.
-xc_vbn iref vss cparasitic c=2p
-xc_vcn vcn vss cparasitic c=2p
+* The array is extracted, so only the wiring outside it is estimated here: the gate lines from ref_bias to the
+* array's edge (about 150 um of metal2), the segment lines from the array's top edge to the switches (about 40 um of
+* metal5), and out, dump and vsw to their pins and drivers.
+xc_vbn iref vss cparasitic c=150f
+xc_vcn vcn vss cparasitic c=150f
 xc_vsw vsw vss cparasitic c=1p
 xc_out out vss cparasitic c=1p
 xc_dump dump vss cparasitic c=1p
-xc_t15 seg_t15 vss cparasitic c=150f
-xc_t14 seg_t14 vss cparasitic c=150f
-xc_t13 seg_t13 vss cparasitic c=150f
-xc_t12 seg_t12 vss cparasitic c=150f
-xc_t11 seg_t11 vss cparasitic c=150f
-xc_t10 seg_t10 vss cparasitic c=150f
-xc_t9 seg_t9 vss cparasitic c=150f
-xc_t8 seg_t8 vss cparasitic c=150f
-xc_t7 seg_t7 vss cparasitic c=150f
-xc_t6 seg_t6 vss cparasitic c=150f
-xc_t5 seg_t5 vss cparasitic c=150f
-xc_t4 seg_t4 vss cparasitic c=150f
-xc_t3 seg_t3 vss cparasitic c=150f
-xc_t2 seg_t2 vss cparasitic c=150f
-xc_t1 seg_t1 vss cparasitic c=150f
-xc_b3 seg_b3 vss cparasitic c=100f
-xc_b2 seg_b2 vss cparasitic c=70f
-xc_b1 seg_b1 vss cparasitic c=50f
-xc_b0 seg_b0 vss cparasitic c=40f
+xc_t15 seg_t15 vss cparasitic c=20f
+xc_t14 seg_t14 vss cparasitic c=20f
+xc_t13 seg_t13 vss cparasitic c=20f
+xc_t12 seg_t12 vss cparasitic c=20f
+xc_t11 seg_t11 vss cparasitic c=20f
+xc_t10 seg_t10 vss cparasitic c=20f
+xc_t9 seg_t9 vss cparasitic c=20f
+xc_t8 seg_t8 vss cparasitic c=20f
+xc_t7 seg_t7 vss cparasitic c=20f
+xc_t6 seg_t6 vss cparasitic c=20f
+xc_t5 seg_t5 vss cparasitic c=20f
+xc_t4 seg_t4 vss cparasitic c=20f
+xc_t3 seg_t3 vss cparasitic c=20f
+xc_t2 seg_t2 vss cparasitic c=20f
+xc_t1 seg_t1 vss cparasitic c=20f
+xc_b3 seg_b3 vss cparasitic c=20f
+xc_b2 seg_b2 vss cparasitic c=20f
+xc_b1 seg_b1 vss cparasitic c=20f
+xc_b0 seg_b0 vss cparasitic c=20f
 
 .ends dac_core

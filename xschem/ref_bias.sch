@@ -4,90 +4,177 @@ K {}
 V {}
 S {}
 E {}
-T {5 fingers of the unit finger, 10 uA in gives 4 uA per unit} 70 290 0 0 0.2 0.2 {}
-T {5 fingers of the unit cascode finger} 70 190 0 0 0.2 0.2 {}
-T {plain unit copy of vbn, about 4 uA, so the bias loop has no zero-current state} 470 290 0 0 0.2 0.2 {}
-T {mirror input} 470 90 0 0 0.2 0.2 {}
-T {mirror output into the bias branch} 870 90 0 0 0.2 0.2 {}
-T {replica of the unit cascode at the unit current} 870 190 0 0 0.2 0.2 {}
-T {triode, holds M1 and M1R at 1.47 to 1.54 VDSat over the corners} 870 290 0 0 0.2 0.2 {}
-T {clamps iref at 2.8 V (tt) to 3.1 V (ss_cold) while avdd is absent} 1270 90 0 0 0.2 0.2 {}
-T {leakage 1.7 nA at ff_hot in operation} 1270 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M1R l=5u w=37.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M2R l=2u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=M3 l=5u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 100 0 0 {name=M4 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 100 0 0 {name=M7 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=M5 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M6 l=3.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MC1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=MC2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=MC3 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=p1 lab=midr}
-C {lab_pin.sym} -20 300 0 0 {name=p2 lab=vbn}
-C {lab_pin.sym} 20 330 0 1 {name=p3 lab=vss}
-C {lab_pin.sym} 20 300 0 1 {name=p4 lab=vss}
-C {lab_pin.sym} 20 170 0 1 {name=p5 lab=iref}
-C {lab_pin.sym} -20 200 0 0 {name=p6 lab=vcn}
-C {lab_pin.sym} 20 230 0 1 {name=p7 lab=midr}
-C {lab_pin.sym} 20 200 0 1 {name=p8 lab=vss}
-C {lab_pin.sym} 420 270 0 1 {name=p9 lab=pg}
-C {lab_pin.sym} 380 300 0 0 {name=p10 lab=vbn}
-C {lab_pin.sym} 420 330 0 1 {name=p11 lab=vss}
-C {lab_pin.sym} 420 300 0 1 {name=p12 lab=vss}
-C {lab_pin.sym} 420 130 0 1 {name=p13 lab=pg}
-C {lab_pin.sym} 380 100 0 0 {name=p14 lab=pg}
-C {lab_pin.sym} 420 70 0 1 {name=p15 lab=avdd}
-C {lab_pin.sym} 420 100 0 1 {name=p16 lab=avdd}
-C {lab_pin.sym} 820 130 0 1 {name=p17 lab=vcn}
-C {lab_pin.sym} 780 100 0 0 {name=p18 lab=pg}
-C {lab_pin.sym} 820 70 0 1 {name=p19 lab=avdd}
-C {lab_pin.sym} 820 100 0 1 {name=p20 lab=avdd}
-C {lab_pin.sym} 820 170 0 1 {name=p21 lab=vcn}
-C {lab_pin.sym} 780 200 0 0 {name=p22 lab=vcn}
-C {lab_pin.sym} 820 230 0 1 {name=p23 lab=tri}
-C {lab_pin.sym} 820 200 0 1 {name=p24 lab=vss}
-C {lab_pin.sym} 820 270 0 1 {name=p25 lab=tri}
-C {lab_pin.sym} 780 300 0 0 {name=p26 lab=vcn}
-C {lab_pin.sym} 820 330 0 1 {name=p27 lab=vss}
-C {lab_pin.sym} 820 300 0 1 {name=p28 lab=vss}
-C {lab_pin.sym} 1220 70 0 1 {name=p29 lab=iref}
-C {lab_pin.sym} 1180 100 0 0 {name=p30 lab=iref}
-C {lab_pin.sym} 1220 130 0 1 {name=p31 lab=clamp1}
-C {lab_pin.sym} 1220 100 0 1 {name=p32 lab=vss}
-C {lab_pin.sym} 1220 170 0 1 {name=p33 lab=clamp1}
-C {lab_pin.sym} 1180 200 0 0 {name=p34 lab=clamp1}
-C {lab_pin.sym} 1220 230 0 1 {name=p35 lab=clamp2}
-C {lab_pin.sym} 1220 200 0 1 {name=p36 lab=vss}
-C {lab_pin.sym} 1220 270 0 1 {name=p37 lab=clamp2}
-C {lab_pin.sym} 1180 300 0 0 {name=p38 lab=clamp2}
-C {lab_pin.sym} 1220 330 0 1 {name=p39 lab=vss}
-C {lab_pin.sym} 1220 300 0 1 {name=p40 lab=vss}
-T {mirror output into the switch rail, twice M7} 1670 90 0 0 0.2 0.2 {}
-T {replica of the steering switch at the current density of a 64 uA segment} 1670 190 0 0 0.2 0.2 {}
-T {diode, sets the segment node level to about 0.8 V, above the 0.65 V the unit stack needs at ss, 125 C} 1670 290 0 0 0.2 0.2 {}
-T {decouples vsw against the charge that the switch gates draw} 1970 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 100 0 0 {name=M8 l=4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 70 0 1 {name=p47 lab=avdd}
-C {lab_pin.sym} 1580 100 0 0 {name=p48 lab=pg}
-C {lab_pin.sym} 1620 130 0 1 {name=p49 lab=vsw}
-C {lab_pin.sym} 1620 100 0 1 {name=p50 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=MS l=0.45u w=0.65u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 1 {name=p51 lab=vsw}
-C {lab_pin.sym} 1580 200 0 0 {name=p52 lab=vsw}
-C {lab_pin.sym} 1620 230 0 1 {name=p53 lab=sr}
-C {lab_pin.sym} 1620 200 0 1 {name=p54 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=MD l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 1 {name=p55 lab=sr}
-C {lab_pin.sym} 1580 300 0 0 {name=p56 lab=sr}
-C {lab_pin.sym} 1620 330 0 1 {name=p57 lab=vss}
-C {lab_pin.sym} 1620 300 0 1 {name=p58 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1900 200 0 0 {name=CSW model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-C {lab_pin.sym} 1900 170 0 1 {name=p59 lab=vsw}
-C {lab_pin.sym} 1900 230 0 1 {name=p60 lab=vss}
-C {iopin.sym} -300 -100 0 0 {name=p41 lab=iref}
-C {iopin.sym} -300 -80 0 0 {name=p42 lab=vbn}
-C {iopin.sym} -300 -60 0 0 {name=p43 lab=vcn}
-C {iopin.sym} -300 -40 0 0 {name=p46 lab=vsw}
-C {iopin.sym} -300 -20 0 0 {name=p44 lab=avdd}
-C {iopin.sym} -300 0 0 0 {name=p45 lab=vss}
+T {5 fingers of the unit finger, 10 uA in gives 4 uA per unit} 70 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1R l=5u w=37.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=p1 lab=midr}
+C {lab_pin.sym} -20 0 0 0 {name=p2 lab=vbn}
+C {lab_pin.sym} 20 30 0 1 {name=p3 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=p4 lab=vss}
+T {5 fingers of the unit cascode finger} 470 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M2R l=2u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=p5 lab=iref}
+C {lab_pin.sym} 380 0 0 0 {name=p6 lab=vcn}
+C {lab_pin.sym} 420 30 0 1 {name=p7 lab=midr}
+C {lab_pin.sym} 420 0 0 1 {name=p8 lab=vss}
+T {clamps iref near 2.8 V while avdd is absent} 870 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MC1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=p9 lab=iref}
+C {lab_pin.sym} 780 0 0 0 {name=p10 lab=iref}
+C {lab_pin.sym} 820 30 0 1 {name=p11 lab=clamp1}
+C {lab_pin.sym} 820 0 0 1 {name=p12 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MC2 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=p13 lab=clamp1}
+C {lab_pin.sym} 1180 0 0 0 {name=p14 lab=clamp1}
+C {lab_pin.sym} 1220 30 0 1 {name=p15 lab=clamp2}
+C {lab_pin.sym} 1220 0 0 1 {name=p16 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MC3 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=p17 lab=clamp2}
+C {lab_pin.sym} 1580 0 0 0 {name=p18 lab=clamp2}
+C {lab_pin.sym} 1620 30 0 1 {name=p19 lab=vss}
+C {lab_pin.sym} 1620 0 0 1 {name=p20 lab=vss}
+T {copy of vbn, two units, 8 uA into the bias mirror} 2070 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M3 l=5u w=30u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=p21 lab=pg}
+C {lab_pin.sym} 1980 0 0 0 {name=p22 lab=vbn}
+C {lab_pin.sym} 2020 30 0 1 {name=p23 lab=vss}
+C {lab_pin.sym} 2020 0 0 1 {name=p24 lab=vss}
+T {mirror input} 70 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=M4 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=p25 lab=avdd}
+C {lab_pin.sym} -20 300 0 0 {name=p26 lab=pg}
+C {lab_pin.sym} 20 330 0 1 {name=p27 lab=pg}
+C {lab_pin.sym} 20 300 0 1 {name=p28 lab=avdd}
+T {keep-alive, 1.3 to 2.5 uA, so vcn and vsw come up before vbn} 470 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MKA l=40u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 1 {name=p29 lab=pg}
+C {lab_pin.sym} 380 300 0 0 {name=p30 lab=avdd}
+C {lab_pin.sym} 420 330 0 1 {name=p31 lab=vss}
+C {lab_pin.sym} 420 300 0 1 {name=p32 lab=vss}
+T {start current while stu2 is high} 870 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=MSS l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=p33 lab=pg}
+C {lab_pin.sym} 780 300 0 0 {name=p34 lab=stu2}
+C {lab_pin.sym} 820 330 0 1 {name=p35 lab=vss}
+C {lab_pin.sym} 820 300 0 1 {name=p36 lab=vss}
+T {three times the mirror input, 32 uA, so vcn settles with a time constant under 0.7 us} 1270 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=M7 l=4u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=p37 lab=avdd}
+C {lab_pin.sym} 1180 300 0 0 {name=p38 lab=pg}
+C {lab_pin.sym} 1220 330 0 1 {name=p39 lab=vcn}
+C {lab_pin.sym} 1220 300 0 1 {name=p40 lab=avdd}
+T {replica of the unit cascode at the unit current density} 1670 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=M5 l=2u w=156u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 1 {name=p41 lab=vcn}
+C {lab_pin.sym} 1580 300 0 0 {name=p42 lab=vcn}
+C {lab_pin.sym} 1620 330 0 1 {name=p43 lab=tri}
+C {lab_pin.sym} 1620 300 0 1 {name=p44 lab=vss}
+T {triode, holds M1 and M1R near 1.5 VDSat} 2070 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=M6 l=3.5u w=15.6u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 1 {name=p45 lab=tri}
+C {lab_pin.sym} 1980 300 0 0 {name=p46 lab=vcn}
+C {lab_pin.sym} 2020 330 0 1 {name=p47 lab=vss}
+C {lab_pin.sym} 2020 300 0 1 {name=p48 lab=vss}
+T {MOS capacitors, 72 pF on vcn against the kick of the segment nodes} 70 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=CCN0 l=30u w=150u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=p49 lab=vss}
+C {lab_pin.sym} -20 600 0 0 {name=p50 lab=vcn}
+C {lab_pin.sym} 20 630 0 1 {name=p51 lab=vss}
+C {lab_pin.sym} 20 600 0 1 {name=p52 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=CCN1 l=30u w=150u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=p53 lab=vss}
+C {lab_pin.sym} 380 600 0 0 {name=p54 lab=vcn}
+C {lab_pin.sym} 420 630 0 1 {name=p55 lab=vss}
+C {lab_pin.sym} 420 600 0 1 {name=p56 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=CCN2 l=30u w=150u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 1 {name=p57 lab=vss}
+C {lab_pin.sym} 780 600 0 0 {name=p58 lab=vcn}
+C {lab_pin.sym} 820 630 0 1 {name=p59 lab=vss}
+C {lab_pin.sym} 820 600 0 1 {name=p60 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=CCN3 l=30u w=150u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=p61 lab=vss}
+C {lab_pin.sym} 1180 600 0 0 {name=p62 lab=vcn}
+C {lab_pin.sym} 1220 630 0 1 {name=p63 lab=vss}
+C {lab_pin.sym} 1220 600 0 1 {name=p64 lab=vss}
+T {stu is high until vcn passes about 0.6 V with dvdd present} 1670 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 600 0 0 {name=MU1 l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 1 {name=p65 lab=avdd}
+C {lab_pin.sym} 1580 600 0 0 {name=p66 lab=vss}
+C {lab_pin.sym} 1620 630 0 1 {name=p67 lab=stu}
+C {lab_pin.sym} 1620 600 0 1 {name=p68 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MU2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 1 {name=p69 lab=stu}
+C {lab_pin.sym} 1980 600 0 0 {name=p70 lab=vcn}
+C {lab_pin.sym} 2020 630 0 1 {name=p71 lab=ready}
+C {lab_pin.sym} 2020 600 0 1 {name=p72 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MU3 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=p73 lab=ready}
+C {lab_pin.sym} -20 900 0 0 {name=p74 lab=dvdd}
+C {lab_pin.sym} 20 930 0 1 {name=p75 lab=vss}
+C {lab_pin.sym} 20 900 0 1 {name=p76 lab=vss}
+T {holds the gate line at 0 V while stu is high, so it starts again under a settled vcn} 470 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MPD l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=p77 lab=iref}
+C {lab_pin.sym} 380 900 0 0 {name=p78 lab=stu}
+C {lab_pin.sym} 420 930 0 1 {name=p79 lab=vss}
+C {lab_pin.sym} 420 900 0 1 {name=p80 lab=vss}
+T {keeps midr defined while M1R and M2R are both off} 870 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MPM l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 870 0 1 {name=p81 lab=midr}
+C {lab_pin.sym} 780 900 0 0 {name=p82 lab=stu}
+C {lab_pin.sym} 820 930 0 1 {name=p83 lab=vss}
+C {lab_pin.sym} 820 900 0 1 {name=p84 lab=vss}
+T {stu2 trips 0.13 to 0.2 V below the final vcn} 1270 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MU4 l=40u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=p85 lab=avdd}
+C {lab_pin.sym} 1180 900 0 0 {name=p86 lab=vss}
+C {lab_pin.sym} 1220 930 0 1 {name=p87 lab=stu2}
+C {lab_pin.sym} 1220 900 0 1 {name=p88 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 900 0 0 {name=MU5 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 870 0 1 {name=p89 lab=stu2}
+C {lab_pin.sym} 1580 900 0 0 {name=p90 lab=vcn}
+C {lab_pin.sym} 1620 930 0 1 {name=p91 lab=vss}
+C {lab_pin.sym} 1620 900 0 1 {name=p92 lab=vss}
+T {three times the mirror input into the switch rail} 2070 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 900 0 0 {name=M8 l=4u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 870 0 1 {name=p93 lab=avdd}
+C {lab_pin.sym} 1980 900 0 0 {name=p94 lab=pg}
+C {lab_pin.sym} 2020 930 0 1 {name=p95 lab=vsw}
+C {lab_pin.sym} 2020 900 0 1 {name=p96 lab=avdd}
+T {replica of the steering switch at the segment current density} 70 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MS l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=p97 lab=vsw}
+C {lab_pin.sym} -20 1200 0 0 {name=p98 lab=vsw}
+C {lab_pin.sym} 20 1230 0 1 {name=p99 lab=sref}
+C {lab_pin.sym} 20 1200 0 1 {name=p100 lab=vss}
+T {LV follower, sets the segment node level to vcn less one LV Vgs, 0.55 to 0.6 V} 470 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MF l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=p101 lab=dvdd}
+C {lab_pin.sym} 380 1200 0 0 {name=p102 lab=vcn}
+C {lab_pin.sym} 420 1230 0 1 {name=p103 lab=sref}
+C {lab_pin.sym} 420 1200 0 1 {name=p104 lab=vss}
+T {ten units of sink under the replica, more than M8 gives} 870 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=M9 l=5u w=150u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 1 {name=p105 lab=sref}
+C {lab_pin.sym} 780 1200 0 0 {name=p106 lab=vbn}
+C {lab_pin.sym} 820 1230 0 1 {name=p107 lab=vss}
+C {lab_pin.sym} 820 1200 0 1 {name=p108 lab=vss}
+T {four MIM devices of 75 um by 75 um, 34 pF on the switch rail} 1270 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CSW0 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 1 {name=p109 lab=vsw}
+C {lab_pin.sym} 1200 1230 0 1 {name=p110 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CSW1 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1170 0 1 {name=p111 lab=vsw}
+C {lab_pin.sym} 1600 1230 0 1 {name=p112 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2000 1200 0 0 {name=CSW2 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1170 0 1 {name=p113 lab=vsw}
+C {lab_pin.sym} 2000 1230 0 1 {name=p114 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=CSW3 model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1470 0 1 {name=p115 lab=vsw}
+C {lab_pin.sym} 0 1530 0 1 {name=p116 lab=vss}
+C {iopin.sym} -300 -100 0 0 {name=p117 lab=iref}
+C {iopin.sym} -300 -80 0 0 {name=p118 lab=vbn}
+C {iopin.sym} -300 -60 0 0 {name=p119 lab=vcn}
+C {iopin.sym} -300 -40 0 0 {name=p120 lab=vsw}
+C {iopin.sym} -300 -20 0 0 {name=p121 lab=avdd}
+C {iopin.sym} -300 0 0 0 {name=p122 lab=dvdd}
+C {iopin.sym} -300 20 0 0 {name=p123 lab=vss}
