@@ -93,8 +93,9 @@ check: all test rules signoff
 # doc/crossings_table.rst, failures too.
 CROSSING_BENCHES ?= refloop driver overlap compliance startup settling
 CROSSINGS ?=
+CROSSING_JOBS ?= 2
 crossings: all
-	tclsh scripts/crossings.tcl $(if $(CROSSINGS),-corners "$(CROSSINGS)") crossings/astutesink.toml build/crossings \
+	tclsh scripts/crossings.tcl -jobs $(CROSSING_JOBS) $(if $(CROSSINGS),-corners "$(CROSSINGS)") crossings/astutesink.toml build/crossings \
 	  $(CROSSING_BENCHES); status=$$?; \
 	tclsh scripts/crossings_table.tcl build/crossings doc/crossings_table.rst && exit $$status
 

@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, from three sides: ordinary operation, limits and mode changes, and
-budgets. A second reading of the plan and the specification added one case on the steering switches. The table keeps
-each case that held for the plan, with what was done about it and the row or run that covers it now. Figures come from
-`signoff sim signoff/astutesink.toml BENCH --corner CORNER` on the schematics, unless the row says otherwise.
+budgets. A second reading of the plan and the specification added one case on the steering switches. The first cut
+(every block at transistor level, every built row met on schematics) was then reviewed by reading its netlists and the
+waveforms of a clean-clone CI run, which gave cases F1 to F7. The table keeps each case that held, with what was done
+about it and the row or run that covers it now. Figures of R1 to S2 come from `signoff sim signoff/astutesink.toml
+BENCH --corner CORNER` on the schematics of the first cut. Figures of F1 to F7 come from run C4 of the README, with
+the array extracted from its layout, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -100,3 +103,62 @@ each case that held for the plan, with what was done about it and the row or run
        current; vsw comes from the same mirror as vcn, so it has no zero-current state while iref flows; while vsw is
        low both switches are off, as in R10.
      - Row codes at every corner (0.392 LSB at tt), rows compliance and startup.
+   * - F1
+     - Start-up overshoots by up to 6 times full scale. In the startup bench (code 255, out at 1.5 V) the out current
+       peaked at 2.4 to 6.4 mA in every supply order at every corner, 1.5 to 2.8 nC above final. vcn came from a copy
+       of vbn, so M2R had no gate drive while the gate line charged and vbn rose to 0.90 V against 0.737 V final.
+     - high
+     - vcn and vsw no longer wait for vbn. A keep-alive sink and a start current on the bias mirror raise them with
+       avdd, and a flag (stu) holds the reference node and midr at 0 V until vcn has passed about 0.6 V with dvdd
+       present. The gate line then charges from zero under a settled vcn and with every driver defined, so no unit
+       ever leaves triode under a full vbn. The note on the start-up overshoot keeps the three attempts that fell short.
+       The out current peaks at PEAK_C4 times final, and start-up takes at most STARTUP_C4 us.
+     - Own row startup_peak (at most 1.1 times final, every order, every corner) and row startup.
+   * - F2
+     - The codes row took its line from the sample right after the step from 0 to 255, while a bias tail of about
+       0.2 LSB was still there. Each change of segment stepped the segment nodes by 44 mV (the short switch's Vgs
+       follows its drain) plus the droop of vsw, and the step reached vcn through the cascodes' gate-drain capacitance.
+     - medium
+     - Switches 1 um long, scaled with their segment, so a node moves by about 15 mV. vcn carries 72 pF of MOS
+       capacitors and is fed three times the mirror current (time constant under 0.65 us), vsw has 34 pF. The codes
+       bench takes its line from code 0 before the step and from code 255 held 4 us. The extracted array added 220 fF
+       from the segment lines to vbn, which read 0.22 LSB of tail at tt, so the gate lines are shielded in the layout.
+       fs_tail reads at most FSTAIL_C4 LSB.
+     - Own row fs_tail (at most 0.1 LSB, every corner), from the codes runs; row codes.
+   * - F3
+     - With out at 0.8 V an on switch left saturation and its segment node followed out, 150 to 240 mV below its
+       level in dump. The codes sequence read 1.04 LSB at tt, over its limit.
+     - high
+     - The segment node level is set to vcn less one LV Vgs (0.53 to 0.58 V over the corners) by a replica of the
+       switch on an LV follower from dvdd, which tracks what the unit stack needs, and every switch is 0.75 um wide
+       for each unit of its segment, so all nodes sit at that level. codes_low reads at most CODESLOW_C4 LSB.
+     - Own row codes_low (the codes sequence with out at 0.8 V, at most 1 LSB, every corner).
+   * - F4
+     - A capacitance-only extraction cannot see the vss drop between the reference and the array, where 1 mV moves
+       full scale by about 1 %.
+     - medium
+     - vss is drawn as a mesh (TopMetal1 columns over Metal5 rows and the Metal1 ties of every unit, with a TopMetal1
+       bar below the array), and ref_bias is to join it at a sense point, the vss pin in the middle of that bar.
+       scripts/vss_drop.tcl solves the drawn mesh with the kit's sheet and via resistances (Magic's extraction file)
+       and 4 uA in each of the 256 live units. The worst drop is VSSWORST uV with typical and VSSHIGH uV with high
+       resistance, which lowers full scale by VSSFS % against the reference.
+     - Run V1 of the README (`make vss-drop`) and the tcltest cases of the script.
+   * - F5
+     - The vsw capacitor was one 100 um by 100 um cap_cmim, against 5,625 um2 for one MIM device (MIM.g).
+     - low
+     - Four cap_cmim devices of 75 um by 75 um, 34 pF in all. ref_bias is not drawn yet, so the kit's DRC has not
+       judged it.
+     - The netlist of ref_bias, and the settling and codes rows that use the capacitor.
+   * - F6
+     - The driver bench stood an ideal 64 uA source in for the array.
+     - low
+     - The driver loads a 16-unit switch pair whose segment is 16 unit_sink instances on the bench's ref_bias.
+     - Own row driver_flip.
+   * - F7
+     - The settling finals came from the same waveform 0.95 us after each step, while bias tails of hundreds of
+       nanoseconds could still be there.
+     - low
+     - Full scale is held 4 us, more than five time constants of the slowest bias node (the reference loop, 0.75 us
+       at ss_hot; vcn and vsw settle within 0.65 us). Code 0 steers every unit to dump, so its level is the supply
+       through the load and is taken before the step up, in the state held since the operating point.
+     - Rows settle_up and settle_down.

@@ -9,7 +9,7 @@ set centre 6.6
 set m1_y 5.6               ;# origin of the generated M1
 set m2_y 15.7              ;# origin of the generated M2
 set source_offset 5.38     ;# M1 outer diffusions, the unit's source, either side of the centre
-set vbn_line {9.8 10.2}    ;# metal2
+set vbn_line {9.45 9.75}   ;# metal2, kept clear of M2's drain
 set vcn_line {21.15 21.55} ;# metal2
 set stub_y 18.25           ;# drain stub, metal5
 set riser_x 9.6            ;# drain riser from metal3 to metal5
@@ -17,6 +17,9 @@ set track_first 0.6        ;# segment tracks on metal4
 set track_pitch 0.6
 set tracks 9
 set margin 0.06            ;# metal beyond every via area
+set shield {0.12 13.08}    ;# metal3 sheet on vss under the segment tracks
+set shield_top 22.1
+set shield_space 0.24      ;# to other metal3, for the wide-line rule
 
 # VSS MESH, UM
 set tie_metal {0.2 0.8}    ;# metal1 over the substrate tie

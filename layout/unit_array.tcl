@@ -119,7 +119,7 @@ proc draw_device {name instance parameters x y} {
 
 proc draw_unit {} {
     global pitch_x pitch_y centre m1_y m2_y source_offset vbn_line vcn_line stub_y riser_x track_first topmetal
-    global m1_parameters m2_parameters
+    global m1_parameters m2_parameters shield shield_top shield_space stack_cut margin
     load unit_sink -silent
     draw_device unit_sink_m1 M1 $m1_parameters $centre $m1_y
     draw_device unit_sink_m2 M2 $m2_parameters $centre $m2_y
@@ -155,6 +155,28 @@ proc draw_unit {} {
     via_at via3 $riser_x $stub_y
     via_at via4 $riser_x $stub_y
     rect m5 [expr {$track_first - 0.3}] [expr {$stub_y - 0.25}] [expr {$riser_x + 0.25}] [expr {$stub_y + 0.25}]
+
+    # Shield under the segment tracks
+    # The fringe of a track reaches gates and gate lines several um away, so the sheet spans the unit and stops
+    # only around the mid node, the drain stub and its riser. It joins vss at the tie's stack alone, which leaves
+    # it out of the path of the units' current.
+    lassign $shield left right
+    set bottom [expr {[lindex $stack_cut 0] - $margin}]
+    set mid_left [expr {$c - 0.21 - $shield_space}]
+    set mid_right [expr {$c + 0.21 + $shield_space}]
+    set mid_low [expr {$m1_y + 2.94 - $shield_space}]
+    set mid_high [expr {$m2_y - 4.14 + $shield_space}]
+    set stub_left [expr {$c - 2.59 - $shield_space}]
+    set stub_right [expr {$riser_x + 0.21 + $shield_space}]
+    set stub_low [expr {$stub_y - 0.21 - $shield_space}]
+    set stub_high [expr {$stub_y + 0.21 + $shield_space}]
+    rect m3 $left $bottom $right $mid_low
+    rect m3 $left $mid_low $mid_left $mid_high
+    rect m3 $mid_right $mid_low $right $mid_high
+    rect m3 $left $mid_high $right $stub_low
+    rect m3 $left $stub_low $stub_left $stub_high
+    rect m3 $stub_right $stub_low $right $stub_high
+    rect m3 $left $stub_high $right $shield_top
 }
 
 # ARRAY
