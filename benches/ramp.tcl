@@ -41,7 +41,7 @@ foreach range $parts {
         {*}[stimulus::code_lines $codes] \
         ".control" \
         "save i(vout)" \
-        "tran 1n [stimulus::format_time [stimulus::edge [llength $codes]]] 0 5n" \
+        "tran 1n [stimulus::format_time [stimulus::edge [llength $codes]]] 0 2n" \
         "let sink = -i(vout)" \
         "set wr_singlescale" \
         "set wr_vecnames" \

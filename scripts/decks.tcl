@@ -49,7 +49,7 @@ write_deck [file join $folder settling.sp] "settling: code 0 to 255 and back at 
     "" \
     ".control" \
     "save v(out)" \
-    "tran 1n [ns [llength $codes]] 0 5n" \
+    "tran 1n [ns [llength $codes]] 0 2n" \
     "set wr_singlescale" \
     "set wr_vecnames" \
     "wrdata settling.txt v(out)" \
@@ -64,7 +64,7 @@ for {set index 0} {$index < 14} {incr index} {
 write_deck [file join $folder power.sp] "power: codes alternating 0 and 255 at 10 MHz, out held at 1.5 V" $codes [list \
     "vout out 0 1.5" \
     "" \
-    ".tran 1n [ns 13] 0 5n" \
+    ".tran 1n [ns 13] 0 2n" \
     ".meas tran iavdd avg i(vavdd) from=[ns 3] to=[ns 13]" \
     ".meas tran idvdd avg i(vdvdd) from=[ns 3] to=[ns 13]" \
     ".meas tran avdd_uw param='-iavdd * vdd * 1e6'" \
@@ -84,7 +84,7 @@ foreach {name volts title} {
         "" \
         ".control" \
         "save i(vout)" \
-        "tran 1n [ns [llength $codes]] 0 5n" \
+        "tran 1n [ns [llength $codes]] 0 2n" \
         "let sink = -i(vout)" \
         "set wr_singlescale" \
         "set wr_vecnames" \

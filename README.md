@@ -9,11 +9,18 @@ The unit sources are low-swing cascode mirrors. A triode device in the bias gene
 that every bottom device sits at 1.5 VDSat, and the reference branch is a 5-finger replica of the 2-finger unit
 stack. The four MSBs drive fifteen thermometer segments of 16 units and the four LSBs drive binary segments of 8, 4,
 2 and 1 units. Each segment is steered to out or to dump by an NMOS pair whose gates swing from 0 V to vsw, a rail that
-the bias generator sets with a replica of the switch, so an on switch acts as a second cascode and the segment node
-hardly moves when the segment changes over.
+the bias generator sets with a replica of the switch on an LV follower from vcn. The segment node then sits at vcn
+less one LV Vgs (0.53 to 0.58 V over the corners), just above what the unit stack needs, and every switch is 0.75 um
+wide for each unit of its segment, so all segment nodes sit at that level and barely move when a segment changes over,
+even with out at 0.8 V.
 
-This is a first cut at transistor level. Every block is a schematic, no layout is drawn yet, and the wire loads are
-estimates.
+At power-up vcn and vsw come up with avdd, fed by a keep-alive sink and a start current on the bias mirror. Until vcn
+has passed about 0.6 V and dvdd is present, a start-up flag holds the reference node at 0 V, so the gate line always
+charges under a settled cascode gate and the out current rises to full scale without overshoot in any order of
+supplies and reference.
+
+The unit array with its dummy ring is drawn in Magic and every bench simulates it as extracted (capacitance only).
+ref_bias, the switches, the drivers and the logic are still schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -31,11 +38,11 @@ code[7:0], clk, rst_n
 | Block | View | Contents |
 |---|---|---|
 | unit_sink | xschem | M1 15u/5u (2 fingers) under cascode M2 20u/2u, 4 uA |
-| ref_bias | xschem | M1R/M2R with 5 fingers each, vcn generator (M5 diode over triode M6), vsw generator (switch replica over a diode, 100 um by 100 um MIM capacitor), iref clamp of three diodes |
-| steer_pair | xschem | two sg13_hv_nmos 5u/0.45u with a common source at the segment node |
+| ref_bias | xschem | M1R/M2R with 5 fingers each; bias mirror from a two-unit copy of vbn; vcn generator (M5 diode over triode M6) with 72 pF of MOS capacitors; vsw generator (switch replica on an LV follower from vcn) with four 75 um by 75 um MIM capacitors; keep-alive, start current and start-up flags; iref clamp of three diodes |
+| steer_pair | hand-written SPICE | two sg13_hv_nmos, 0.75 um wide for each unit of the segment and 1 um long, with a common source at the segment node |
 | ls_driver | xschem | LV inverter, HV input pair 10u/0.45u, latch PMOS 0.3u/1u, output inverters on vsw |
-| unit_array | SPICE typed out by `scripts/unit_array.tcl` from `array/assignment.txt` | 18 x 18 unit_sink, common centroid, dummy ring |
-| dac_core | hand-written SPICE | the analog blocks and their estimated wire loads |
+| unit_array | SPICE typed out by `scripts/unit_array.tcl`, layout drawn in Magic by `layout/unit_array.tcl`, both from `array/assignment.txt` | 18 x 18 unit_sink, common centroid, dummy ring, vss mesh, gate lines shielded from the segment lines |
+| dac_core | hand-written SPICE | the analog blocks and the estimated wire loads outside the array |
 | dac_logic | SystemVerilog, synthesised by Yosys to sg13g2_stdcell | 8 flip-flops with asynchronous reset, 4-to-15 decoder |
 | astutesink | hand-written SPICE | dac_logic and dac_core |
 
