@@ -148,6 +148,7 @@ dict for {right left} $aliases {
 set lines [list "* $module, synthesised to sg13g2_stdcell" \
     ".subckt $module [join $port_order] $power $ground"]
 set used_names {}
+set nets [dict create]
 foreach instance $instances {
     lassign $instance cell name connections
     if {![dict exists $cell_pins $cell]} {
@@ -178,6 +179,18 @@ foreach instance $instances {
         fail "instance $name ($cell) connects pins not in the cell: [dict keys $connections]"
     }
     lappend lines "$spice_name [join $nodes] $cell"
+    foreach node $nodes {
+        if {$node ne $power && $node ne $ground} {
+            dict set nets $node 1
+        }
+    }
+}
+
+# WIRE LOADS
+# Every net of the block gets 2 fF for its local route; the lines that leave it are loaded one level up. Without
+# them the cold corners stalled ngspice on a bare inverter node at a clock edge.
+foreach net [lsort [dict keys $nets]] {
+    lappend lines "xw_$net $net $ground cparasitic c=2f"
 }
 lappend lines ".ends $module"
 

@@ -51,7 +51,7 @@ code[7:0], clk, rst_n
 | Pin | Range | Function |
 |---|---|---|
 | avdd | 3.0 to 3.6 V | bias generator, drivers |
-| dvdd | 1.08 to 1.32 V | logic, driver inputs |
+| dvdd | 1.08 to 1.32 V | logic, driver inputs, the LV follower that sets the segment node level; the DAC waits for it at start-up |
 | vss | 0 V | one ground for both domains and the substrate |
 | iref | 10 uA into the pin | sets the full scale, 102 times the current that enters |
 | out | 0.8 to 2.7 V | sinks 16 T + B units of 4 uA |
@@ -130,10 +130,11 @@ Run alone in R1, the eight part-ramps took 5.3 CPU minutes each.
 
 ## Use
 
-`signoff`, the project's sign-off command, must be on the PATH, with ngspice, xschem, Yosys and the IHP SG13G2 kit
-under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
-failed item is on the pending list, which is the state of this first cut. On a fresh machine, `make setup` installs
-the Debian packages that the scripts use (tcl, tcllib, gnuplot) and creates `~/.xschem`.
+`signoff`, the project's sign-off command, must be on the PATH, with ngspice, xschem, Yosys, Magic, KLayout and the
+IHP SG13G2 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means
+that every failed item is on the pending list, which is the state of this design: the model, the logic's testbenches
+and flow and the datasheet are not built yet. On a fresh machine, `make setup` installs the Debian packages that the
+scripts use (tcl, tcllib, gnuplot) and creates `~/.xschem`.
 
 The main job, the clocked code ramp through the whole circuit at tt, which prints its smallest step and writes the
 transfer curve to `doc/transfer.png`:
@@ -142,26 +143,32 @@ transfer curve to `doc/transfer.png`:
 make setup ramp
 ```
 
-The tests: netlists, array, synthesis and decks built from source, the tcltest cases of the measurement code, and
-`signoff run` on every configuration in `signoff/`:
+The tests: netlists, array netlist and layout, synthesis and decks built from source, the tcltest cases of the
+measurement and layout scripts, the project's own LU.b and wide-line space check on the drawn array, and `signoff run`
+on every configuration in `signoff/`:
 
 ```
 make setup check
 ```
 
-`make bench-NAME CORNER=ss_cold` runs one bench at one corner while working. CI runs `.ci/run`, which installs make
-and then calls `make setup check`.
+`make bench-NAME CORNER=ss_cold` runs one bench at one corner while working. `make crossings` runs each block's
+shortest bench at the crossings of process, supply, temperature and passives that the locked corners do not hold,
+and writes `doc/crossings_table.rst` (see `doc/crossings.rst`). `make vss-drop` solves the drawn vss mesh. CI runs
+`.ci/run`, which installs make and then calls `make setup check`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells |
+| `xschem/` | leaf cells ref_bias, unit_sink and ls_driver |
 | `array/assignment.txt`, `scripts/unit_array.tcl`, `spice/unit_array.spice` | array assignment table, its netlist script and the generated netlist |
-| `spice/` | dac_core and astutesink |
+| `layout/` | the Magic script that draws the unit array from the same table, its dimensions, and the KLayout script of its picture |
+| `spice/` | steer_pair, dac_core and astutesink |
 | `rtl/` | dac_logic and its Yosys script; `scripts/verilog_spice.tcl` turns the netlist into SPICE |
 | `benches/` | ngspice decks, their Tcl post scripts and the ramp command; `scripts/decks.tcl` types out the clocked decks |
-| `tcl/` | measurement library and bench stimulus |
-| `tests/` | tcltest cases and their inputs |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and notes on design failures |
+| `tcl/` | measurement library, bench stimulus, GDS reader and writer, and the LU.b and wide-line space measurements |
+| `scripts/check_rules.tcl`, `scripts/vss_drop.tcl` | the rule check that `make rules` runs on the drawn array, and the vss drop of its mesh |
+| `crossings/`, `scripts/crossings.tcl`, `scripts/crossings_table.tcl` | the crossings configuration, its runner and the script that writes its table |
+| `tests/` | tcltest cases, their inputs, and the planted faults |
+| `signoff/` | sign-off configurations of the whole design and of the drawn array, the locked limits and the pending list |
+| `doc/` | design review table, crossings, notes on design failures and the plots |
