@@ -1,0 +1,88 @@
+Corner crossings
+================
+
+The locked corners tie each process to one supply and one temperature, with the slow corners at the low supplies and the fast one at the high supplies. The specification allows any combination within its supply and temperature ranges, so before the corners count as closed we run the shortest bench of each block once at the crossings that the locked corners do not hold. This run is made outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+   * - ref_bias
+     - refloop, startup
+   * - unit_sink and unit_array
+     - compliance
+   * - steer_pair
+     - overlap
+   * - ls_driver
+     - driver
+   * - whole circuit with dac_logic
+     - settling
+
+Crossings
+---------
+
+The crossings are the corners of crossings/astutesink.toml:
+
+- ss_cold_high and ff_hot_low reverse the pairing of the locked corners. Slow and cold silicon gets both high supplies, and fast and hot silicon both low ones.
+- sf and fs (slow NMOS with fast PMOS, and the reverse) run at -40 C and at 125 C with typical passives. Each runs at both low supplies (``_low``) and at the high avdd with the low dvdd (``_split``). The split supply is the driver's case of a weak input pair against a strong latch. The low one leaves the least headroom to the PMOS mirror of the bias generator and to the driver's pull-ups, and the driver's flip time turned out longer there, so both are kept.
+- ss_cold_bcs and ff_hot_wcs put best-case passives under slow transistors and worst-case ones under fast transistors. Each keeps the temperature and supplies of a locked corner (ss_cold and ff_hot), so a change against that corner comes from the passives. The design's passives are the four MIM capacitors on the switch rail and the kit's cparasitic wire loads, which both follow the cap corner. The capacitors on vcn are MOS devices and follow the transistors. No kit resistor or HBT is used, so res and hbt move nothing.
+
+The first table of the results is read back from the decks that ran, and shows the model sections that each crossing loaded. The kit has no skewed diode corner, so sf and fs load the typical diode models.
+
+Running
+-------
+
+``make crossings`` builds everything, runs every bench at every crossing two runs at a time with one ngspice thread each, and writes the tables below to doc/crossings_table.rst. CROSSING_BENCHES and CROSSINGS narrow the run (for example ``make crossings CROSSING_BENCHES="refloop driver"``), and the tables then hold only those runs.
+
+The configuration includes the main configuration whole, so every bench, row and limit is the one that sign-off judges. It keeps the name astutesink, and each run therefore writes to its own folder under build/crossings. The driver row holds vdd at 3.6 V with its own ``at``, which would override the crossing's supply, so each run sets vdd back to its crossing's value.
+
+The verdicts are signoff's own. A run that misses a row, stops on an ngspice error or times out is listed as failed with what it printed, and the target fails once the tables are written. A block that misses a row at a crossing is mended and the case kept as a row of the main configuration, or listed in signoff/pending.
+
+Findings
+--------
+
+Run X1 (``make crossings CROSSING_JOBS=8`` at commit 162e400, 72 runs at 12 crossings) passed every row at every
+crossing. The worst figure of each bench over the crossings was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Range over the crossings
+     - Limit
+   * - refloop
+     - phase margin
+     - 88.3 to 88.8 deg
+     - at least 45 deg
+   * - driver
+     - flip time
+     - 1.55 to 2.72 ns
+     - at most 5 ns
+   * - overlap
+     - error charge
+     - 0.0003 to 0.0009 pC
+     - at most 0.1 pC
+   * - compliance
+     - full-scale change
+     - 0.018 to 0.032 LSB
+     - at most 0.5 LSB
+   * - startup
+     - settling, and peak against final
+     - 6.4 to 7.4 us, 1.0000 to 1.0001
+     - at most 20 us, at most 1.1
+   * - settling
+     - step up, step down
+     - 132.5 to 134.7 ns, 132.8 to 133.8 ns
+     - at most 500 ns
+
+Two earlier runs of the same set, on the way to commit 162e400, stopped the settling bench at sf, -40 C on a node of the
+logic at a clock edge ("Timestep too small"), once at avdd 3.0 V and once at 3.6 V. The logic netlist had no wire
+loads; it now has them, and the case is kept in the note on the logic node stall. No block stopped working or missed
+a row at a crossing, so no row was added to the main configuration for the crossings.
+
+Results
+-------
+
+.. include:: crossings_table.rst
