@@ -78,8 +78,16 @@ rules: $(LAYOUT)
 $(addprefix bench-,$(BENCHES)): bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
+# The configurations run side by side, each into its own log, which is printed in full when both are done.
 signoff: all
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status) & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "signoff run $$config"; cat build/signoff-$$name.log; \
+	  [ "$$(cat build/signoff-$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 # MAIN FUNCTION: THE CODE RAMP AT TYPICAL, WITH ITS TRANSFER CURVE
 ramp: all

@@ -1,5 +1,5 @@
-# Clocked ramp through all 256 codes, run as eight part-ramps from reset side by side. Each part overlaps the next
-# by one code, so every step is measured inside one run. Eight parts keep each run near six minutes of one core.
+# Clocked ramp through all 256 codes, run as eight part-ramps from reset. Each part overlaps the next by one code, so
+# every step is measured inside one run. Eight parts keep each run near six minutes of one core.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
@@ -54,20 +54,12 @@ foreach range $parts {
     incr number
 }
 
-# ALL PARTS SIDE BY SIDE
+# PARTS FOUR AT A TIME
+# The ramp shares the machine with the other benches of a sign-off run, so it takes half of the cores.
 set script [string map [list FOLDER $folder] {
     cd "FOLDER"
-    status=0
-    for deck in part*.sp; do
-        deck=${deck%.sp}
-        rm -f $deck.txt
-        stdbuf -oL ngspice -b $deck.sp > $deck.log 2>&1 &
-        pids="$pids $!"
-    done
-    for pid in $pids; do
-        wait $pid || status=1
-    done
-    exit $status
+    rm -f part*.txt
+    ls part*.sp | sed 's/\.sp$//' | xargs -P 4 -I{} sh -c 'stdbuf -oL ngspice -b {}.sp > {}.log 2>&1'
 }]
 if {[catch {exec bash -c $script >@ stdout 2>@ stderr}]} {
     error "a part-ramp simulation failed; see part*.log in $folder"

@@ -40,7 +40,7 @@ proc ns {index {offset 0}} {
 # SETTLING
 # Code 255 is held, so the step up settles to a level free of bias tails. Code 0 carries no unit current, so one
 # microsecond shows the step down; its final level is the one before the step up.
-set codes [concat [lrepeat $stimulus::settle_up_edge 0] [lrepeat $stimulus::hold 255] [lrepeat 10 0]]
+set codes [concat [lrepeat $stimulus::settle_up_edge 0] [lrepeat $stimulus::settle_hold 255] [lrepeat 10 0]]
 write_deck [file join $folder settling.sp] "settling: code 0 to 255 and back at 10 MHz into 1 kohm and 20 pF" $codes [list \
     "* LOAD" \
     "vload load 0 {vdd}" \

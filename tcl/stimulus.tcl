@@ -7,9 +7,10 @@ namespace eval stimulus {
     # Two cycles of code 0 after reset come before every sequence.
     variable lead 2
 
-    # A held code lasts 4 us, more than five time constants of the slowest bias node (the reference loop, 0.75 us at
-    # ss_hot), so its last 25 ns carry no bias tail.
-    variable hold 40
+    # Full scale is held 3 us in the code sequences and 4 us in the settling run, which is more than five time
+    # constants of the slowest bias node (the reference loop, 0.75 us at ss_hot).
+    variable hold 30
+    variable settle_hold 40
     variable settle_up_edge 2
     variable settle_down_edge 42
     variable codes_sequence {0 1 2 4 8 16 32 64 128 254 253 251 247 239 223 191 127 48 80 96 112 144 160 176 192 208 224 240 15 255}
