@@ -12,7 +12,7 @@ LOGIC := build/logic/dac_logic.spice
 LAYOUT := build/layout/unit_array.gds
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-.PHONY: all setup netlists array layout synth decks test rules check signoff ramp crossings vss-drop clean
+.PHONY: all setup netlists array layout synth decks test rules check signoff ramp linearity-full crossings vss-drop clean
 BENCHES := linearity compliance settling power ramp codes codes_low refloop startup driver overlap op
 
 all: netlists array layout synth decks
@@ -95,6 +95,13 @@ ramp: all
 	tclsh scripts/plot_transfer.tcl build/signoff/astutesink.sim.ramp/spec/ramp/tt/ramp.txt doc/transfer.png
 
 check: all test rules signoff
+
+# ALL 256 CODES SWEPT ONE AFTER ANOTHER, OUTSIDE CI
+# The linearity row's bench measures 20 codes and builds the rest from its segment currents; this sweeps every code at
+# the same corners and samples, for comparison.
+LINEARITY_JOBS ?= 8
+linearity-full: all
+	signoff sim full/astutesink.toml linearity_full -j $(LINEARITY_JOBS) --out build/linearity_full
 
 # CORNER CROSSINGS, OUTSIDE CI
 # Each block's shortest bench once at the crossings that the locked corners do not hold; the table goes into

@@ -1,4 +1,8 @@
-linearity: all 256 codes in one DC sweep through the drivers, out held at 1.5 V
+linearity: 20 codes in one DC sweep through the drivers, each steering one more segment to out, out held at 1.5 V
+* The sweep runs 0, 1, 3, 7, 15, then 31 to 255 in steps of 16, so each step turns on one more segment and none off.
+* In DC, with out and dump held by sources and the array extracted without resistance, a segment's current into out
+* does not depend on the other segments, and the post script builds all 256 codes from these 20
+* (benches/linearity_full.sp sweeps all 256; `make linearity-full`).
 .include ../spice/unit_array.spice
 .include ../spice/dac_core.spice
 
@@ -17,8 +21,9 @@ cref iref_src 0 1p
 vref_meter iref_src iref_pin 0
 
 * CODE LINES
-* One swept value sets all 19 driver inputs, each through 50 ohm.
-vcode code 0 0
+* The swept step number sets the code, and the code sets all 19 driver inputs, each through 50 ohm.
+vstep step 0 0
+bcode code 0 v = v(step) < 4.5 ? pow(2, floor(v(step) + 0.5)) - 1 : 15 + 16 * (floor(v(step) + 0.5) - 4)
 bt15 t15_src 0 v = {vddl} * (v(code) > 239.5 ? 1 : 0)
 bt14 t14_src 0 v = {vddl} * (v(code) > 223.5 ? 1 : 0)
 bt13 t13_src 0 v = {vddl} * (v(code) > 207.5 ? 1 : 0)
@@ -59,11 +64,12 @@ rb1 b1_src b1 50
 rb0 b0_src b0 50
 
 .control
-save i(vout) i(vref_meter)
-dc vcode 0 255 1
+save i(vout) i(vref_meter) v(code)
+dc vstep 0 19 1
+let dac_code = v(code)
 let sink = -i(vout)
 let reference = i(vref_meter)
 set wr_singlescale
 set wr_vecnames
-wrdata linearity.txt sink reference
+wrdata linearity.txt dac_code sink reference
 .endc

@@ -140,8 +140,8 @@ the array extracted from its layout, unless the row says otherwise.
      - vss is drawn as a mesh (TopMetal1 columns over Metal5 rows and the Metal1 ties of every unit, with a TopMetal1
        bar below the array), and ref_bias is to join it at a sense point, the vss pin in the middle of that bar.
        scripts/vss_drop.tcl solves the drawn mesh with the kit's sheet and via resistances (Magic's extraction file)
-       and 4 uA in each of the 256 live units. The worst drop is VSSWORST uV with typical and VSSHIGH uV with high
-       resistance, which lowers full scale by VSSFS % against the reference.
+       and 4 uA in each of the 256 live units. The worst drop is 61.2 uV with typical and 84.2 uV with high
+       resistance (mean 52.3 and 74.2 uV), which lowers full scale by 0.051 and 0.072 % against the reference.
      - Run V1 of the README (`make vss-drop`) and the tcltest cases of the script.
    * - F5
      - The vsw capacitor was one 100 um by 100 um cap_cmim, against 5,625 um2 for one MIM device (MIM.g).

@@ -128,6 +128,78 @@ proc measure::min_step {values} {
 }
 
 # STATIC LINEARITY
+# The segments that steer to out at a code: t1 to t15 from the thermometer of code[7:4], b0 to b3 from code[3:0].
+proc measure::Segments {code} {
+    set on {}
+    for {set j 1} {$j <= ($code >> 4)} {incr j} {
+        lappend on t$j
+    }
+    for {set k 0} {$k < 4} {incr k} {
+        if {($code >> $k) & 1} {
+            lappend on b$k
+        }
+    }
+    return $on
+}
+
+# Every code's current from codes that each steer one more segment to out than the one before, starting at code 0.
+# This holds where each segment's current into out does not depend on what the other segments do, as in DC with out
+# and dump held by sources.
+proc measure::segment_codes {codes currents} {
+    CheckNumbers segment_codes currents $currents 2
+    if {[llength $codes] != [llength $currents]} {
+        Fail segment_codes "[llength $codes] codes against [llength $currents] currents"
+    }
+    set previous {}
+    set index 0
+    foreach code $codes current $currents {
+        if {![string is integer -strict $code] || $code < 0 || $code > 255} {
+            Fail segment_codes "code '$code' is not an integer from 0 to 255"
+        }
+        if {$index == 0} {
+            if {$code != 0} {
+                Fail segment_codes "the first code is $code, not 0"
+            }
+            set zero $current
+        } else {
+            set before [Segments $previous]
+            set after [Segments $code]
+            set added {}
+            foreach segment $after {
+                if {$segment ni $before} {
+                    lappend added $segment
+                }
+            }
+            foreach segment $before {
+                if {$segment ni $after} {
+                    Fail segment_codes "code $code turns segment $segment back off"
+                }
+            }
+            if {[llength $added] != 1} {
+                Fail segment_codes "code $code adds [llength $added] segments to code $previous, not one"
+            }
+            dict set segment_current [lindex $added 0] [expr {$current - $previous_current}]
+        }
+        set previous $code
+        set previous_current $current
+        incr index
+    }
+    foreach segment [Segments 255] {
+        if {![dict exists $segment_current $segment]} {
+            Fail segment_codes "no code measures segment $segment"
+        }
+    }
+    set result {}
+    for {set code 0} {$code < 256} {incr code} {
+        set total $zero
+        foreach segment [Segments $code] {
+            set total [expr {$total + [dict get $segment_current $segment]}]
+        }
+        lappend result $total
+    }
+    return $result
+}
+
 proc measure::endpoint_fit {currents} {
     CheckNumbers endpoint_fit currents $currents 3
     set count [llength $currents]

@@ -313,4 +313,76 @@ test first_crossing-2.1 {level never reached} -body {
     measure::first_crossing {0 1 2} {0 1 2} 3
 } -returnCodes error -result {measure::first_crossing: values never reach 3}
 
+# SEGMENT_CODES
+# A DAC whose segments carry known currents: t1 to t15 carry 64 uA plus j nA, b0 to b3 carry 4 uA times 2^k plus
+# k times 10 nA, and code 0 leaves 1 pA. The codes that add one segment at a time are 0, 1, 3, 7, 15, 31, ..., 255.
+proc segment_dac {code} {
+    set current 1e-12
+    for {set j 1} {$j <= ($code >> 4)} {incr j} {
+        set current [expr {$current + 64e-6 + $j * 1e-9}]
+    }
+    for {set k 0} {$k < 4} {incr k} {
+        if {($code >> $k) & 1} {
+            set current [expr {$current + 4e-6 * (1 << $k) + $k * 10e-9}]
+        }
+    }
+    return $current
+}
+proc ladder_codes {} {
+    set codes {0 1 3 7 15}
+    for {set j 1} {$j < 16} {incr j} {
+        lappend codes [expr {15 + 16 * $j}]
+    }
+    return $codes
+}
+proc ladder_currents {codes} {
+    lmap code $codes {segment_dac $code}
+}
+proc all_codes {} {
+    set all {}
+    for {set code 0} {$code < 256} {incr code} {
+        lappend all [segment_dac $code]
+    }
+    return $all
+}
+
+test segment_codes-1.1 {all 256 codes from the 20 ladder codes} -body {
+    set codes [ladder_codes]
+    measure::segment_codes $codes [ladder_currents $codes]
+} -match close -result [all_codes]
+
+test segment_codes-1.2 {the ladder may run in another order of segments} -body {
+    set codes {0 16 17 19 23 31 47 63 79 95 111 127 143 159 175 191 207 223 239 255}
+    lindex [measure::segment_codes $codes [ladder_currents $codes]] 128
+} -match close -result [segment_dac 128]
+
+test segment_codes-2.1 {first code not 0} -body {
+    measure::segment_codes {1 3} {4e-6 12e-6}
+} -returnCodes error -result {measure::segment_codes: the first code is 1, not 0}
+
+test segment_codes-2.2 {a step that adds two segments} -body {
+    measure::segment_codes {0 3} {0 12e-6}
+} -returnCodes error -result {measure::segment_codes: code 3 adds 2 segments to code 0, not one}
+
+test segment_codes-2.3 {a step that turns a segment off} -body {
+    measure::segment_codes {0 1 2} {0 4e-6 8e-6}
+} -returnCodes error -result {measure::segment_codes: code 2 turns segment b0 back off}
+
+test segment_codes-2.4 {a segment that no code measures} -body {
+    set codes [lrange [ladder_codes] 0 end-1]
+    measure::segment_codes $codes [ladder_currents $codes]
+} -returnCodes error -result {measure::segment_codes: no code measures segment t15}
+
+test segment_codes-2.5 {codes and currents of different lengths} -body {
+    measure::segment_codes {0 1 3} {0 4e-6}
+} -returnCodes error -result {measure::segment_codes: 3 codes against 2 currents}
+
+test segment_codes-2.6 {a code that is not an integer} -body {
+    measure::segment_codes {0 1.5} {0 4e-6}
+} -returnCodes error -result {measure::segment_codes: code '1.5' is not an integer from 0 to 255}
+
+test segment_codes-2.7 {a current that is not a number} -body {
+    measure::segment_codes {0 1} {0 nan}
+} -returnCodes error -result {measure::segment_codes: currents entry 1 is 'nan', not a finite number}
+
 cleanupTests

@@ -153,7 +153,9 @@ make setup check
 
 `make bench-NAME CORNER=ss_cold` runs one bench at one corner while working. `make crossings` runs each block's
 shortest bench at the crossings of process, supply, temperature and passives that the locked corners do not hold,
-and writes `doc/crossings_table.rst` (see `doc/crossings.rst`). `make vss-drop` solves the drawn vss mesh. CI runs
+and writes `doc/crossings_table.rst` (see `doc/crossings.rst`). `make vss-drop` solves the drawn vss mesh.
+`make linearity-full` sweeps all 256 codes one after another at the linearity row's corners and samples, where the
+row's own bench measures 20 codes and builds the rest from the segment currents. CI runs
 `.ci/run`, which installs make and then calls `make setup check`.
 
 ## Files
@@ -169,6 +171,7 @@ and writes `doc/crossings_table.rst` (see `doc/crossings.rst`). `make vss-drop` 
 | `tcl/` | measurement library, bench stimulus, GDS reader and writer, and the LU.b and wide-line space measurements |
 | `scripts/check_rules.tcl`, `scripts/vss_drop.tcl` | the rule check that `make rules` runs on the drawn array, and the vss drop of its mesh |
 | `crossings/`, `scripts/crossings.tcl`, `scripts/crossings_table.tcl` | the crossings configuration, its runner and the script that writes its table |
+| `full/` | the configuration of the 256-code linearity sweep, outside CI |
 | `tests/` | tcltest cases, their inputs, and the planted faults |
 | `signoff/` | sign-off configurations of the whole design and of the drawn array, the locked limits and the pending list |
 | `doc/` | design review table, crossings, notes on design failures and the plots |
