@@ -112,7 +112,7 @@ the array extracted from its layout, unless the row says otherwise.
        avdd, and a flag (stu) holds the reference node and midr at 0 V until vcn has passed about 0.6 V with dvdd
        present. The gate line then charges from zero under a settled vcn and with every driver defined, so no unit
        ever leaves triode under a full vbn. The note on the start-up overshoot keeps the three attempts that fell short.
-       The out current peaks at PEAK_C4 times final, and start-up takes at most STARTUP_C4 us.
+       The out current peaks at 1.0002 times final (ss_hot), and start-up takes at most 7.04 us (ff_hot).
      - Own row startup_peak (at most 1.1 times final, every order, every corner) and row startup.
    * - F2
      - The codes row took its line from the sample right after the step from 0 to 255, while a bias tail of about
@@ -121,9 +121,9 @@ the array extracted from its layout, unless the row says otherwise.
      - medium
      - Switches 1 um long, scaled with their segment, so a node moves by about 15 mV. vcn carries 72 pF of MOS
        capacitors and is fed three times the mirror current (time constant under 0.65 us), vsw has 34 pF. The codes
-       bench takes its line from code 0 before the step and from code 255 held 4 us. The extracted array added 220 fF
-       from the segment lines to vbn, which read 0.22 LSB of tail at tt, so the gate lines are shielded in the layout.
-       fs_tail reads at most FSTAIL_C4 LSB.
+       bench takes its line from code 0 before the step and from code 255 held 3 us. The extracted array added 220 fF
+       from the segment lines to vbn, which read 0.22 LSB of tail at tt in `signoff sim` before the shielding, so the gate lines are shielded in the layout.
+       fs_tail reads at most 0.030 LSB (ss_hot).
      - Own row fs_tail (at most 0.1 LSB, every corner), from the codes runs; row codes.
    * - F3
      - With out at 0.8 V an on switch left saturation and its segment node followed out, 150 to 240 mV below its
@@ -131,7 +131,7 @@ the array extracted from its layout, unless the row says otherwise.
      - high
      - The segment node level is set to vcn less one LV Vgs (0.53 to 0.58 V over the corners) by a replica of the
        switch on an LV follower from dvdd, which tracks what the unit stack needs, and every switch is 0.75 um wide
-       for each unit of its segment, so all nodes sit at that level. codes_low reads at most CODESLOW_C4 LSB.
+       for each unit of its segment, so all nodes sit at that level. codes_low reads at most 0.095 LSB (ss_hot).
      - Own row codes_low (the codes sequence with out at 0.8 V, at most 1 LSB, every corner).
    * - F4
      - A capacitance-only extraction cannot see the vss drop between the reference and the array, where 1 mV moves

@@ -40,5 +40,6 @@ with out and dump held by sources and the array extracted without resistance, a 
 depend on the other segments. The 32 sweeps of all 256 codes in run L1, rebuilt from their own 20 codes, agreed with
 every measured code to better than 1e-4 LSB, and their INL and DNL to four decimals. The new bench at tt and ss_cold,
 samples 1 and 2, took 1 minute for the four runs, with one gmin stepping each, and gave the INL and DNL of run L1 for
-the same samples to within 1e-5 LSB (its currents sit about 0.01 LSB from run L1's, which ran without the shunt). `make linearity-full` still sweeps all 256 codes at every corner and sample; the
-options, shunt included, are as before.
+the same samples to within 1e-5 LSB (its currents sit about 0.01 LSB from run L1's, which ran without the
+shunt). `make linearity-full` still sweeps all 256 codes at every corner and sample; the options, shunt included, are
+as before.

@@ -62,71 +62,93 @@ code[7:0], clk, rst_n
 
 ## Results
 
-Every figure below comes from the schematics of the leaf cells with the kit's junction areas, the generated array
-netlist, the synthesised logic netlist and the estimated wire loads of dac_core. None comes from a layout or a model.
-The runs are named in the next section.
+Every figure below comes from run C4, the CI run of a clean clone: the unit array as extracted from its layout
+(capacitance only), the schematics of ref_bias, unit_sink and ls_driver, the hand-written steer_pair, the synthesised
+logic netlist and the estimated wire loads outside the array. None comes from a model. signoff's table marks each row
+"met on the schematic", since ref_bias, steer_pair and ls_driver have no layout yet; the array in every bench is the
+extracted one. The runs are named in the next section.
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
-| inl | at most 1 LSB | 0.206 LSB | ss_cold, sample 5 | C1 |
-| dnl | at most 0.5 LSB | 0.141 LSB | ss_cold, sample 5 | C1 |
-| fs_error | -3 % to 3 % | -0.92 % | ss_cold, sample 6 | C1 |
-| compliance | at most 0.5 LSB | 0.026 LSB | ss_cold | C1 |
-| settle_up | at most 500 ns | 150 ns | ss_cold | C1 |
-| settle_down | at most 500 ns | 134 ns | ss_hot | C1 |
-| power | at most 600 uW | 112 uW | tt | C1 |
-| ramp | at least 0.5 LSB | 0.985 LSB | tt | C1, R1 |
-| codes | at most 1 LSB | 0.392 LSB | tt | C1 |
-| ref_loop | at least 45 deg | 87.7 deg | ss_cold | C1 |
-| startup | at most 20 us | 8.3 us | ss_hot, supplies and reference together | C1 |
-| driver_flip (own row) | at most 5 ns | 1.62 ns | ss_cold with avdd 3.6 V | C1 |
-| overlap_charge (own row) | at most 0.1 pC | 0.054 pC | ss_cold | C1 |
+| inl | at most 1 LSB | 0.132 LSB | ss_cold, sample 3 | C4 |
+| dnl | at most 0.5 LSB | 0.106 LSB | ss_cold, sample 4 | C4 |
+| fs_error | -3 % to 3 % | -1.06 % | ss_cold, sample 6 | C4 |
+| compliance | at most 0.5 LSB | 0.034 LSB | ss_hot | C4 |
+| settle_up | at most 500 ns | 136 ns | ss_hot | C4 |
+| settle_down | at most 500 ns | 135 ns | ss_hot | C4 |
+| power | at most 600 uW | 327 uW | tt | C4 |
+| ramp | at least 0.5 LSB | 0.999 LSB | tt, code 237 | C4 |
+| codes | at most 1 LSB | 0.075 LSB | ff_hot | C4 |
+| ref_loop | at least 45 deg | 88.3 deg | ss_hot | C4 |
+| startup | at most 20 us | 7.04 us | ff_hot | C4 |
+| driver_flip (own row) | at most 5 ns | 1.83 ns | ss_cold with avdd 3.6 V | C4 |
+| overlap_charge (own row) | at most 0.1 pC | 0.00087 pC | ff_hot | C4 |
+| fs_tail (own row) | at most 0.1 LSB | 0.030 LSB | ss_hot | C4 |
+| codes_low (own row) | at most 1 LSB | 0.095 LSB | ss_hot | C4 |
+| startup_peak (own row) | at most 1.1 | 1.0002 | ss_hot | C4 |
+| mirror_ratio (unit_array) | 14.55 to 15.45 | 15.127 to 15.190 | greatest at tt, sample 8 | C4 |
 
-The rows model_inl, logic_bench, logic_reset, route, setup_slack and hold_slack are not measured yet, and sfdr and
-array_area are stretch rows with nothing to measure yet. They are listed in `signoff/pending`.
+The inl and dnl rows come from 20 codes, each turning one more segment on, with every other code built from the
+segment currents (the note on the cold linearity sweep gives the reason and the comparison with all 256 codes).
+
+The rows model_inl, logic_bench, logic_reset, route, setup_slack and hold_slack are not measured yet, and sfdr is a
+stretch row with nothing to measure yet. They are listed in `signoff/pending`. The stretch row array_area reads
+104,566 um2.
 
 Operating point at tt, 10 uA into iref, segment nodes at 1.5 V (run P1). M1 and M2 are one unit of the array.
 
 | Device | Vgs (V) | Vds (V) | Id (uA) | VDSat (V) | Vth (V) | gm (uS) | gds (uS) |
 |---|---|---|---|---|---|---|---|
-| M1 | 0.737 | 0.275 | 4.00 | 0.183 | 0.566 | 38.7 | 0.357 |
-| M2 | 0.731 | 1.225 | 4.00 | 0.135 | 0.663 | 62.0 | 0.242 |
-| M1R | 0.737 | 0.272 | 10.0 | 0.183 | 0.566 | 96.7 | 0.918 |
-| M2R | 0.733 | 0.465 | 10.0 | 0.136 | 0.664 | 153 | 1.00 |
-| M5 | 0.735 | 0.735 | 4.18 | 0.136 | 0.663 | 63.5 | 0.319 |
-| M6 | 1.006 | 0.271 | 4.18 | 0.333 | 0.576 | 18.5 | 3.61 |
+| M1 | 0.737 | 0.268 | 4.00 | 0.183 | 0.566 | 38.7 | 0.383 |
+| M2 | 0.729 | 1.232 | 4.00 | 0.135 | 0.661 | 62.0 | 0.241 |
+| M1R | 0.737 | 0.265 | 10.0 | 0.183 | 0.566 | 96.6 | 0.988 |
+| M2R | 0.731 | 0.472 | 10.0 | 0.136 | 0.662 | 153 | 0.992 |
+| M5 | 0.732 | 0.732 | 32.2 | 0.136 | 0.661 | 491 | 2.44 |
+| M6 | 0.997 | 0.265 | 32.2 | 0.328 | 0.574 | 146 | 28.5 |
 
-Vds(M1)/VDSat(M1) is 1.50.
+Vds(M1)/VDSat(M1) is 1.46, and vcn sits at 0.997 V.
 
-The transfer curve of run R1, with each step taken inside one part-ramp:
+The transfer curve of run C4, with each step taken inside one part-ramp:
 
 ![Transfer curve at tt](doc/transfer.png)
+
+The drawn unit array (`doc/unit_array.png`, written by `layout/plot.py` from the GDS that `layout/unit_array.tcl`
+draws): 104,566 um2 with its dummy ring, DRC and LVS clean in run C4.
+
+![Unit array layout](doc/unit_array.png)
 
 ## Runs
 
 | Run | Command | Commit | What it printed |
 |---|---|---|---|
-| C1 | `bash .ci/run` in a fresh clone, with an empty HOME | e0c883f | 63 passed, 0 failed; SIGNOFF OPEN with 13 of 19 spec items passed and every built row met; CI wall time 1312 s (21.9 min), 160 CPU minutes on 8 cores |
-| R1 | `make ramp` | 7c1b700 | min_step_lsb = 0.985 at code 240, 5.5 min wall, 42 CPU minutes |
-| P1 | `signoff sim signoff/astutesink.toml op --corner tt` (what `make bench-op` runs) | 7c1b700 | the operating-point table above |
+| C4 | `bash .ci/run` in a fresh clone, with an empty HOME | 30a090d | 155 passed, 0 failed; astutesink SIGNOFF OPEN with 16 of 22 spec items passed and every built row met; unit_array SIGNOFF PASS; CI wall time 1440 s (24.0 min) on 8 cores. The clone sat outside /work, so its lock check read N/A; `signoff lock` in the project at the same commit printed LOCK PASS |
+| C1 | `bash .ci/run` in a fresh clone, with an empty HOME | e0c883f | the first cut on schematics: 63 passed, 0 failed; SIGNOFF OPEN with 13 of 19 spec items passed; CI wall time 1312 s (21.9 min), 160 CPU minutes on 8 cores |
+| L1 | `make signoff` on eab0e0d, with `rshunt=1e12` taken out of the [spice] options and `noopiter` put in, stopped after its linearity runs | eab0e0d | 32 sweeps of all 256 codes, 124 CPU minutes; used in the note on the cold linearity sweep |
+| X1 | `make crossings CROSSING_JOBS=8` | 162e400 | 72 runs at 12 crossings, 0 failed (`doc/crossings.rst`) |
+| V1 | `make vss-drop` | eab0e0d | worst vss drop 61.2 uV typical and 84.2 uV at high resistance, -0.051 % and -0.072 % of full scale |
+| P1 | `signoff sim signoff/astutesink.toml op --corner tt --schematic` (the op bench probes device numbers, which the extracted array renumbers) | 30a090d | the operating-point table above |
 
-Minutes of each bench in run C1, all corners and samples together. Each figure is the sum of the wall times of the
-bench's runs under the load of the whole run, so it overstates the CPU time. The whole run used 160 CPU minutes.
+The landing CI of eab0e0d took 1882 s, over the 30 minutes that CI aims at. At that commit `signoff sim` of the
+256-code linearity bench at ss_cold took about 10 minutes for one sample and passed the 15-minute limit with another.
+Run C4 is the first with the 20-code linearity bench.
+
+Minutes of each bench in run C4, all corners and samples together. Each figure is the sum of the wall times of the
+bench's runs under the load of the whole run, so it overstates the CPU time. Every bench but refloop, overlap and
+driver simulates the extracted array.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| ramp | 8 part-ramps at tt | 99.1 |
-| linearity | 32 (8 samples at 4 corners) | 52.2 |
-| codes | 4 | 45.0 |
-| startup | 4, three supply orders each | 24.3 |
-| settling | 4 | 18.3 |
-| power | 1 | 5.9 |
-| compliance | 4 | 0.5 |
-| refloop | 4 | 0.5 |
-| overlap | 4 | 0.5 |
-| driver | 1 | 0.1 |
-
-Run alone in R1, the eight part-ramps took 5.3 CPU minutes each.
+| ramp | 8 part-ramps at tt, four at a time | 62 (about 8 each) |
+| codes | 4 | 44.5 |
+| codes_low | 4 | 35.1 |
+| settling | 4 | 24.8 |
+| startup | 4, three supply orders each | 24.8 |
+| linearity | 32 (8 samples at 4 corners) | 9.5 |
+| power | 1 | 4.6 |
+| compliance | 4 | 0.8 |
+| refloop | 4 | 0.8 |
+| overlap | 4 | 0.6 |
+| driver | 1 | 0.2 |
 
 ## Use
 
