@@ -1,5 +1,5 @@
 # Clocked ramp through all 256 codes, run as eight part-ramps from reset. Each part overlaps the next by one code, so
-# every step is measured inside one run. Eight parts keep each run near six minutes of one core.
+# every step is measured inside one run. Each part took about 8 minutes under the load of run C4 of the README.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]

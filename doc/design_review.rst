@@ -122,7 +122,8 @@ the array extracted from its layout, unless the row says otherwise.
      - Switches 1 um long, scaled with their segment, so a node moves by about 15 mV. vcn carries 72 pF of MOS
        capacitors and is fed three times the mirror current (time constant under 0.65 us), vsw has 34 pF. The codes
        bench takes its line from code 0 before the step and from code 255 held 3 us. The extracted array added 220 fF
-       from the segment lines to vbn, which read 0.22 LSB of tail at tt in `signoff sim` before the shielding, so the gate lines are shielded in the layout.
+       from the segment lines to vbn, which read 0.22 LSB of tail at tt in `signoff sim` before the shielding, so the
+       gate lines are shielded in the layout.
        fs_tail reads at most 0.030 LSB (ss_hot).
      - Own row fs_tail (at most 0.1 LSB, every corner), from the codes runs; row codes.
    * - F3

@@ -7,8 +7,8 @@ namespace eval stimulus {
     # Two cycles of code 0 after reset come before every sequence.
     variable lead 2
 
-    # Full scale is held 3 us in the code sequences and 4 us in the settling run, which is more than five time
-    # constants of the slowest bias node (the reference loop, 0.75 us at ss_hot).
+    # Full scale is held 3 us in the code sequences, the fs_tail row's reference and four time constants of the slowest
+    # bias node (the reference loop, 0.75 us at ss_hot), and 4 us in the settling run, more than five.
     variable hold 30
     variable settle_hold 40
     variable settle_up_edge 2
