@@ -10,12 +10,13 @@ LEAVES := unit_sink ref_bias ls_driver
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LOGIC := build/logic/dac_logic.spice
 LAYOUT := build/layout/unit_array.gds
+MODEL := build/model/dac_core.osdi
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-.PHONY: all setup netlists array layout synth decks test rules check signoff ramp linearity-full crossings vss-drop clean
-BENCHES := linearity compliance settling power ramp codes codes_low refloop startup driver overlap op
+.PHONY: all setup netlists array layout synth model decks test rules check signoff ramp linearity-full crossings vss-drop clean
+BENCHES := model rout logic linearity compliance settling power ramp codes codes_low refloop startup driver overlap op
 
-all: netlists array layout synth decks
+all: netlists array layout synth model decks
 
 # PACKAGES
 # ngspice, xschem, Yosys and signoff come with the machine; these come from Debian.
@@ -61,6 +62,18 @@ $(LOGIC): rtl/dac_logic.sv rtl/synth.tcl scripts/verilog_spice.tcl
 	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@ \
 	  dvdd vss clk rst_n 'code[7:0]' 't[15:1]' 'b[3:0]'
 
+# VERILOG-A MODEL OF DAC_CORE
+model: $(MODEL)
+
+$(MODEL): model/dac_core.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# STOCK OPENROAD FLOW ON THE LOGIC
+.PHONY: flow
+flow:
+	tclsh benches/flow.tcl
+
 # CLOCKED WHOLE-CIRCUIT DECKS
 decks:
 	tclsh scripts/decks.tcl benches
@@ -95,6 +108,30 @@ ramp: all
 	tclsh scripts/plot_transfer.tcl build/signoff/astutesink.sim.ramp/spec/ramp/tt/ramp.txt doc/transfer.png
 
 check: all test rules signoff
+
+# DATASHEET PLOTS
+# Each plot is drawn from the files that a signoff run left in PLOT_RUN (its --out folder; build/signoff/astutesink
+# after make signoff) at CORNER. The spectrum is drawn from the sine.txt of the model bench's first mismatch sample.
+PLOT_RUN ?= build/signoff/astutesink
+SINE_TABLE ?= $(or $(firstword $(wildcard $(PLOT_RUN)/spec/model/$(CORNER)_sample_*/sine.txt)),$(PLOT_RUN)/spec/model/$(CORNER)/sine.txt)
+.PHONY: plots plot-linearity plot-compliance plot-settling plot-startup plot-spectrum
+plots: plot-linearity plot-compliance plot-settling plot-startup plot-spectrum
+
+plot-linearity:
+	tclsh scripts/plot_linearity.tcl $(or $(wildcard $(PLOT_RUN)/spec/linearity/$(CORNER)_sample_*/linearity.txt),$(PLOT_RUN)/spec/linearity/$(CORNER)/linearity.txt) doc/linearity.png
+
+plot-compliance:
+	tclsh scripts/plot_compliance.tcl $(PLOT_RUN)/spec/compliance/$(CORNER)/compliance.txt doc/compliance.png
+
+plot-settling:
+	tclsh scripts/plot_settling.tcl $(PLOT_RUN)/spec/settling/$(CORNER)/settling.txt doc/settling.png
+
+plot-startup:
+	tclsh scripts/plot_startup.tcl $(addprefix $(PLOT_RUN)/spec/startup/$(CORNER)/startup_,together.txt reference_first.txt avdd_first.txt) doc/startup.png
+
+plot-spectrum:
+	tclsh scripts/plot_spectrum.tcl $(SINE_TABLE) doc/spectrum.png
+
 
 # ALL 256 CODES SWEPT ONE AFTER ANOTHER, OUTSIDE CI
 # The linearity row's bench measures 20 codes and builds the rest from its segment currents; this sweeps every code at

@@ -418,3 +418,132 @@ proc measure::first_crossing {times values level} {
     }
     Fail first_crossing "values never reach $level"
 }
+
+# SPECTRUM
+# Radix-2 transform of a complex record whose length is a power of two, in place after a bit-reversed copy.
+proc measure::Fft {real imaginary} {
+    set count [llength $real]
+
+    # bit-reversed order
+    set reversed 0
+    for {set index 0} {$index < $count} {incr index} {
+        if {$index < $reversed} {
+            set swap [lindex $real $index]
+            lset real $index [lindex $real $reversed]
+            lset real $reversed $swap
+            set swap [lindex $imaginary $index]
+            lset imaginary $index [lindex $imaginary $reversed]
+            lset imaginary $reversed $swap
+        }
+        set bit [expr {$count >> 1}]
+        while {$bit > 0 && ($reversed & $bit)} {
+            set reversed [expr {$reversed ^ $bit}]
+            set bit [expr {$bit >> 1}]
+        }
+        set reversed [expr {$reversed | $bit}]
+    }
+
+    # twiddle factors
+    set cosines {}
+    set sines {}
+    set step [expr {-2.0 * acos(-1.0) / $count}]
+    for {set index 0} {$index < $count / 2} {incr index} {
+        lappend cosines [expr {cos($step * $index)}]
+        lappend sines [expr {sin($step * $index)}]
+    }
+
+    # butterflies
+    for {set size 2} {$size <= $count} {set size [expr {2 * $size}]} {
+        set half [expr {$size / 2}]
+        set stride [expr {$count / $size}]
+        for {set start 0} {$start < $count} {incr start $size} {
+            for {set k 0} {$k < $half} {incr k} {
+                set w_real [lindex $cosines [expr {$k * $stride}]]
+                set w_imaginary [lindex $sines [expr {$k * $stride}]]
+                set top [expr {$start + $k}]
+                set bottom [expr {$top + $half}]
+                set b_real [lindex $real $bottom]
+                set b_imaginary [lindex $imaginary $bottom]
+                set t_real [expr {$w_real * $b_real - $w_imaginary * $b_imaginary}]
+                set t_imaginary [expr {$w_real * $b_imaginary + $w_imaginary * $b_real}]
+                set a_real [lindex $real $top]
+                set a_imaginary [lindex $imaginary $top]
+                lset real $bottom [expr {$a_real - $t_real}]
+                lset imaginary $bottom [expr {$a_imaginary - $t_imaginary}]
+                lset real $top [expr {$a_real + $t_real}]
+                lset imaginary $top [expr {$a_imaginary + $t_imaginary}]
+            }
+        }
+    }
+    return [list $real $imaginary]
+}
+
+# Spurious-free dynamic range of a coherently sampled tone, with no window. Every bin other than the fundamental's
+# counts as a spur, so a record that is not coherent shows its own leakage as spurs.
+proc measure::sfdr {samples args} {
+    CheckNumbers sfdr samples $samples 8
+    set count [llength $samples]
+    if {$count & ($count - 1)} {
+        Fail sfdr "samples has $count values, not a power of two"
+    }
+    if {[llength $args] % 2} {
+        Fail sfdr "option '[lindex $args end]' has no value"
+    }
+    set bin {}
+    foreach {option value} $args {
+        switch -- $option {
+            -bin {
+                if {![string is integer -strict $value] || $value < 1 || $value >= $count / 2} {
+                    Fail sfdr "bin '$value' is not an integer from 1 to [expr {$count / 2 - 1}]"
+                }
+                set bin $value
+            }
+            default {
+                Fail sfdr "unknown option '$option', should be -bin"
+            }
+        }
+    }
+    if {[tcl::mathfunc::min {*}$samples] == [tcl::mathfunc::max {*}$samples]} {
+        Fail sfdr "every sample is [lindex $samples 0], the record holds no tone"
+    }
+
+    set mean [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
+    set centred [lmap value $samples {expr {$value - $mean}}]
+    lassign [Fft $centred [lrepeat $count 0.0]] real imaginary
+
+    # One-sided power, so a tone of amplitude A reads A^2/2 in its bin. The Nyquist bin has no mirror image.
+    set half [expr {$count / 2}]
+    set powers {}
+    for {set k 0} {$k <= $half} {incr k} {
+        set scale [expr {$k == 0 || $k == $half ? 1.0 : 2.0}]
+        lappend powers [expr {$scale * ([lindex $real $k] ** 2 + [lindex $imaginary $k] ** 2) / double($count) ** 2}]
+    }
+
+    if {$bin eq ""} {
+        set bin 1
+        for {set k 2} {$k < $half} {incr k} {
+            if {[lindex $powers $k] > [lindex $powers $bin]} {
+                set bin $k
+            }
+        }
+    }
+    set fundamental [lindex $powers $bin]
+    if {$fundamental == 0.0} {
+        Fail sfdr "bin $bin holds no power, the record holds no tone"
+    }
+
+    set spur_bin [expr {$bin == 1 ? 2 : 1}]
+    for {set k 1} {$k <= $half} {incr k} {
+        if {$k != $bin && [lindex $powers $k] > [lindex $powers $spur_bin]} {
+            set spur_bin $k
+        }
+    }
+
+    # Empty bins read -400 dBc, so an exact record still gives finite numbers.
+    set spectrum [lmap power $powers {
+        expr {10.0 * log10(max($power, 1e-40 * $fundamental) / $fundamental)}
+    }]
+    set spur [lindex $spectrum $spur_bin]
+    return [dict create sfdr_dbc [expr {-$spur}] fundamental_bin $bin spur_bin $spur_bin spur_dbc $spur \
+        amplitude [expr {sqrt(2.0 * $fundamental)}] mean $mean spectrum_dbc $spectrum]
+}

@@ -385,4 +385,125 @@ test segment_codes-2.7 {a current that is not a number} -body {
     measure::segment_codes {0 1} {0 nan}
 } -returnCodes error -result {measure::segment_codes: currents entry 1 is 'nan', not a finite number}
 
+# SFDR
+# Coherent records of 4096 samples: a tone of amplitude 1 at a bin, 41 cycles unless given, and harmonics given as
+# order and level in dBc. A harmonic beyond 2048 folds back as the sampling makes it.
+proc tone_record {harmonics {bin 41} {offset 0.0}} {
+    set count 4096
+    set pi [expr {acos(-1.0)}]
+    set samples {}
+    for {set k 0} {$k < $count} {incr k} {
+        set value [expr {$offset + sin(2 * $pi * $bin * $k / $count)}]
+        foreach {order level} $harmonics {
+            set value [expr {$value + 10 ** ($level / 20.0) * sin(2 * $pi * $order * $bin * $k / $count + 0.7)}]
+        }
+        lappend samples $value
+    }
+    return $samples
+}
+set second_60 [tone_record {2 -60}]
+
+test sfdr-1.1 {pure tone, spurs from rounding alone} -body {
+    expr {[dict get [measure::sfdr [tone_record {}]] sfdr_dbc] > 150}
+} -result 1
+
+test sfdr-1.2 {second harmonic at -60 dBc} -body {
+    set result [measure::sfdr $second_60]
+    list [dict get $result sfdr_dbc] [dict get $result fundamental_bin] [dict get $result spur_bin]
+} -match close -result {60.0 41 82}
+
+test sfdr-1.3 {third harmonic above the second} -body {
+    set result [measure::sfdr [tone_record {2 -60 3 -50}]]
+    list [dict get $result sfdr_dbc] [dict get $result spur_bin]
+} -match close -result {50.0 123}
+
+test sfdr-1.4 {second harmonic above the third} -body {
+    set result [measure::sfdr [tone_record {2 -50 3 -60}]]
+    list [dict get $result sfdr_dbc] [dict get $result spur_bin]
+} -match close -result {50.0 82}
+
+test sfdr-1.5 {half the harmonic amplitude gains 6.02 dB} -body {
+    set half [measure::sfdr [tone_record [list 2 [expr {-60 - 20 * log10(2)}]]]]
+    expr {[dict get $half sfdr_dbc] - [dict get [measure::sfdr $second_60] sfdr_dbc]}
+} -match close -result [expr {20 * log10(2)}]
+
+test sfdr-1.6 {second harmonic of bin 1500 folds to bin 1096} -body {
+    set result [measure::sfdr [tone_record {2 -60} 1500]]
+    list [dict get $result sfdr_dbc] [dict get $result fundamental_bin] [dict get $result spur_bin]
+} -match close -result {60.0 1500 1096}
+
+test sfdr-1.7 {offset stays out of the spurs and the spectrum} -body {
+    set result [measure::sfdr [tone_record {2 -60} 41 0.5]]
+    set direct [lindex [dict get $result spectrum_dbc] 0]
+    list [dict get $result sfdr_dbc] [dict get $result spur_bin] [dict get $result mean] [expr {$direct < -150}]
+} -match close -result {60.0 82 0.5 1}
+
+test sfdr-1.8 {fundamental given below a larger tone} -body {
+    set result [measure::sfdr $second_60 -bin 82]
+    list [dict get $result sfdr_dbc] [dict get $result fundamental_bin] [dict get $result spur_bin]
+} -match close -result {-60.0 82 41}
+
+test sfdr-1.9 {spectrum in dBc from bin 0 to 2048} -body {
+    set spectrum [dict get [measure::sfdr $second_60] spectrum_dbc]
+    list [llength $spectrum] [lindex $spectrum 41] [lindex $spectrum 82] [expr {[lindex $spectrum 0] < -150}]
+} -match close -result {2049 0.0 -60.0 1}
+
+test sfdr-1.10 {amplitude and mean of a sink current} -body {
+    set result [measure::sfdr [lmap value [tone_record {2 -60} 41 1.02] {expr {0.5e-3 * $value}}]]
+    list [dict get $result amplitude] [dict get $result mean] [dict get $result sfdr_dbc]
+} -match close -result {0.5e-3 0.51e-3 60.0}
+
+# A spur at n/2 has no mirror image, so samples of +-1e-3 there carry 1e-6 of power against 0.5 in the tone.
+test sfdr-1.11 {spur at the Nyquist bin} -body {
+    set samples [tone_record {}]
+    set k 0
+    set result [measure::sfdr [lmap value $samples {expr {$value + ([incr k] % 2 ? 1e-3 : -1e-3)}}]]
+    list [dict get $result sfdr_dbc] [dict get $result spur_bin]
+} -match close -result [list [expr {10 * log10(0.5 / 1e-6)}] 2048]
+
+test sfdr-1.12 {eight samples, tone at bin 1 and its second harmonic at -20 dBc} -body {
+    set samples {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend samples [expr {sin(acos(-1) * $k / 4) + 0.1 * cos(acos(-1) * $k / 2)}]
+    }
+    set result [measure::sfdr $samples]
+    list [dict get $result sfdr_dbc] [dict get $result fundamental_bin] [dict get $result spur_bin]
+} -match close -result {20.0 1 2}
+
+test sfdr-2.1 {text among the samples} -body {
+    measure::sfdr [lreplace $second_60 5 5 abc]
+} -returnCodes error -result {measure::sfdr: samples entry 5 is 'abc', not a finite number}
+
+test sfdr-2.2 {4095 samples} -body {
+    measure::sfdr [lrange $second_60 0 end-1]
+} -returnCodes error -result {measure::sfdr: samples has 4095 values, not a power of two}
+
+test sfdr-2.3 {constant record} -body {
+    measure::sfdr [lrepeat 4096 1e-3]
+} -returnCodes error -result {measure::sfdr: every sample is 1e-3, the record holds no tone}
+
+test sfdr-2.4 {empty record} -body {
+    measure::sfdr {}
+} -returnCodes error -result {measure::sfdr: samples has 0 values, at least 8 needed}
+
+test sfdr-2.5 {four samples} -body {
+    measure::sfdr {0 1 0 -1}
+} -returnCodes error -result {measure::sfdr: samples has 4 values, at least 8 needed}
+
+test sfdr-2.6 {fundamental bin at n/2} -body {
+    measure::sfdr $second_60 -bin 2048
+} -returnCodes error -result {measure::sfdr: bin '2048' is not an integer from 1 to 2047}
+
+test sfdr-2.7 {unknown option} -body {
+    measure::sfdr $second_60 -window hann
+} -returnCodes error -result {measure::sfdr: unknown option '-window', should be -bin}
+
+test sfdr-2.8 {option without its value} -body {
+    measure::sfdr $second_60 -bin
+} -returnCodes error -result {measure::sfdr: option '-bin' has no value}
+
+test sfdr-2.9 {tone at the Nyquist bin alone} -body {
+    measure::sfdr {1 -1 1 -1 1 -1 1 -1}
+} -returnCodes error -result {measure::sfdr: bin 1 holds no power, the record holds no tone}
+
 cleanupTests

@@ -1,0 +1,156 @@
+`timescale 1ns / 1ps
+
+module logic_reset;
+
+    localparam real PERIOD = 100.0;   // 10 MHz clk
+
+    logic        clk = 1'bx;
+    logic        rst_n = 1'bx;
+    logic [7:0]  code = 8'bx;
+    wire  [15:1] t;
+    wire  [3:0]  b;
+
+    int checks = 0;
+    int unknown = 0;
+
+    logic [0:7] clk_levels = 8'b1x0x1z0x;   // clk in reset, first level on the left
+
+    // DESIGN
+    // Yosys splits the ports of the netlist into single bits, so GATES connects them one by one.
+`ifdef GATES
+    dac_logic dut (
+        .clk(clk), .rst_n(rst_n),
+        .\code[0] (code[0]), .\code[1] (code[1]), .\code[2] (code[2]), .\code[3] (code[3]),
+        .\code[4] (code[4]), .\code[5] (code[5]), .\code[6] (code[6]), .\code[7] (code[7]),
+        .\t[1] (t[1]), .\t[2] (t[2]), .\t[3] (t[3]), .\t[4] (t[4]), .\t[5] (t[5]),
+        .\t[6] (t[6]), .\t[7] (t[7]), .\t[8] (t[8]), .\t[9] (t[9]), .\t[10] (t[10]),
+        .\t[11] (t[11]), .\t[12] (t[12]), .\t[13] (t[13]), .\t[14] (t[14]), .\t[15] (t[15]),
+        .\b[0] (b[0]), .\b[1] (b[1]), .\b[2] (b[2]), .\b[3] (b[3])
+    );
+`else
+    dac_logic dut (.clk, .rst_n, .code, .t, .b);
+`endif
+
+    // COUNT
+    // Every output bit that is not a clean 0 counts, X and Z among them.
+    task automatic check(input string step);
+        int bad;
+        bad = 0;
+        for (int k = 1; k <= 15; k++)
+            if (t[k] !== 1'b0)
+                bad++;
+        for (int k = 0; k < 4; k++)
+            if (b[k] !== 1'b0)
+                bad++;
+        checks++;
+        unknown += bad;
+        if (bad > 0)
+            $display("unknown at %0d ns (%s): t %b b %b", $time, step, t, b);
+    endtask
+
+    // ONE CLOCK IN RESET
+    task automatic clock_in_reset(input logic [7:0] value);
+        clk = 1'b1;
+        #1.0;
+        check("rising edge in reset");
+        #(PERIOD / 2 - 1.0);
+        clk = 1'b0;
+        code = value;
+        #1.0;
+        check("falling edge in reset");
+        #(PERIOD / 2 - 1.0);
+    endtask
+
+    // ONE CLOCK OUT OF RESET
+    // The outputs are left unchecked here, since the register takes whatever code holds.
+    task automatic clock_free(input logic [7:0] value);
+        clk = 1'b1;
+        #(PERIOD / 2);
+        clk = 1'b0;
+        code = value;
+        #(PERIOD / 2);
+    endtask
+
+    // SEQUENCE
+    initial begin
+        // power-up with nothing known
+        #(PERIOD);
+        rst_n = 1'b0;
+        #1.0;
+        check("reset with clock and code unknown");
+        #(PERIOD / 2);
+        check("reset held, clock and code unknown");
+
+        // clock passing through X in reset
+        for (int i = 0; i < 8; i++) begin
+            clk = clk_levels[i];
+            #(PERIOD / 4);
+            check("clock through X in reset");
+        end
+
+        // clock running in reset, code unknown, floating or moving
+        clk = 1'b0;
+        #(PERIOD / 2);
+        clock_in_reset(8'bx);
+        clock_in_reset(8'bz);
+        clock_in_reset(8'hFF);
+        clock_in_reset(8'h0x);
+        clock_in_reset(8'hx0);
+        clock_in_reset(8'bx);
+
+        // release with code unknown, clear up to the first rising edge
+        #(PERIOD / 4);
+        rst_n = 1'b1;
+        #1.0;
+        check("released, code unknown");
+        #(PERIOD / 4 - 2.0);
+        check("released, before the first edge");
+        #1.0;
+
+        // register filled with X, then reset between edges
+        clock_free(8'bx);
+        clock_free(8'hFF);
+        clock_free(8'bx);
+        clk = 1'b1;
+        #(PERIOD / 4);
+        rst_n = 1'b0;
+        #1.0;
+        check("reset from an unknown register, clock high");
+        #(PERIOD / 4 - 1.0);
+        clk = 1'b0;
+        #(PERIOD / 2);
+        clock_in_reset(8'bx);
+        clock_in_reset(8'bz);
+
+        #(PERIOD / 4);
+        rst_n = 1'b1;
+        #(PERIOD / 4);
+        clock_free(8'bx);
+        clock_free(8'bx);
+        #(PERIOD / 4);
+        rst_n = 1'b0;
+        #1.0;
+        check("reset from an unknown register, clock low");
+        #(PERIOD / 4 - 1.0);
+        clock_in_reset(8'bx);
+
+        // reset on the same instant as a rising edge, code unknown
+        #(PERIOD / 4);
+        rst_n = 1'b1;
+        #(PERIOD / 4);
+        clock_free(8'bx);
+        clock_free(8'bx);
+        clk = 1'b1;
+        rst_n = 1'b0;
+        #1.0;
+        check("reset on a rising edge");
+        #(PERIOD / 2 - 1.0);
+        clk = 1'b0;
+        #(PERIOD / 2);
+        clock_in_reset(8'bx);
+
+        $display("logic_reset: %0d checks, %0d unknown outputs", checks, unknown);
+        $finish;
+    end
+
+endmodule

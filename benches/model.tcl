@@ -1,0 +1,193 @@
+# Verilog-A model of dac_core against the transistors of the same corner and mismatch sample. One transistor deck
+# holds the block simulations and the 256-code sweep, so both see the same draw; the model's parameters come from the
+# block simulations alone.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl model.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} {
+        error "$name is not set; the model bench runs under signoff"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set vout0 1.5
+set slope_volts {1.1 1.3 1.5 1.7 1.9}
+
+proc run_ngspice {folder name} {
+    file delete -force [file join $folder $name.log]
+    if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2.sp" > "$2.log" 2>&1} sh $folder $name} message]} {
+        error "ngspice stopped on $name.sp: $message; see $name.log in $folder"
+    }
+    set channel [open [file join $folder $name.log]]
+    set log [read $channel]
+    close $channel
+    if {[regexp -line {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*|.*[Nn]o convergence.*} $log line]} {
+        error "ngspice reported on $name.sp: $line"
+    }
+}
+
+proc write_deck {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# LINE SOURCES
+# mode 0 turns on segment v(step) alone (0 for none), mode 1 sets code v(step).
+set line_sources {}
+foreach segment $model::segments {
+    set state [expr {[lsearch $model::segments $segment] + 1}]
+    if {[string index $segment 0] eq "t"} {
+        set threshold [expr {16 * [string range $segment 1 end] - 0.5}]
+        set coded "(v(step) > $threshold ? 1 : 0)"
+    } else {
+        set weight [expr {1 << [string range $segment 1 end]}]
+        set coded "(floor((v(step) + 0.5) / $weight) - 2 * floor((v(step) + 0.5) / [expr {2 * $weight}]))"
+    }
+    lappend line_sources \
+        "b$segment ${segment}_src 0 v = {vddl} * (v(mode) > 0.5 ? $coded : (abs(v(step) - $state) < 0.5 ? 1 : 0))" \
+        "r$segment ${segment}_src $segment 50"
+}
+set dut_ports "iref_pin out dump [join $model::segments { }] avdd dvdd 0"
+set bench_lines [list \
+    "vavdd avdd 0 {vdd}" \
+    "vdvdd dvdd 0 {vddl}" \
+    "vdump dump 0 {vdd}" \
+    "vout out 0 $vout0" \
+    "iref 0 iref_src 10u" \
+    "rref iref_src 0 10meg" \
+    "cref iref_src 0 1p" \
+    "vref_meter iref_src iref_pin 0" \
+    "vstep step 0 0" \
+    "vmode mode 0 0" \
+    {*}$line_sources]
+
+# TRANSISTORS
+# Block simulations: each segment alone at five out voltages. Then every code at 1.5 V, from the same parse.
+write_deck [file join $folder transistors.sp] [list \
+    "model bench, dac_core transistors" \
+    ".include \"$env(SIGNOFF_HEADER)\"" \
+    ".include \"$env(SIGNOFF_NETLIST)\"" \
+    ".include \"$root/spice/dac_core.spice\"" \
+    "xdut $dut_ports dac_core" \
+    {*}$bench_lines \
+    ".control" \
+    "save i(vout) i(vref_meter) v(iref_pin) v(step) v(out)" \
+    "dc vstep 0 [llength $model::segments] 1 vout [lindex $slope_volts 0] [lindex $slope_volts end] 0.2" \
+    "let state = v(step)" \
+    "let volts = v(out)" \
+    "let sink = -i(vout)" \
+    "let reference = i(vref_meter)" \
+    "let pin = v(iref_pin)" \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "wrdata blocks.txt state volts sink reference pin" \
+    "alter vmode dc = 1" \
+    "alter vout dc = $vout0" \
+    "dc vstep 0 255 1" \
+    "let dac_code = v(step)" \
+    "let sink = -i(vout)" \
+    "let reference = i(vref_meter)" \
+    "wrdata sweep.txt dac_code sink reference" \
+    ".endc" \
+    ".end"]
+run_ngspice $folder transistors
+
+# MODEL PARAMETERS
+set parameters [model::parameters [measure::read_columns [file join $folder blocks.txt]] $vout0]
+set card [model::card dac_model $parameters]
+write_deck [file join $folder parameters.spice] [list $card]
+
+# MODEL, EVERY CODE AT 1.5 V
+write_deck [file join $folder model_sweep.sp] [list \
+    "model bench, dac_core model sweep" \
+    ".include \"$env(SIGNOFF_HEADER)\"" \
+    ".include parameters.spice" \
+    "ndut $dut_ports dac_model" \
+    {*}$bench_lines \
+    ".control" \
+    "save i(vout) i(vref_meter) v(step)" \
+    "alter vmode dc = 1" \
+    "dc vstep 0 255 1" \
+    "let dac_code = v(step)" \
+    "let sink = -i(vout)" \
+    "let reference = i(vref_meter)" \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "wrdata model_sweep.txt dac_code sink reference" \
+    ".endc" \
+    ".end"]
+run_ngspice $folder model_sweep
+
+# MODEL, FULL-SCALE SINE
+# Code n is held from (n - 0.5) to (n + 0.5) sample periods, so the sample at n periods sits mid-hold, hundreds of
+# load time constants after its edge. The load is the settling row's: 1 kohm to avdd and 20 pF to ground.
+set sine [model::sine_codes 4096 41]
+write_deck [file join $folder model_sine.sp] [list \
+    "model bench, dac_core model with a full-scale sine" \
+    ".include \"$env(SIGNOFF_HEADER)\"" \
+    ".include parameters.spice" \
+    "ndut iref_pin out dump [join $model::segments { }] avdd dvdd 0 dac_model" \
+    "vavdd avdd 0 {vdd}" \
+    "vdvdd dvdd 0 {vddl}" \
+    "vdump dump 0 {vdd}" \
+    "rload avdd out 1k" \
+    "cload out 0 20p" \
+    "iref 0 iref_src 10u" \
+    "rref iref_src 0 10meg" \
+    "cref iref_src 0 1p" \
+    "vref_meter iref_src iref_pin 0" \
+    {*}[model::line_sources $sine 10e-6 1e-9] \
+    ".control" \
+    "save v(out) v(avdd)" \
+    "tran 10u [expr {4095 * 10e-6}] 0 1u" \
+    "let sink = (v(avdd) - v(out)) / 1k" \
+    "linearize sink" \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "wrdata model_sine.txt sink" \
+    ".endc" \
+    ".end"]
+run_ngspice $folder model_sine
+
+# LINEARITY OF BOTH
+set transistors [measure::read_columns [file join $folder sweep.txt]]
+set model_sweep [measure::read_columns [file join $folder model_sweep.txt]]
+foreach columns [list $transistors $model_sweep] {
+    if {[llength [dict get $columns sink]] != 256} {
+        error "a sweep holds [llength [dict get $columns sink]] codes, not 256"
+    }
+}
+set transistor_fit [measure::endpoint_fit [dict get $transistors sink]]
+set model_fit [measure::endpoint_fit [dict get $model_sweep sink]]
+lassign [model::agreement [dict get $model_fit inl] [dict get $transistor_fit inl]] difference code
+
+# SPECTRUM
+set columns [measure::read_columns [file join $folder model_sine.txt]]
+set samples [dict get $columns sink]
+if {[llength $samples] != 4096} {
+    error "the sine holds [llength $samples] samples, not 4096"
+}
+set channel [open [file join $folder sine.txt] w]
+puts $channel "sample sink"
+set index 0
+foreach value $samples {
+    puts $channel "$index $value"
+    incr index
+}
+close $channel
+set spectrum [measure::sfdr $samples]
+
+puts "inl_agreement_lsb = $difference"
+puts "inl_agreement_code = $code"
+puts "inl_max_lsb = [expr {abs([dict get $model_fit inl_max])}]"
+puts "dnl_max_lsb = [expr {abs([dict get $model_fit dnl_max])}]"
+puts "transistor_inl_max_lsb = [expr {abs([dict get $transistor_fit inl_max])}]"
+puts "transistor_dnl_max_lsb = [expr {abs([dict get $transistor_fit dnl_max])}]"
+puts "unit_ua = [expr {[dict get $parameters unit] * 1e6}]"
+puts "segment_rout_mohm = [expr {1e-6 / [dict get $parameters gout_t8]}]"
+puts "fs_rout_mohm = [expr {1e-6 / [dict get $parameters gout_total]}]"
+puts "rin_kohm = [expr {[dict get $parameters rin] * 1e-3}]"
+puts "sfdr_dbc = [dict get $spectrum sfdr_dbc]"

@@ -1,0 +1,131 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl measure.tcl]
+source [file join $here .. tcl model.tcl]
+
+proc near {expected actual} {
+    expr {[string is double -strict $actual] && abs($expected - $actual) <= 1e-9 * abs($expected) + 1e-15}
+}
+customMatch near near
+
+# Block table with known answers: segment k sinks its units times 4 uA at 1.5 V plus (V - 1.5) / rout, with
+# rout of 2 Gohm for a 16-unit segment and 1/units of 32 Gohm otherwise. 10 uA enters the pin at 0.75 V, and
+# code 0 leaks 1 nA that the segment currents must not keep.
+proc block_table {{skip {}}} {
+    set columns [dict create state {} volts {} sink {} reference {} pin {}]
+    foreach volts {1.1 1.3 1.5 1.7 1.9} {
+        for {set state 0} {$state <= 19} {incr state} {
+            if {[list $state $volts] eq $skip} {
+                continue
+            }
+            set sink [expr {1e-9 + 1e-12 * $volts}]
+            if {$state > 0} {
+                set units [model::Units [lindex $model::segments $state-1]]
+                set sink [expr {$sink + $units * 4e-6 + ($volts - 1.5) * $units / 32e9}]
+            }
+            dict lappend columns state $state
+            dict lappend columns volts $volts
+            dict lappend columns sink $sink
+            dict lappend columns reference 10e-6
+            dict lappend columns pin 0.75
+        }
+    }
+    return $columns
+}
+
+# PARAMETERS
+test parameters-1.1 {ratio of a 16-unit segment} -body {
+    dict get [model::parameters [block_table] 1.5] ratio_t8
+} -match near -result 6.4
+
+test parameters-1.2 {ratio of the 1-unit segment, leakage at code 0 taken off} -body {
+    dict get [model::parameters [block_table] 1.5] ratio_b0
+} -match near -result 0.4
+
+test parameters-1.3 {output conductance of the 8-unit segment} -body {
+    dict get [model::parameters [block_table] 1.5] gout_b3
+} -match near -result [expr {8 / 32e9}]
+
+test parameters-1.4 {input resistance of the reference pin} -body {
+    dict get [model::parameters [block_table] 1.5] rin
+} -match near -result 75000.0
+
+test parameters-1.5 {unit current and total conductance} -body {
+    set parameters [model::parameters [block_table] 1.5]
+    list [format %.9g [dict get $parameters unit]] [format %.9g [expr {[dict get $parameters gout_total] * 32e9}]]
+} -result {4e-06 255}
+
+test parameters-2.1 {a missing point is refused} -body {
+    model::parameters [block_table {7 1.7}] 1.5
+} -returnCodes error -match glob -result {*state 7 has no point at 1.7000 V*}
+
+test parameters-2.2 {a missing column is refused} -body {
+    model::parameters [dict remove [block_table] pin] 1.5
+} -returnCodes error -match glob -result {*no column 'pin'*}
+
+test parameters-2.3 {a garbled current is refused} -body {
+    set columns [block_table]
+    dict set columns sink [lreplace [dict get $columns sink] 3 3 nan]
+    model::parameters $columns 1.5
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test parameters-2.4 {no point at the bias voltage} -body {
+    model::parameters [block_table] 1.6
+} -returnCodes error -match glob -result {*no point at out = 1.6 V*}
+
+test parameters-2.5 {a segment that sinks nothing is refused} -body {
+    set columns [block_table]
+    set sinks [dict get $columns sink]
+    foreach index {1 21 41 61 81} {
+        set sinks [lreplace $sinks $index $index [lindex $sinks [expr {$index - 1}]]]
+    }
+    dict set columns sink $sinks
+    model::parameters $columns 1.5
+} -returnCodes error -match glob -result {*segment t15 sinks 0.0 A*}
+
+# MODEL CARD
+test card-1.1 {every segment on the card} -body {
+    set card [model::card dac_model [model::parameters [block_table] 1.5]]
+    list [regexp -all {ratio_[tb][0-9]+=} $card] [regexp -all {gout_[tb][0-9]+=} $card] [string range $card 0 30]
+} -result {19 19 {.model dac_model dac_core_model}}
+
+# AGREEMENT
+test agreement-1.1 {largest difference and its code} -body {
+    model::agreement {0 0.1 -0.2 0.3} {0 0.15 0.1 0.25}
+} -result {0.30000000000000004 2}
+
+test agreement-1.2 {the same curves in the other order} -body {
+    model::agreement {0 0.15 0.1 0.25} {0 0.1 -0.2 0.3}
+} -result {0.30000000000000004 2}
+
+test agreement-2.1 {curves of different length are refused} -body {
+    model::agreement {0 1 2} {0 1}
+} -returnCodes error -match glob -result {*3 codes against 2*}
+
+# SINE CODES
+test sine_codes-1.1 {full scale, first quarter cycle at the top} -body {
+    set codes [model::sine_codes 4096 41]
+    list [llength $codes] [lindex $codes 0] [tcl::mathfunc::max {*}$codes] [tcl::mathfunc::min {*}$codes]
+} -result {4096 128 255 0}
+
+test sine_codes-2.1 {more cycles than the Nyquist limit} -body {
+    model::sine_codes 64 32
+} -returnCodes error -match glob -result {*cycles '32'*}
+
+# LINE SOURCES
+test line_sources-1.1 {one edge for each change of a line, half a period before its code} -body {
+    set lines [model::line_sources {0 16 16 0} 10e-6 1e-9]
+    lindex $lines [expr {2 * 14}]
+} -result {vt1 t1_src 0 pwl(0 0 5e-06 0 5.001e-06 {vddl} 2.5e-05 {vddl} 2.5001e-05 0)}
+
+test line_sources-1.2 {the binary line of bit 0} -body {
+    lindex [model::line_sources {1 1 0} 10e-6 1e-9] [expr {2 * 18}]
+} -result {vb0 b0_src 0 pwl(0 {vddl} 1.5e-05 {vddl} 1.5001e-05 0)}
+
+test line_sources-2.1 {a code out of range is refused} -body {
+    model::line_sources {0 256} 10e-6 1e-9
+} -returnCodes error -match glob -result {*code '256'*}
+
+cleanupTests
