@@ -114,8 +114,12 @@ check: all test rules signoff
 # after make signoff) at CORNER. The spectrum is drawn from the sine.txt of the model bench's first mismatch sample.
 PLOT_RUN ?= build/signoff/astutesink
 SINE_TABLE ?= $(or $(firstword $(wildcard $(PLOT_RUN)/spec/model/$(CORNER)_sample_*/sine.txt)),$(PLOT_RUN)/spec/model/$(CORNER)/sine.txt)
-.PHONY: plots plot-linearity plot-compliance plot-settling plot-startup plot-spectrum
-plots: plot-linearity plot-compliance plot-settling plot-startup plot-spectrum
+RUN_NAME ?= S1
+.PHONY: plots plot-transfer plot-linearity plot-compliance plot-settling plot-startup plot-spectrum error-budget
+plots: plot-transfer plot-linearity plot-compliance plot-settling plot-startup plot-spectrum error-budget
+
+plot-transfer:
+	tclsh scripts/plot_transfer.tcl $(PLOT_RUN)/spec/ramp/tt/ramp.txt doc/transfer.png
 
 plot-linearity:
 	tclsh scripts/plot_linearity.tcl $(or $(wildcard $(PLOT_RUN)/spec/linearity/$(CORNER)_sample_*/linearity.txt),$(PLOT_RUN)/spec/linearity/$(CORNER)/linearity.txt) doc/linearity.png
@@ -131,6 +135,10 @@ plot-startup:
 
 plot-spectrum:
 	tclsh scripts/plot_spectrum.tcl $(SINE_TABLE) doc/spectrum.png
+
+# INL budget of unit mismatch and output resistance, from the same run, as a table for the datasheet
+error-budget:
+	tclsh scripts/error_budget.tcl $(PLOT_RUN) $(RUN_NAME) doc/error_budget.rst
 
 
 # ALL 256 CODES SWEPT ONE AFTER ANOTHER, OUTSIDE CI

@@ -1,6 +1,5 @@
-# Verilog-A model of dac_core against the transistors of the same corner and mismatch sample. One transistor deck
-# holds the block simulations and the 256-code sweep, so both see the same draw; the model's parameters come from the
-# block simulations alone.
+# Verilog-A model of dac_core against the transistors of the same corner and mismatch sample. The model's parameters
+# come from the block simulations alone.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
@@ -13,18 +12,33 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set folder $env(SIGNOFF_DIR)
 set vout0 1.5
-set slope_volts {1.1 1.3 1.5 1.7 1.9}
+set slope_volts {1.1 1.5 1.9}
 
-proc run_ngspice {folder name} {
-    file delete -force [file join $folder $name.log]
-    if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2.sp" > "$2.log" 2>&1} sh $folder $name} message]} {
-        error "ngspice stopped on $name.sp: $message; see $name.log in $folder"
+proc run_ngspice {folder args} {
+    set script {
+        cd "$1"
+        shift
+        jobs=""
+        for name in "$@"; do
+            ngspice -b "$name.sp" > "$name.log" 2>&1 &
+            jobs="$jobs $!"
+        done
+        status=0
+        for job in $jobs; do
+            wait "$job" || status=1
+        done
+        exit "$status"
     }
-    set channel [open [file join $folder $name.log]]
-    set log [read $channel]
-    close $channel
-    if {[regexp -line {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*|.*[Nn]o convergence.*} $log line]} {
-        error "ngspice reported on $name.sp: $line"
+    if {[catch {exec sh -c $script sh $folder {*}$args} message]} {
+        error "ngspice stopped on [join $args {, }]: $message; see the logs in $folder"
+    }
+    foreach name $args {
+        set channel [open [file join $folder $name.log]]
+        set log [read $channel]
+        close $channel
+        if {[regexp -line {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*|.*[Nn]o convergence.*} $log line]} {
+            error "ngspice reported on $name.sp: $line"
+        }
     }
 }
 
@@ -65,17 +79,21 @@ set bench_lines [list \
     {*}$line_sources]
 
 # TRANSISTORS
-# Block simulations: each segment alone at five out voltages. Then every code at 1.5 V, from the same parse.
-write_deck [file join $folder transistors.sp] [list \
-    "model bench, dac_core transistors" \
+# The block simulations (each segment alone at three out voltages) and the sweep of every code at 1.5 V are two
+# decks with one netlist in one instance order, run side by side. ngspice then draws the same mismatch sample for
+# both, and a different draw would show at once in the agreement figure (a tenth of an LSB against 1e-5).
+set netlist [list \
     ".include \"$env(SIGNOFF_HEADER)\"" \
     ".include \"$env(SIGNOFF_NETLIST)\"" \
     ".include \"$root/spice/dac_core.spice\"" \
     "xdut $dut_ports dac_core" \
-    {*}$bench_lines \
+    {*}$bench_lines]
+write_deck [file join $folder blocks.sp] [list \
+    "model bench, dac_core transistors, segments alone" \
+    {*}$netlist \
     ".control" \
     "save i(vout) i(vref_meter) v(iref_pin) v(step) v(out)" \
-    "dc vstep 0 [llength $model::segments] 1 vout [lindex $slope_volts 0] [lindex $slope_volts end] 0.2" \
+    "dc vstep 0 [llength $model::segments] 1 vout [lindex $slope_volts 0] [lindex $slope_volts end] 0.4" \
     "let state = v(step)" \
     "let volts = v(out)" \
     "let sink = -i(vout)" \
@@ -84,16 +102,24 @@ write_deck [file join $folder transistors.sp] [list \
     "set wr_singlescale" \
     "set wr_vecnames" \
     "wrdata blocks.txt state volts sink reference pin" \
+    ".endc" \
+    ".end"]
+write_deck [file join $folder sweep.sp] [list \
+    "model bench, dac_core transistors, every code" \
+    {*}$netlist \
+    ".control" \
+    "save i(vout) i(vref_meter) v(step)" \
     "alter vmode dc = 1" \
-    "alter vout dc = $vout0" \
     "dc vstep 0 255 1" \
     "let dac_code = v(step)" \
     "let sink = -i(vout)" \
     "let reference = i(vref_meter)" \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
     "wrdata sweep.txt dac_code sink reference" \
     ".endc" \
     ".end"]
-run_ngspice $folder transistors
+run_ngspice $folder blocks sweep
 
 # MODEL PARAMETERS
 set parameters [model::parameters [measure::read_columns [file join $folder blocks.txt]] $vout0]

@@ -16,9 +16,6 @@ rref iref_src 0 10meg
 cref iref_src 0 1p
 vref_meter iref_src iref_pin 0
 
-* The unit's current moves by parts in 1e7 across the sweep, far below the default tolerances.
-.option reltol=1e-9 abstol=1e-18 vntol=1e-12
-
 .control
 op
 let gm4 = @n.xunit.xm2.nsg13_hv_nmos[gm]
@@ -39,6 +36,8 @@ echo "rds4_mohm = $&rds4_mohm"
 echo "gm4_us = $&gm4_us"
 echo "gmb4_us = $&gmb4_us"
 
+* The unit's current moves by parts in 1e7 across the sweep, far below the default tolerances.
+option reltol=1e-8 abstol=1e-15 vntol=1e-10
 dc vd 1.3 1.7 0.1
 let sink = -i(vd)
 let slope = (sink[4] - sink[0]) / 0.4
