@@ -115,8 +115,8 @@ check: all test rules signoff
 PLOT_RUN ?= build/signoff/astutesink
 SINE_TABLE ?= $(or $(firstword $(wildcard $(PLOT_RUN)/spec/model/$(CORNER)_sample_*/sine.txt)),$(PLOT_RUN)/spec/model/$(CORNER)/sine.txt)
 RUN_NAME ?= S1
-.PHONY: plots plot-transfer plot-linearity plot-compliance plot-settling plot-startup plot-spectrum error-budget
-plots: plot-transfer plot-linearity plot-compliance plot-settling plot-startup plot-spectrum error-budget
+.PHONY: plots plot-transfer plot-linearity plot-compliance plot-settling plot-startup plot-spectrum error-budget characteristics
+plots: plot-transfer plot-linearity plot-compliance plot-settling plot-startup plot-spectrum error-budget characteristics
 
 plot-transfer:
 	tclsh scripts/plot_transfer.tcl $(PLOT_RUN)/spec/ramp/tt/ramp.txt doc/transfer.png
@@ -139,6 +139,10 @@ plot-spectrum:
 # INL budget of unit mismatch and output resistance, from the same run, as a table for the datasheet
 error-budget:
 	tclsh scripts/error_budget.tcl $(PLOT_RUN) $(RUN_NAME) doc/error_budget.rst
+
+# Every row's limit, its value at tt and its worst, from the same run
+characteristics:
+	tclsh scripts/characteristics.tcl $(PLOT_RUN) $(RUN_NAME) doc/characteristics.rst
 
 
 # ALL 256 CODES SWEPT ONE AFTER ANOTHER, OUTSIDE CI

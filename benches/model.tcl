@@ -206,6 +206,9 @@ foreach value $samples {
 close $channel
 set spectrum [measure::sfdr $samples]
 
+# The same codes as ideal levels, so the figure can be told apart from what rounding to 8 bits gives alone
+set quantized [measure::sfdr $sine]
+
 puts "inl_agreement_lsb = $difference"
 puts "inl_agreement_code = $code"
 puts "inl_max_lsb = [expr {abs([dict get $model_fit inl_max])}]"
@@ -217,3 +220,4 @@ puts "segment_rout_mohm = [expr {1e-6 / [dict get $parameters gout_t8]}]"
 puts "fs_rout_mohm = [expr {1e-6 / [dict get $parameters gout_total]}]"
 puts "rin_kohm = [expr {[dict get $parameters rin] * 1e-3}]"
 puts "sfdr_dbc = [dict get $spectrum sfdr_dbc]"
+puts "quantized_sfdr_dbc = [dict get $quantized sfdr_dbc]"
