@@ -109,8 +109,221 @@ Operating conditions
    * - Load in the settling figures
      - 1 kohm to avdd and 20 pF to ground
 
-Every figure below was simulated at four corners: tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C, slow
-passives), ss_hot (3.0 V, 1.08 V, 125 C, slow passives) and ff_hot (3.6 V, 1.32 V, 125 C, fast passives), and where
-the table says so with eight mismatch samples at each corner.
+The corners are tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C, slow passives), ss_hot (3.0 V, 1.08 V,
+125 C, slow passives) and ff_hot (3.6 V, 1.32 V, 125 C, fast passives). A row holds at all four unless it names fewer:
+power, ramp and the model rows are taken at tt, driver_flip at ss_cold with avdd at 3.6 V, and the logic and flow
+rows at no corner. INL, DNL and full-scale error take eight mismatch samples at each corner, and the model rows two
+at tt.
 
-RESULTS_PLACEHOLDER
+Electrical characteristics
+--------------------------
+
+The table below is written by ``make characteristics`` from run S2 of the README, a whole ``make signoff``. "At tt" gives the typical corner's value, or the range over its mismatch samples. "Worst" is the value
+nearest the limit over every corner and sample that the row names, and "Where" names that corner. The unit array is
+simulated as extracted from its layout (capacitance only). ref_bias, steer_pair, ls_driver and the synthesised logic
+are simulated as schematics or netlists with estimated wire loads, which is why signoff marks the rows "met on the
+schematic".
+
+.. include:: characteristics.rst
+
+Transfer curve and linearity
+----------------------------
+
+The ramp bench clocks all 256 codes through the whole circuit (logic, drivers, switches, array and bias) at tt with
+out held at 1.5 V, and takes each code's current 70 to 95 ns after its clock edge. The smallest step is 0.999 LSB
+(code 237 of run S2), so the transfer curve is monotonic.
+
+.. image:: transfer.png
+
+INL and DNL come from a DC sweep of 20 codes, each of which turns one more segment on. In DC, with out and dump held,
+the segments share no path, so every code is built from the segment currents. The 256-code sweep of the model bench
+gives the same curve to within 1e-5 LSB. The plot shows the eight mismatch samples at tt, with the worst one drawn
+as a line.
+
+.. image:: linearity.png
+
+The worst INL over the four corners and eight samples at each is 0.132 LSB and the worst DNL 0.106 LSB, both at
+ss_cold (run S2). The INL has the shape of a random walk over the fifteen thermometer segments, with no bow, as
+expected of a common-centroid array whose gradients cancel.
+
+Output compliance
+-----------------
+
+The full-scale current changes by at most 0.034 LSB as out sweeps from 0.8 V to 2.7 V (row compliance,
+ss_hot, run S2). At tt the slope of the curve below gives an output resistance of 135 Mohm
+between 1.2 and 1.8 V, falling to 17 Mohm between 0.8 and 0.9 V, where the segment node starts to lose headroom,
+and to 3.8 Mohm between 2.5 and 2.7 V, where the current rises by about 0.07 uA (slopes from the compliance file of
+run S2).
+
+.. image:: compliance.png
+
+Settling
+--------
+
+With 1 kohm to avdd and 20 pF to ground, the step from code 0 to 255 and back settles to 0.5 LSB in 133 ns at
+tt and 136 ns at worst. The load's time constant (1 kohm and about 21 pF) sets this figure, because
+ln(510) time constants are about 130 ns. After the rising step, out approaches its final value with a tail that lasts
+a few microseconds while vcn recovers from the kick of the segment nodes (see the note "Bias tail after a change
+of segments"). The fs_tail row holds that tail against the same code held 3 us: 0.005 LSB at tt and 0.030 LSB at ss_hot (run S2).
+
+.. image:: settling.png
+
+Start-up
+--------
+
+The start-up bench holds code 255 and out at 1.5 V and brings up avdd, dvdd and the reference in three orders:
+together, the reference 5 us ahead of both supplies, and avdd 5 us ahead of dvdd. The out current reaches full scale
+within 0.5 LSB 6.7 us after both supplies pass 90 % at tt (7.0 us at worst), with a peak of at most
+1.0002 times the final value.
+
+.. image:: startup.png
+
+Before the main rise, out carries short pulses while dvdd comes up, which no row holds. At tt (files of run S2) the
+largest is 81 uA at its peak and about 15 ns wide at half height when avdd leads dvdd by 5 us, with out briefly
+sourcing 5.7 uA at the same instant. With the reference leading, the peak is 33 uA, and with everything together
+15 uA, wider at 0.4 us. They end before the main rise and come only at power-up, but a sensor interface that samples
+during start-up must wait for the startup row's settling time in any case. Their cause has not been traced yet.
+
+Power
+-----
+
+Both supplies draw 327 uW at tt with the code alternating between 0 and 255 at 10 MHz (run S2). avdd takes 295 uW for
+the bias generator and the drivers, dvdd 31 uW for the logic, the driver inputs and the follower of the switch rail.
+The array's own 1.02 mA enters through out and dump, which the figure leaves out.
+
+Model of the analog core
+------------------------
+
+``model/dac_core.va`` is a Verilog-A model of dac_core with the same pins. Its equations are:
+
+- The reference pin is a resistor, I_in = V(iref) / R_in.
+- Segment k steers a fraction s_k = (1 + tanh((V(line_k) - V(dvdd)/2) / 20 mV)) / 2 of its current to out, and the
+  rest to dump.
+- The current of segment k into a pin at voltage V is I_k = r_k I_in + g_k (V - 1.5 V), where r_k is its ratio to the
+  reference current and g_k its output conductance.
+- The out current is the sum of s_k I_k over the 19 segments, with 1 pF on out.
+
+It is continuous-time only, so it holds no event, timer or delay. The model bench takes its parameters from block
+simulations of the same dac_core netlist at the same corner and mismatch sample: each segment alone at out = 1.1,
+1.5 and 1.9 V, which gives r_k at 1.5 V and g_k by the slope, and the pin voltage at 10 uA, which gives R_in. It then
+sweeps all 256 codes through the model and through the transistors, fits both, and prints the largest difference of
+the two INL curves (row model_inl). Compiled by OpenVAF, the model runs the 256-code sweep in under a second and the
+41 ms sine record in about 3 s (file times of run S2).
+
+.. list-table:: Model parameters at tt, run S2
+   :header-rows: 1
+
+   * - Parameter
+     - Sample 1
+     - Sample 2
+   * - R_in (kohm)
+     - 74.27
+     - 74.25
+   * - r_k of the 16-unit segments
+     - 6.412 to 6.462
+     - 6.393 to 6.446
+   * - r_k of b3, b2, b1, b0
+     - 3.226, 1.609, 0.813, 0.401
+     - 3.205, 1.601, 0.805, 0.401
+   * - 1/g_k of the 16-unit segments (Gohm)
+     - 1.96 to 2.09
+     - 1.98 to 2.02
+   * - 1/g_k of b3, b2, b1, b0 (Gohm)
+     - 3.9, 7.6, 14.4, 25.6
+     - 4.0, 7.7, 14.6, 25.3
+   * - Full-scale output resistance (Mohm)
+     - 124.9
+     - 125.3
+
+The model agrees with the transistors to 7.1e-6 LSB, far inside the 0.2 LSB of its row, because in DC with
+out held the segments do not interact. What the model leaves out:
+
+- It is static. Settling, glitches, clock feedthrough and start-up are simulated on transistors only.
+- Its output conductance is a straight line through 1.1 to 1.9 V. The compliance sweep shows the output resistance
+  falling near the ends of the window, which the model does not follow.
+- It holds the tt parameters of one mismatch sample. Runs at other corners would need the block simulations there.
+
+The spectrum below is the model driven by a full-scale sine of 41 cycles in 4096 samples at 100 kS/s (codes
+round(127.5 + 127.5 sin(2 pi 41 n / 4096))) into 1 kohm to avdd and 20 pF, with each code held one sample period and
+its current taken mid-period. SFDR is 67.41 and 67.45 dBc for the two samples of run S2, against the stretch row's
+55 dBc. The same codes as ideal levels give 67.40 dBc, so rounding to 8 bits sets the figure and the model's mismatch
+and output resistance add little. Note that with this load out swings from 2.29 V to 3.3 V, above the compliance
+window, where the model extends its straight line and the transistors would lose some of their output resistance.
+
+.. image:: spectrum.png
+
+Error budget
+------------
+
+Unit mismatch and finite output resistance are the two ways the core spends its 1 LSB of INL. The tables are written
+by ``make error-budget`` from run S2.
+
+- Mismatch. Each linearity sample gives fifteen 16-unit segment currents. Their spread, times four, is the spread of
+  one unit, and an endpoint-fitted INL at mid-scale then has a sigma of sqrt(255)/2 unit sigmas. Three of those stand
+  beside the worst INL that the samples gave.
+- Output resistance. The unit alone has Rout = rds2 + rds4 + (gm4 + gmb4) rds2 rds4 from its operating point, where
+  2 is the bottom device M1 and 4 the cascode M2, and the rout bench gives the slope of a drain sweep from 1.3 to
+  1.7 V beside it. A load that moves out across the whole 1.9 V window with the code bends the curve by
+  N R_load / (4 Rout_fs) at mid-scale, with N = 255 and Rout_fs = Rout_unit / 255. The steering switch on top of each
+  segment raises the segment's output resistance far above the unit's, which the model bench's slope shows.
+
+.. include:: error_budget.rst
+
+Mismatch is the larger share. The unit sigma of 0.6 to 0.8 % predicts a 3-sigma INL of 0.14 to 0.19 LSB, and the
+worst of the eight samples at each corner lies below it. Output resistance costs little. The unit stack alone,
+at 0.71 to 1.09 Gohm by both the formula and the slope (which agree within 1 %), would bend the curve by at most
+0.043 LSB with out swinging across the whole window. The switch multiplies a segment's output resistance by about 37
+(2 Gohm for 16 units against 54 Mohm for their stacks alone), so the bow falls to 0.001 LSB, and what is left is the
+change near the window's ends that the compliance row measures (0.034 LSB at worst). Together the two stay under a
+quarter of the 1 LSB limit.
+
+Logic
+-----
+
+dac_logic is an 8-bit register with an asynchronous active-low reset and a 4-to-15 thermometer decoder
+(t[k] = code[7:4] >= k, b = code[3:0]), synthesised by Yosys to sg13g2_stdcell. The figures below come from run
+S2. Its testbench runs in Icarus around
+a reference model written apart from the RTL: every code up and down, every code followed by its complement, steps
+across each segment boundary, asynchronous resets in both clock phases, and 2000 codes from a fixed seed. It checks
+6209 times and found 0 mismatches. The reset test starts with clock, code and reset unknown and counts
+every output bit that is not a clean 0 after reset, on the RTL and on the gate netlist with the kit's cell models
+(0 unknown outputs).
+
+The stock OpenROAD flow takes the RTL to a routed block at 10 MHz, timed at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) corners with a 5 % derate. It reports 0 violations after detailed routing, a worst
+setup slack of 78.7 ns and a worst hold slack of 0.107 ns. The flow times with its own extraction, one model
+for both corners.
+
+Area
+----
+
+The drawn unit array with its dummy ring covers 104,566 um2. The rest of the core is not drawn yet, so its area is
+an estimate from the device areas in its netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Basis
+     - Estimate (um2)
+   * - unit_array
+     - drawn
+     - 104,566
+   * - ref_bias
+     - four 75 um by 75 um MIM capacitors (22,500 um2), 19,750 um2 of MOS gate, most of it the 72 pF of MOS
+       capacitors, drawn at about 1.3 times its device area
+     - 55,000
+   * - 19 steer_pair and 19 ls_driver
+     - 640 um2 of gate, at about four times that
+     - 2,600
+   * - dac_logic
+     - 804 um2 of cells after placement in the flow, routed in the space around them
+     - 1,500
+   * - wiring between the blocks
+     - about a tenth of the above
+     - 16,000
+   * - core
+     -
+     - about 180,000
+
+The core is therefore about 0.18 mm2, with the array close to 60 % of it.

@@ -26,6 +26,10 @@ set sources {
     unit_array {drawn layout}
 }
 
+proc number {value} {
+    expr {abs($value) >= 1e4 ? [format %.0f $value] : [format %.5g $value]}
+}
+
 proc read_file {path} {
     if {![file isfile $path]} {
         error "cannot read $path"
@@ -58,15 +62,25 @@ foreach line [lrange $lines 1 end] {
 
 set config [read_file signoff/astutesink.toml]
 append config \n [read_file signoff/astutesink.limits.toml]
-set rows {}
+# Binding rows are items; stretch rows are notes of the form "stretch row NAME, STATUS: TEXT".
+set entries {}
 foreach item [dict get $report checks spec items] {
-    set row [dict get $item name]
-    set text [dict get $item text]
-    if {![regexp {^(\S+) (\S+) \((.*?)\) at ([^;]+)} $text -> worst unit limit where]} {
-        if {![regexp {^measured: (\S+) (\S+) \((no limit)\) at ([^;]+)} $text -> worst unit limit where]} {
-            error "cannot read the item of row $row: '$text'"
+    lappend entries [dict get $item name] [dict get $item text] ""
+}
+if {[dict exists $report checks spec notes]} {
+    foreach note [dict get $report checks spec notes] {
+        if {[regexp {^stretch row (\w+), [^:]+: (.*)$} $note -> row text]} {
+            lappend entries $row $text " (stretch)"
         }
     }
+}
+
+set rows {}
+foreach {row text stretch} $entries {
+    if {![regexp {^(\S+) (\S+) \((.*?)\) at ([^;]+)} $text -> worst unit limit where]} {
+        error "cannot read the item of row $row: '$text'"
+    }
+    append limit $stretch
     if {![regexp "name = \"$row\"\\s*\\nfigure = \"(\\w+)\\.(\\w+)\"" $config -> bench figure]} {
         error "no figure for row $row in the configuration"
     }
@@ -77,11 +91,11 @@ foreach item [dict get $report checks spec items] {
     if {[llength $values] == 0} {
         set at_tt "-"
     } elseif {[llength $values] == 1} {
-        set at_tt [format %.4g [lindex $values 0]]
+        set at_tt [number [lindex $values 0]]
     } else {
-        set at_tt "[format %.4g [tcl::mathfunc::min {*}$values]] to [format %.4g [tcl::mathfunc::max {*}$values]]"
+        set at_tt "[number [tcl::mathfunc::min {*}$values]] to [number [tcl::mathfunc::max {*}$values]]"
     }
-    lappend rows [list $row $limit $at_tt [format %.4g $worst] $unit [string trim $where] [dict get $sources $bench]]
+    lappend rows [list $row $limit $at_tt [number $worst] $unit [string trim $where] [dict get $sources $bench]]
 }
 
 # TABLE

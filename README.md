@@ -62,38 +62,50 @@ code[7:0], clk, rst_n
 
 ## Results
 
-Every figure below comes from run C4, the CI run of a clean clone: the unit array as extracted from its layout
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, every row at tt and
+at its worst corner, the main curves, the model, the INL error budget and the area.
+
+Every figure below comes from run S2, a whole `make signoff`: the unit array as extracted from its layout
 (capacitance only), the schematics of ref_bias, unit_sink and ls_driver, the hand-written steer_pair, the synthesised
-logic netlist and the estimated wire loads outside the array. None comes from a model. signoff's table marks each row
-"met on the schematic", since ref_bias, steer_pair and ls_driver have no layout yet; the array in every bench is the
-extracted one. The runs are named in the next section.
+logic netlist and the estimated wire loads outside the array. The model rows come from the Verilog-A model of
+dac_core with its parameters from block simulations of those transistors, the logic rows from Icarus and the stock
+OpenROAD flow. signoff's table marks each row "met on the schematic", since ref_bias, steer_pair and ls_driver have
+no layout yet; the array in every bench is the extracted one. The runs are named in the next section.
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
-| inl | at most 1 LSB | 0.132 LSB | ss_cold, sample 3 | C4 |
-| dnl | at most 0.5 LSB | 0.106 LSB | ss_cold, sample 4 | C4 |
-| fs_error | -3 % to 3 % | -1.06 % | ss_cold, sample 6 | C4 |
-| compliance | at most 0.5 LSB | 0.034 LSB | ss_hot | C4 |
-| settle_up | at most 500 ns | 136 ns | ss_hot | C4 |
-| settle_down | at most 500 ns | 135 ns | ss_hot | C4 |
-| power | at most 600 uW | 327 uW | tt | C4 |
-| ramp | at least 0.5 LSB | 0.999 LSB | tt, code 237 | C4 |
-| codes | at most 1 LSB | 0.075 LSB | ff_hot | C4 |
-| ref_loop | at least 45 deg | 88.3 deg | ss_hot | C4 |
-| startup | at most 20 us | 7.04 us | ff_hot | C4 |
-| driver_flip (own row) | at most 5 ns | 1.83 ns | ss_cold with avdd 3.6 V | C4 |
-| overlap_charge (own row) | at most 0.1 pC | 0.00087 pC | ff_hot | C4 |
-| fs_tail (own row) | at most 0.1 LSB | 0.030 LSB | ss_hot | C4 |
-| codes_low (own row) | at most 1 LSB | 0.095 LSB | ss_hot | C4 |
-| startup_peak (own row) | at most 1.1 | 1.0002 | ss_hot | C4 |
-| mirror_ratio (unit_array) | 14.55 to 15.45 | 15.127 to 15.190 | greatest at tt, sample 8 | C4 |
+| inl | at most 1 LSB | 0.132 LSB | ss_cold, sample 3 | S2 |
+| dnl | at most 0.5 LSB | 0.106 LSB | ss_cold, sample 4 | S2 |
+| fs_error | -3 % to 3 % | -1.06 % | ss_cold, sample 6 | S2 |
+| compliance | at most 0.5 LSB | 0.034 LSB | ss_hot | S2 |
+| settle_up | at most 500 ns | 136 ns | ss_hot | S2 |
+| settle_down | at most 500 ns | 135 ns | ss_hot | S2 |
+| power | at most 600 uW | 327 uW | tt | S2 |
+| ramp | at least 0.5 LSB | 0.999 LSB | tt, code 237 | S2 |
+| codes | at most 1 LSB | 0.075 LSB | ff_hot | S2 |
+| ref_loop | at least 45 deg | 88.3 deg | ss_hot | S2 |
+| startup | at most 20 us | 7.03 us | ff_hot | S2 |
+| model_inl | at most 0.2 LSB | 7.1e-6 LSB | tt, sample 1 | S2 |
+| sfdr (stretch) | at least 55 dBc | 67.41 dBc | tt, sample 2, model | S2 |
+| logic_bench | 0 | 0 of 6209 checks | Icarus, RTL | S2 |
+| logic_reset | 0 | 0 | Icarus, RTL and gate netlist | S2 |
+| route | 0 | 0 | OpenROAD flow | S2 |
+| setup_slack | at least 0 ns | 78.7 ns | slow corner, 5 % derate | S2 |
+| hold_slack | at least 0 ns | 0.107 ns | fast corner, 5 % derate | S2 |
+| driver_flip (own row) | at most 5 ns | 1.83 ns | ss_cold with avdd 3.6 V | S2 |
+| overlap_charge (own row) | at most 0.1 pC | 0.00088 pC | ff_hot | S2 |
+| fs_tail (own row) | at most 0.1 LSB | 0.030 LSB | ss_hot | S2 |
+| codes_low (own row) | at most 1 LSB | 0.095 LSB | ss_hot | S2 |
+| startup_peak (own row) | at most 1.1 | 1.0002 | ss_hot | S2 |
+| model_linearity (own row) | at most 1 LSB | 0.107 LSB | tt, sample 2, model | S2 |
+| unit_rout (own stretch row) | none | 0.71 to 1.08 Gohm | ss_cold to ff_hot | S2 |
+| mirror_ratio (unit_array) | 14.55 to 15.45 | 15.127 to 15.190 | greatest at tt, sample 8 | S2 |
 
 The inl and dnl rows come from 20 codes, each turning one more segment on, with every other code built from the
-segment currents (the note on the cold linearity sweep gives the reason and the comparison with all 256 codes).
-
-The rows model_inl, logic_bench, logic_reset, route, setup_slack and hold_slack are not measured yet, and sfdr is a
-stretch row with nothing to measure yet. They are listed in `signoff/pending`. The stretch row array_area reads
-104,566 um2.
+segment currents (the note on the cold linearity sweep gives the reason and the comparison with all 256 codes). The
+model bench sweeps all 256 codes on the same transistors, and its curves match to 1e-5 LSB. The stretch row
+array_area reads 104,566 um2. Every planted fault (narrow_triode, crossed_bits and late_segment in the whole design,
+spare_tied_off in the drawn array) failed the row it aims at, and both configurations ended SIGNOFF PASS.
 
 Operating point at tt, 10 uA into iref, segment nodes at 1.5 V (run P1). M1 and M2 are one unit of the array.
 
@@ -108,12 +120,12 @@ Operating point at tt, 10 uA into iref, segment nodes at 1.5 V (run P1). M1 and 
 
 Vds(M1)/VDSat(M1) is 1.46, and vcn sits at 0.997 V.
 
-The transfer curve of run C4, with each step taken inside one part-ramp:
+The transfer curve of run S2, with each step taken inside one part-ramp:
 
 ![Transfer curve at tt](doc/transfer.png)
 
 The drawn unit array (`doc/unit_array.png`, written by `layout/plot.py` from the GDS that `layout/unit_array.tcl`
-draws): 104,566 um2 with its dummy ring, DRC and LVS clean in run C4.
+draws): 104,566 um2 with its dummy ring, DRC and LVS clean in run S2.
 
 ![Unit array layout](doc/unit_array.png)
 
@@ -121,6 +133,7 @@ draws): 104,566 um2 with its dummy ring, DRC and LVS clean in run C4.
 
 | Run | Command | Commit | What it printed |
 |---|---|---|---|
+| S2 | `make signoff` | 30147ec | astutesink SIGNOFF PASS with 23 of 23 spec items and 3 of 3 faults caught; unit_array SIGNOFF PASS; 1462 s (24.4 min) for the build and both configurations side by side on 8 cores. The datasheet's figures, plots and tables come from this run |
 | C4 | `bash .ci/run` in a fresh clone, with an empty HOME | 30a090d | 155 passed, 0 failed; astutesink SIGNOFF OPEN with 16 of 22 spec items passed and every built row met; unit_array SIGNOFF PASS; CI wall time 1440 s (24.0 min) on 8 cores. The clone sat outside /work, so its lock check read N/A; `signoff lock` in the project at the same commit printed LOCK PASS |
 | C1 | `bash .ci/run` in a fresh clone, with an empty HOME | e0c883f | the first cut on schematics: 63 passed, 0 failed; SIGNOFF OPEN with 13 of 19 spec items passed; CI wall time 1312 s (21.9 min), 160 CPU minutes on 8 cores |
 | L1 | `make signoff` on eab0e0d, with `rshunt=1e12` taken out of the [spice] options and `noopiter` put in, stopped after its linearity runs | eab0e0d | 32 sweeps of all 256 codes, 124 CPU minutes; used in the note on the cold linearity sweep |
@@ -132,31 +145,33 @@ The landing CI of eab0e0d took 1882 s, over the 30 minutes that CI aims at. At t
 256-code linearity bench at ss_cold took about 10 minutes for one sample and passed the 15-minute limit with another.
 Run C4 is the first with the 20-code linearity bench.
 
-Minutes of each bench in run C4, all corners and samples together. Each figure is the sum of the wall times of the
-bench's runs under the load of the whole run, so it overstates the CPU time. Every bench but refloop, overlap and
-driver simulates the extracted array.
+Minutes of each bench in run S2, all corners and samples together. Each figure is the sum of the wall times of the
+bench's runs under the load of the whole run, so it overstates the CPU time. Every bench but refloop, overlap,
+driver, rout, logic and flow simulates the extracted array.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| ramp | 8 part-ramps at tt, four at a time | 62 (about 8 each) |
-| codes | 4 | 44.5 |
-| codes_low | 4 | 35.1 |
-| settling | 4 | 24.8 |
-| startup | 4, three supply orders each | 24.8 |
-| linearity | 32 (8 samples at 4 corners) | 9.5 |
-| power | 1 | 4.6 |
-| compliance | 4 | 0.8 |
+| ramp | 8 part-ramps at tt, four at a time | about 57 (7 each) |
+| codes | 4 | 41.6 |
+| codes_low | 4 | 31.7 |
+| startup | 4, three supply orders each | 23.4 |
+| settling | 4 | 22.1 |
+| linearity | 32 (8 samples at 4 corners) | 10.7 |
+| power | 1 | 3.6 |
+| model | 2 samples at tt, two transistor decks side by side in each | 3.4 |
+| flow | 1, on three cores | 1.4 |
 | refloop | 4 | 0.8 |
-| overlap | 4 | 0.6 |
-| driver | 1 | 0.2 |
+| compliance | 4 | 0.8 |
+| overlap | 4 | 0.4 |
+| driver, rout, logic | 1, 4 and 1 | under 0.2 |
 
 ## Use
 
 `signoff`, the project's sign-off command, must be on the PATH, with ngspice, xschem, Yosys, Magic, KLayout and the
-IHP SG13G2 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means
-that every failed item is on the pending list, which is the state of this design: the model, the logic's testbenches
-and flow and the datasheet are not built yet. On a fresh machine, `make setup` installs the Debian packages that the
-scripts use (tcl, tcllib, gnuplot) and creates `~/.xschem`.
+IHP SG13G2 kit under `PDK_ROOT`, with OpenVAF, Icarus Verilog and OpenROAD-flow-scripts under `FLOW_HOME`. Only a
+last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN would mean that every failed item is on the
+pending list. On a fresh machine, `make setup` installs the Debian packages that the scripts use (tcl, tcllib,
+gnuplot) and creates `~/.xschem`.
 
 The main job, the clocked code ramp through the whole circuit at tt, which prints its smallest step and writes the
 transfer curve to `doc/transfer.png`:
@@ -177,7 +192,9 @@ make setup check
 shortest bench at the crossings of process, supply, temperature and passives that the locked corners do not hold,
 and writes `doc/crossings_table.rst` (see `doc/crossings.rst`). `make vss-drop` solves the drawn vss mesh.
 `make linearity-full` sweeps all 256 codes one after another at the linearity row's corners and samples, where the
-row's own bench measures 20 codes and builds the rest from the segment currents. CI runs
+row's own bench measures 20 codes and builds the rest from the segment currents. `make flow` takes dac_logic through
+the stock OpenROAD flow into `build/flow`. After `make signoff`, `make plots RUN_NAME=NAME` draws the datasheet's
+curves and writes its characteristics and error budget tables from `build/signoff/astutesink`. CI runs
 `.ci/run`, which installs make and then calls `make setup check`.
 
 ## Files
@@ -189,11 +206,14 @@ row's own bench measures 20 codes and builds the rest from the segment currents.
 | `layout/` | the Magic script that draws the unit array from the same table, its dimensions, and the KLayout script of its picture |
 | `spice/` | steer_pair, dac_core and astutesink |
 | `rtl/` | dac_logic and its Yosys script; `scripts/verilog_spice.tcl` turns the netlist into SPICE |
-| `benches/` | ngspice decks, their Tcl post scripts and the ramp command; `scripts/decks.tcl` types out the clocked decks |
-| `tcl/` | measurement library, bench stimulus, GDS reader and writer, and the LU.b and wide-line space measurements |
+| `model/` | the Verilog-A model of dac_core, compiled by `make model` |
+| `flow/` | the OpenROAD flow configuration of dac_logic, its constraints and hooks |
+| `benches/` | ngspice decks, their Tcl post scripts, the ramp, model, logic and flow commands, and the logic testbench and reset test; `scripts/decks.tcl` types out the clocked decks |
+| `tcl/` | measurement library (with the spectrum), model parameters, bench stimulus, logic and flow report readers, plot helpers, GDS reader and writer, and the LU.b and wide-line space measurements |
+| `scripts/plot_*.tcl`, `scripts/characteristics.tcl`, `scripts/error_budget.tcl` | the datasheet's curves and tables |
 | `scripts/check_rules.tcl`, `scripts/vss_drop.tcl` | the rule check that `make rules` runs on the drawn array, and the vss drop of its mesh |
 | `crossings/`, `scripts/crossings.tcl`, `scripts/crossings_table.tcl` | the crossings configuration, its runner and the script that writes its table |
 | `full/` | the configuration of the 256-code linearity sweep, outside CI |
 | `tests/` | tcltest cases, their inputs, and the planted faults |
 | `signoff/` | sign-off configurations of the whole design and of the drawn array, the locked limits and the pending list |
-| `doc/` | design review table, crossings, notes on design failures and the plots |
+| `doc/` | datasheet, design review table, crossings, notes on design failures and the plots |
