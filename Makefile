@@ -14,7 +14,7 @@ MODEL := build/model/dac_core.osdi
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all setup netlists array layout synth model decks test rules check signoff ramp linearity-full crossings vss-drop clean
-BENCHES := model rout logic linearity compliance settling power ramp codes codes_low refloop startup driver overlap op
+BENCHES := model rout logic linearity compliance settling power ramp codes refloop startup driver overlap op
 
 all: netlists array layout synth model decks
 

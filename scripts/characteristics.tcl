@@ -14,7 +14,6 @@ set sources {
     power {transistors, extracted array}
     ramp {transistors, extracted array}
     codes {transistors, extracted array}
-    codes_low {transistors, extracted array}
     startup {transistors, extracted array}
     refloop {transistors, schematics}
     driver {transistors, schematics}

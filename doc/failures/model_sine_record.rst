@@ -11,5 +11,4 @@ six significant digits, so late in the 41 ms record an edge start and its end 1 
 
 Fix: the transient's print step is the sample period, so linearize gives one point at the middle of each held code,
 and edge times are written with ten significant digits. The record then held 4096 samples, the log had no warning,
-and the tt runs of the model bench gave an SFDR of 67.4 dBc for both mismatch samples (`signoff sim` of the model
-bench at tt, before run S1).
+and the model bench gave an SFDR of 67.41 and 67.45 dBc for its two mismatch samples at tt (runs S1 and S2).

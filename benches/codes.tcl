@@ -1,0 +1,84 @@
+# The code sequence of benches/codes.sp (out at 1.5 V) and benches/codes_low.sp (out at 0.8 V), run side by side so
+# that both start with the locked codes row. Figures of the low run carry the prefix low_.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+    if {![info exists env($name)]} {
+        error "$name is not set; the codes bench runs under signoff"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+
+# DECKS
+# The plain decks include the project's levels by relative path; here the array comes as extracted from the netlist
+# that signoff gives, and the standard cells from the kit.
+set includes [dict create \
+    ".include ../spice/unit_array.spice" [list \
+        ".include \"$env(SIGNOFF_HEADER)\"" \
+        ".include \"$env(SIGNOFF_NETLIST)\"" \
+        ".include \"$env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\""] \
+    ".include ../spice/dac_core.spice" [list ".include \"$root/spice/dac_core.spice\""] \
+    ".include ../build/logic/dac_logic.spice" [list ".include \"$root/build/logic/dac_logic.spice\""] \
+    ".include ../spice/astutesink.spice" [list ".include \"$root/spice/astutesink.spice\""]]
+set parts {high codes.sp low codes_low.sp}
+foreach {part deck} $parts {
+    set channel [open [file join $root benches $deck]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set found {}
+    set out {}
+    foreach line $lines {
+        if {[dict exists $includes $line]} {
+            lappend found $line
+            lappend out {*}[dict get $includes $line]
+        } elseif {[string match ".include*" $line] || [string match ".lib*" $line]} {
+            error "$deck: unexpected line '$line'"
+        } else {
+            lappend out $line
+        }
+    }
+    if {[llength $found] != [dict size $includes]} {
+        error "$deck includes [llength $found] of the [dict size $includes] expected files"
+    }
+    file mkdir [file join $folder $part]
+    set channel [open [file join $folder $part codes.sp] w]
+    puts $channel [join $out \n]
+    close $channel
+}
+
+# BOTH RUNS SIDE BY SIDE
+set script {
+    jobs=""
+    for part in "$@"; do
+        (cd "$part" && exec ngspice -b codes.sp > codes.log 2>&1) &
+        jobs="$jobs $!"
+    done
+    status=0
+    for job in $jobs; do
+        wait "$job" || status=1
+    done
+    exit "$status"
+}
+cd $folder
+if {[catch {exec sh -c $script sh {*}[dict keys $parts]} message]} {
+    error "a codes run stopped: $message; see */codes.log in $folder"
+}
+
+# FIGURES
+foreach {part prefix} {high "" low low_} {
+    set channel [open [file join $folder $part codes.log]]
+    set log [read $channel]
+    close $channel
+    if {[regexp -line {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $log line]} {
+        error "ngspice reported in $part/codes.log: $line"
+    }
+    set ::env(SIGNOFF_DIR) [file join $folder $part]
+    set output [exec tclsh [file join $root benches codes_post.tcl]]
+    foreach line [split $output \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            error "codes_post.tcl printed '$line'"
+        }
+        puts "$prefix$name = $value"
+    }
+}

@@ -133,7 +133,9 @@ draws): 104,566 um2 with its dummy ring, DRC and LVS clean in run S2.
 
 | Run | Command | Commit | What it printed |
 |---|---|---|---|
+| C5 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | 79f603f | 218 passed, 0 failed; LOCK PASS; astutesink SIGNOFF PASS with 23 of 23 spec items and 3 of 3 faults caught; unit_array SIGNOFF PASS; CI wall time 1801 s, just over the 30 minutes that CI aims at. Every bench ran about a fifth slower than in S2, and the four codes_low runs, queued behind every locked row, ran alone for the last seven minutes. The codes bench then took both sequences side by side |
 | S2 | `make signoff` | 30147ec | astutesink SIGNOFF PASS with 23 of 23 spec items and 3 of 3 faults caught; unit_array SIGNOFF PASS; 1462 s (24.4 min) for the build and both configurations side by side on 8 cores. The datasheet's figures, plots and tables come from this run |
+| S1 | `make signoff` | 1f0c1eb | the first whole run with the model, logic and flow benches: SIGNOFF PASS on both configurations, 1689 s; the unit_rout stretch row gave no value at ss_cold (the note on the output resistance bench) |
 | C4 | `bash .ci/run` in a fresh clone, with an empty HOME | 30a090d | 155 passed, 0 failed; astutesink SIGNOFF OPEN with 16 of 22 spec items passed and every built row met; unit_array SIGNOFF PASS; CI wall time 1440 s (24.0 min) on 8 cores. The clone sat outside /work, so its lock check read N/A; `signoff lock` in the project at the same commit printed LOCK PASS |
 | C1 | `bash .ci/run` in a fresh clone, with an empty HOME | e0c883f | the first cut on schematics: 63 passed, 0 failed; SIGNOFF OPEN with 13 of 19 spec items passed; CI wall time 1312 s (21.9 min), 160 CPU minutes on 8 cores |
 | L1 | `make signoff` on eab0e0d, with `rshunt=1e12` taken out of the [spice] options and `noopiter` put in, stopped after its linearity runs | eab0e0d | 32 sweeps of all 256 codes, 124 CPU minutes; used in the note on the cold linearity sweep |
@@ -165,6 +167,10 @@ driver, rout, logic and flow simulates the extracted array.
 | overlap | 4 | 0.4 |
 | driver, rout, logic | 1, 4 and 1 | under 0.2 |
 
+Since run C5 the codes bench runs both sequences (out at 1.5 V and at 0.8 V) side by side in each of its runs, so
+codes_low is no longer a bench of its own and its row reads codes.low_worst_error_lsb. At ss_hot the two runs gave the
+same figures as the separate benches of run S2 (`signoff sim signoff/astutesink.toml codes --corner ss_hot`).
+
 ## Use
 
 `signoff`, the project's sign-off command, must be on the PATH, with ngspice, xschem, Yosys, Magic, KLayout and the
@@ -180,9 +186,9 @@ transfer curve to `doc/transfer.png`:
 make setup ramp
 ```
 
-The tests: netlists, array netlist and layout, synthesis and decks built from source, the tcltest cases of the
-measurement and layout scripts, the project's own LU.b and wide-line space check on the drawn array, and `signoff run`
-on every configuration in `signoff/`:
+The tests: netlists, array netlist and layout, synthesis, the compiled model and decks built from source, the tcltest
+cases of the measurement, model, logic, flow and layout scripts, the project's own LU.b and wide-line space check on
+the drawn array, and `signoff run` on every configuration in `signoff/`:
 
 ```
 make setup check
