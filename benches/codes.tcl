@@ -2,6 +2,7 @@
 # that both start with the locked codes row. Figures of the low run carry the prefix low_.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl spice_run.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
     if {![info exists env($name)]} {
@@ -48,31 +49,11 @@ foreach {part deck} $parts {
 }
 
 # BOTH RUNS SIDE BY SIDE
-set script {
-    jobs=""
-    for part in "$@"; do
-        (cd "$part" && exec ngspice -b codes.sp > codes.log 2>&1) &
-        jobs="$jobs $!"
-    done
-    status=0
-    for job in $jobs; do
-        wait "$job" || status=1
-    done
-    exit "$status"
-}
-cd $folder
-if {[catch {exec sh -c $script sh {*}[dict keys $parts]} message]} {
-    error "a codes run stopped: $message; see */codes.log in $folder"
-}
+spice_run::side_by_side $folder [lmap part [dict keys $parts] {file join $part codes.sp}] \
+    {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*}
 
 # FIGURES
 foreach {part prefix} {high "" low low_} {
-    set channel [open [file join $folder $part codes.log]]
-    set log [read $channel]
-    close $channel
-    if {[regexp -line {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $log line]} {
-        error "ngspice reported in $part/codes.log: $line"
-    }
     set ::env(SIGNOFF_DIR) [file join $folder $part]
     set output [exec tclsh [file join $root benches codes_post.tcl]]
     foreach line [split $output \n] {

@@ -4,6 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl model.tcl]
+source [file join $root tcl spice_run.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
     if {![info exists env($name)]} {
@@ -15,31 +16,25 @@ set vout0 1.5
 set slope_volts {1.1 1.5 1.9}
 
 proc run_ngspice {folder args} {
-    set script {
-        cd "$1"
-        shift
-        jobs=""
-        for name in "$@"; do
-            ngspice -b "$name.sp" > "$name.log" 2>&1 &
-            jobs="$jobs $!"
-        done
-        status=0
-        for job in $jobs; do
-            wait "$job" || status=1
-        done
-        exit "$status"
-    }
-    if {[catch {exec sh -c $script sh $folder {*}$args} message]} {
-        error "ngspice stopped on [join $args {, }]: $message; see the logs in $folder"
-    }
-    foreach name $args {
-        set channel [open [file join $folder $name.log]]
-        set log [read $channel]
-        close $channel
-        if {[regexp -line {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*|.*[Nn]o convergence.*} $log line]} {
-            error "ngspice reported on $name.sp: $line"
-        }
-    }
+    spice_run::side_by_side $folder [lmap name $args {string cat $name .sp}] \
+        {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*|.*[Nn]o convergence.*}
+}
+
+# Every code at out = 1.5 V, written to table
+proc sweep_control {table} {
+    return [list \
+        ".control" \
+        "save i(vout) i(vref_meter) v(step)" \
+        "alter vmode dc = 1" \
+        "dc vstep 0 255 1" \
+        "let dac_code = v(step)" \
+        "let sink = -i(vout)" \
+        "let reference = i(vref_meter)" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $table dac_code sink reference" \
+        ".endc" \
+        ".end"]
 }
 
 proc write_deck {path lines} {
@@ -107,18 +102,7 @@ write_deck [file join $folder blocks.sp] [list \
 write_deck [file join $folder sweep.sp] [list \
     "model bench, dac_core transistors, every code" \
     {*}$netlist \
-    ".control" \
-    "save i(vout) i(vref_meter) v(step)" \
-    "alter vmode dc = 1" \
-    "dc vstep 0 255 1" \
-    "let dac_code = v(step)" \
-    "let sink = -i(vout)" \
-    "let reference = i(vref_meter)" \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "wrdata sweep.txt dac_code sink reference" \
-    ".endc" \
-    ".end"]
+    {*}[sweep_control sweep.txt]]
 run_ngspice $folder blocks sweep
 
 # MODEL PARAMETERS
@@ -133,18 +117,7 @@ write_deck [file join $folder model_sweep.sp] [list \
     ".include parameters.spice" \
     "ndut $dut_ports dac_model" \
     {*}$bench_lines \
-    ".control" \
-    "save i(vout) i(vref_meter) v(step)" \
-    "alter vmode dc = 1" \
-    "dc vstep 0 255 1" \
-    "let dac_code = v(step)" \
-    "let sink = -i(vout)" \
-    "let reference = i(vref_meter)" \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "wrdata model_sweep.txt dac_code sink reference" \
-    ".endc" \
-    ".end"]
+    {*}[sweep_control model_sweep.txt]]
 run_ngspice $folder model_sweep
 
 # MODEL, FULL-SCALE SINE
