@@ -133,6 +133,7 @@ draws): 104,566 um2 with its dummy ring, DRC and LVS clean in run S2.
 
 | Run | Command | Commit | What it printed |
 |---|---|---|---|
+| C7 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | 7454976 | 218 passed, 0 failed; LOCK PASS; astutesink SIGNOFF PASS with 23 of 23 spec items (1464 s) and 3 of 3 faults caught (105 s); unit_array SIGNOFF PASS; CI wall time 1595 s (26.6 min) on 8 cores. All 155 values in its spec/values.csv equal those of run S2 |
 | C6 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | 64b8ff7 | 218 passed, 0 failed; LOCK PASS; astutesink SIGNOFF PASS with 23 of 23 spec items (1513 s) and 3 of 3 faults caught (125 s); unit_array SIGNOFF PASS; CI wall time 1661 s (27.7 min) on 8 cores. The benches ran as slowly as in C5; the last run to start was startup at ff_hot, which waited for a free slot until the codes runs at tt and ss_cold were done |
 | C5 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | 79f603f | 218 passed, 0 failed; LOCK PASS; astutesink SIGNOFF PASS with 23 of 23 spec items and 3 of 3 faults caught; unit_array SIGNOFF PASS; CI wall time 1801 s, just over the 30 minutes that CI aims at. Every bench ran about a fifth slower than in S2, and the four codes_low runs, queued behind every locked row, ran alone for the last seven minutes. The codes bench then took both sequences side by side |
 | S2 | `make signoff` | 30147ec | astutesink SIGNOFF PASS with 23 of 23 spec items and 3 of 3 faults caught; unit_array SIGNOFF PASS; 1462 s (24.4 min) for the build and both configurations side by side on 8 cores. The datasheet's figures, plots and tables come from this run |
