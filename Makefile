@@ -13,7 +13,7 @@ LAYOUT := build/layout/unit_array.gds
 MODEL := build/model/dac_core.osdi
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-.PHONY: all setup netlists array layout synth model decks test rules check signoff ramp linearity-full crossings vss-drop clean
+.PHONY: all setup netlists array layout synth model decks test rules check signoff cpu-minutes ramp linearity-full crossings vss-drop clean
 BENCHES := model rout logic linearity compliance settling power ramp codes refloop startup driver overlap op
 
 all: netlists array layout synth model decks
@@ -101,6 +101,17 @@ signoff: all
 	  name=$$(basename $$config .toml); echo "signoff run $$config"; cat build/signoff-$$name.log; \
 	  [ "$$(cat build/signoff-$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
+
+# CPU MINUTES OF EACH BENCH, OUTSIDE CI
+# The whole sign-off again, with ngspice, the flow's tools and Icarus run under scripts/cpu/clock, which logs each
+# run's CPU time; the table of minutes goes to build/cpu_minutes.txt. signoff's own DRC, LVS and extraction are not
+# clocked.
+cpu-minutes: all
+	@rm -f build/cpu.log
+	@start=$$(date +%s); \
+	PATH=$(CURDIR)/scripts/cpu:$$PATH CPU_LOG=$(CURDIR)/build/cpu.log $(MAKE) --no-print-directory signoff; status=$$?; \
+	echo "wall time: $$(( $$(date +%s) - start )) s"; \
+	tclsh scripts/bench_minutes.tcl build/cpu.log | tee build/cpu_minutes.txt; exit $$status
 
 # MAIN FUNCTION: THE CODE RAMP AT TYPICAL, WITH ITS TRANSFER CURVE
 ramp: all
