@@ -103,15 +103,16 @@ signoff: all
 	done; exit $$status
 
 # CPU MINUTES OF EACH BENCH, OUTSIDE CI
-# The whole sign-off again, with ngspice, the flow's tools and Icarus run under scripts/cpu/clock, which logs each
-# run's CPU time; the table of minutes goes to build/cpu_minutes.txt. signoff's own DRC, LVS and extraction are not
-# clocked.
+# The whole sign-off again, with ngspice and Icarus run under scripts/cpu/clock, which logs each run's CPU time, and
+# the flow's minutes from its step logs; the table goes to build/cpu_minutes.txt. signoff's own DRC, LVS and
+# extraction are not clocked.
 cpu-minutes: all
 	@rm -f build/cpu.log
 	@start=$$(date +%s); \
 	PATH=$(CURDIR)/scripts/cpu:$$PATH CPU_LOG=$(CURDIR)/build/cpu.log $(MAKE) --no-print-directory signoff; status=$$?; \
 	echo "wall time: $$(( $$(date +%s) - start )) s"; \
-	tclsh scripts/bench_minutes.tcl build/cpu.log | tee build/cpu_minutes.txt; exit $$status
+	tclsh scripts/bench_minutes.tcl build/cpu.log build/flow/logs/ihp-sg13g2/dac_logic/base | tee build/cpu_minutes.txt; \
+	exit $$status
 
 # MAIN FUNCTION: THE CODE RAMP AT TYPICAL, WITH ITS TRANSFER CURVE
 ramp: all
