@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] .. tcl measure.tcl]
 # Settling is counted from the moment both supplies have passed 90%, to within 0.5 LSB of the last microsecond's mean.
 set settles {}
 set peaks {}
+set charges {}
 foreach order {together reference_first avdd_first} {
     set columns [measure::read_columns [file join $env(SIGNOFF_DIR) startup_$order.txt]]
     set times [dict get $columns time]
@@ -25,6 +26,20 @@ foreach order {together reference_first avdd_first} {
     set peak [expr {[tcl::mathfunc::max {*}$sink] / $final}]
     puts "peak_${order} = $peak"
     lappend peaks $peak
+
+    # CHARGE INTO OUT BEFORE THE MAIN RISE
+    # The main rise starts where the out current last leaves 1 % of its final value before reaching half of it.
+    # Before that no unit conducts, and what flows charges the segment nodes through the switches.
+    set half [measure::first_crossing $times $sink [expr {0.5 * $final}]]
+    set rise [measure::last_crossing $times $sink [expr {0.01 * $final}] $half]
+    set begin [lindex $times 0]
+    set charge [expr {[measure::window_mean $times $sink $begin $rise] * ($rise - $begin)}]
+    set early [lrange $sink 0 [lsearch -sorted -real -bisect $times $rise]]
+    puts "early_charge_${order}_pc = [expr {$charge * 1e12}]"
+    puts "early_peak_${order}_ua = [expr {[tcl::mathfunc::max {*}$early] * 1e6}]"
+    puts "main_rise_${order}_us = [expr {$rise * 1e6}]"
+    lappend charges $charge
 }
+puts "early_charge_pc = [expr {[tcl::mathfunc::max {*}[lmap charge $charges {expr {abs($charge)}}]] * 1e12}]"
 puts "peak_ratio = [tcl::mathfunc::max {*}$peaks]"
 puts "settle_us = [expr {[tcl::mathfunc::max {*}$settles] * 1e6}]"

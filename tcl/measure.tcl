@@ -419,6 +419,30 @@ proc measure::first_crossing {times values level} {
     Fail first_crossing "values never reach $level"
 }
 
+# Last time before the given time at which the waveform crosses level, from either side.
+proc measure::last_crossing {times values level before} {
+    CheckWaveform last_crossing $times $values
+    CheckNumber last_crossing level $level
+    CheckNumber last_crossing before $before
+    set found {}
+    for {set k 1} {$k < [llength $values] && [lindex $times $k-1] < $before} {incr k} {
+        set v0 [lindex $values $k-1]
+        set v1 [lindex $values $k]
+        if {($v0 < $level) == ($v1 < $level)} {
+            continue
+        }
+        set t0 [lindex $times $k-1]
+        set crossing [expr {$t0 + ([lindex $times $k] - $t0) * double($level - $v0) / ($v1 - $v0)}]
+        if {$crossing < $before} {
+            set found $crossing
+        }
+    }
+    if {$found eq ""} {
+        Fail last_crossing "values do not cross $level before $before"
+    }
+    return $found
+}
+
 # SPECTRUM
 # Radix-2 transform of a complex record whose length is a power of two, in place after a bit-reversed copy.
 proc measure::Fft {real imaginary} {

@@ -313,6 +313,32 @@ test first_crossing-2.1 {level never reached} -body {
     measure::first_crossing {0 1 2} {0 1 2} 3
 } -returnCodes error -result {measure::first_crossing: values never reach 3}
 
+# LAST_CROSSING
+# An early pulse, then a main rise that starts from a low level at 3.4 and reaches half of 100 at 5.
+test last_crossing-1.1 {start of the main rise after an early pulse} -body {
+    measure::last_crossing {0 1 2 3 4 5 6} {0 10 0 0 5 50 100} 2 5
+} -match close -result 3.4
+
+test last_crossing-1.2 {a crossing after the given time is left out} -body {
+    measure::last_crossing {0 1 2 3} {0 4 0 4} 2 2
+} -match close -result 1.5
+
+test last_crossing-1.3 {falling waveform} -body {
+    measure::last_crossing {0 1 2} {4 2 0} 3 2
+} -match close -result 0.5
+
+test last_crossing-2.1 {no crossing before the given time} -body {
+    measure::last_crossing {0 1 2} {0 0 5} 2 1.0
+} -returnCodes error -result {measure::last_crossing: values do not cross 2 before 1.0}
+
+test last_crossing-2.2 {garbled sample} -body {
+    measure::last_crossing {0 1 2} {0 x 4} 2 2
+} -returnCodes error -result {measure::last_crossing: values entry 1 is 'x', not a finite number}
+
+test last_crossing-2.3 {garbled time} -body {
+    measure::last_crossing {0 1 2} {0 1 4} 2 nan
+} -returnCodes error -result {measure::last_crossing: before is 'nan', not a finite number}
+
 # SEGMENT_CODES
 # A DAC whose segments carry known currents: t1 to t15 carry 64 uA plus j nA, b0 to b3 carry 4 uA times 2^k plus
 # k times 10 nA, and code 0 leaves 1 pA. The codes that add one segment at a time are 0, 1, 3, 7, 15, 31, ..., 255.
