@@ -91,11 +91,17 @@ rules: $(LAYOUT)
 $(addprefix bench-,$(BENCHES)): bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-# The configurations run side by side, each into its own log, which is printed in full when both are done.
+# The configurations run side by side, each into its own log, which is printed in full when both are done. Every
+# command bench runs one simulation at a time but the ramp, which runs two, and each configuration beside the main one
+# gets one core, so signoff has the rest of the cores for astutesink.
+CORES := $(shell nproc)
+SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+MAIN_JOBS := $(shell n=$$(( $(CORES) - $(words $(SIDE_CONFIGS)) - 1 )); echo $$(( n > 1 ? n : 1 )))
+
 signoff: all
 	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  (signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status) & \
+	  name=$$(basename $$config .toml); jobs=1; [ $$config = $(CONFIG) ] && jobs=$(MAIN_JOBS); \
+	  (signoff run -j $$jobs $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status) & \
 	done; wait; status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); echo "signoff run $$config"; cat build/signoff-$$name.log; \

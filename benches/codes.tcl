@@ -1,5 +1,5 @@
-# The code sequence of benches/codes.sp (out at 1.5 V) and benches/codes_low.sp (out at 0.8 V), run side by side so
-# that both start with the locked codes row. Figures of the low run carry the prefix low_.
+# The code sequence of benches/codes.sp (out at 1.5 V) and benches/codes_low.sp (out at 0.8 V), one after the other
+# in one bench, so that both start with the locked codes row. Figures of the low run carry the prefix low_.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl spice_run.tcl]
@@ -48,8 +48,8 @@ foreach {part deck} $parts {
     close $channel
 }
 
-# BOTH RUNS SIDE BY SIDE
-spice_run::side_by_side $folder [lmap part [dict keys $parts] {file join $part codes.sp}] \
+# BOTH RUNS
+spice_run::run $folder [lmap part [dict keys $parts] {file join $part codes.sp}] \
     {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*}
 
 # FIGURES

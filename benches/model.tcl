@@ -16,7 +16,7 @@ set vout0 1.5
 set slope_volts {1.1 1.5 1.9}
 
 proc run_ngspice {folder args} {
-    spice_run::side_by_side $folder [lmap name $args {string cat $name .sp}] \
+    spice_run::run $folder [lmap name $args {string cat $name .sp}] \
         {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*|.*[Nn]o convergence.*}
 }
 
@@ -75,8 +75,8 @@ set bench_lines [list \
 
 # TRANSISTORS
 # The block simulations (each segment alone at three out voltages) and the sweep of every code at 1.5 V are two
-# decks with one netlist in one instance order, run side by side. ngspice then draws the same mismatch sample for
-# both, and a different draw would show at once in the agreement figure (a tenth of an LSB against 1e-5).
+# decks with one netlist in one instance order. ngspice then draws the same mismatch sample for both, and a different
+# draw would show at once in the agreement figure (a tenth of an LSB against 1e-5).
 set netlist [list \
     ".include \"$env(SIGNOFF_HEADER)\"" \
     ".include \"$env(SIGNOFF_NETLIST)\"" \

@@ -1,9 +1,10 @@
 # Clocked ramp through all 256 codes, run as eight part-ramps from reset. Each part overlaps the next by one code, so
-# every step is measured inside one run. Each part took about 8 minutes under the load of run C4 of the README.
+# every step is measured inside one run.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl stimulus.tcl]
+source [file join $root tcl spice_run.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
     if {![info exists env($name)]} {
@@ -32,6 +33,7 @@ foreach range $parts {
         ".include \"$root/build/logic/dac_logic.spice\"" \
         ".include \"$root/spice/astutesink.spice\"" \
         [stimulus::dut_line] \
+        $stimulus::integration \
         "vavdd avdd 0 {vdd}" \
         "vdvdd dvdd 0 {vddl}" \
         "vdump dump 0 {vdd}" \
@@ -41,7 +43,7 @@ foreach range $parts {
         {*}[stimulus::code_lines $codes] \
         ".control" \
         "save i(vout)" \
-        "tran 1n [stimulus::format_time [stimulus::edge [llength $codes]]] 0 2n" \
+        "tran 1n [stimulus::format_time [stimulus::edge [llength $codes]]] 0 $stimulus::step_limit" \
         "let sink = -i(vout)" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -54,28 +56,14 @@ foreach range $parts {
     incr number
 }
 
-# PARTS FOUR AT A TIME
-# The ramp shares the machine with the other benches of a sign-off run, so it takes half of the cores.
-set script [string map [list FOLDER $folder] {
-    cd "FOLDER"
-    rm -f part*.txt
-    ls part*.sp | sed 's/\.sp$//' | xargs -P 4 -I{} sh -c 'stdbuf -oL ngspice -b {}.sp > {}.log 2>&1'
-}]
-if {[catch {exec bash -c $script >@ stdout 2>@ stderr}]} {
-    error "a part-ramp simulation failed; see part*.log in $folder"
-}
-set failures {}
+# PARTS TWO AT A TIME
+# The sign-off target gives signoff one job fewer for the second part that runs beside the first.
+set decks {}
 for {set number 0} {$number < [llength $parts]} {incr number} {
-    set channel [open [file join $folder part$number.log]]
-    set log [read $channel]
-    close $channel
-    if {[regexp -line {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $log line]} {
-        lappend failures "part$number: $line"
-    }
+    lappend decks part$number.sp
 }
-if {[llength $failures]} {
-    error "ngspice reported: [join $failures {; }]"
-}
+file delete {*}[glob -nocomplain -directory $folder part*.txt]
+spice_run::run $folder $decks {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} 2
 
 # SETTLED CURRENT OF EACH CODE, 70 TO 95 NS AFTER ITS EDGE
 set samples {}

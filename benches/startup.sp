@@ -28,12 +28,15 @@ vref_meter iref_src iref_pin 0
 rhigh dvdd high 50
 
 .control
+* A 50 ns step limit, and the error control resolves the supply ramps and the early out current. Against a 10 ns limit
+* the settling times moved by under 0.01 us and the early charge by 0.3 %, and the early peak read 4 % low (run E3 of
+* the README).
 save i(vout) v(avdd) v(dvdd)
 set wr_singlescale
 set wr_vecnames
 
 * together
-tran 10n 36u
+tran 50n 36u
 let sink = -i(vout)
 wrdata startup_together.txt sink v(avdd) v(dvdd)
 
@@ -41,7 +44,7 @@ wrdata startup_together.txt sink v(avdd) v(dvdd)
 alterparam t_avdd = 6u
 alterparam t_dvdd = 6u
 reset
-tran 10n 36u
+tran 50n 36u
 let sink = -i(vout)
 wrdata startup_reference_first.txt sink v(avdd) v(dvdd)
 
@@ -49,7 +52,7 @@ wrdata startup_reference_first.txt sink v(avdd) v(dvdd)
 alterparam t_avdd = 1u
 alterparam t_dvdd = 6u
 reset
-tran 10n 36u
+tran 50n 36u
 let sink = -i(vout)
 wrdata startup_avdd_first.txt sink v(avdd) v(dvdd)
 .endc

@@ -14,6 +14,7 @@ proc write_deck {path title codes body} {
         ".include ../spice/astutesink.spice" \
         "" \
         [stimulus::dut_line] \
+        $stimulus::integration \
         "" \
         "* SUPPLIES" \
         "vavdd avdd 0 {vdd}" \
@@ -38,9 +39,9 @@ proc ns {index {offset 0}} {
 }
 
 # SETTLING
-# Code 255 is held, so the step up settles to a level free of bias tails. Code 0 carries no unit current, so one
-# microsecond shows the step down; its final level is the one before the step up.
-set codes [concat [lrepeat $stimulus::settle_up_edge 0] [lrepeat $stimulus::settle_hold 255] [lrepeat 10 0]]
+# Code 255 is held, so the step up settles to a level free of bias tails. Code 0 carries no unit current, so six
+# cycles, past the 500 ns limit, show the step down; its final level is the one before the step up.
+set codes [concat [lrepeat $stimulus::settle_up_edge 0] [lrepeat $stimulus::settle_hold 255] [lrepeat 6 0]]
 write_deck [file join $folder settling.sp] "settling: code 0 to 255 and back at 10 MHz into 1 kohm and 20 pF" $codes [list \
     "* LOAD" \
     "vload load 0 {vdd}" \
@@ -49,7 +50,7 @@ write_deck [file join $folder settling.sp] "settling: code 0 to 255 and back at 
     "" \
     ".control" \
     "save v(out)" \
-    "tran 1n [ns [llength $codes]] 0 2n" \
+    "tran 1n [ns [llength $codes]] 0 $stimulus::step_limit" \
     "set wr_singlescale" \
     "set wr_vecnames" \
     "wrdata settling.txt v(out)" \
@@ -64,7 +65,7 @@ for {set index 0} {$index < 14} {incr index} {
 write_deck [file join $folder power.sp] "power: codes alternating 0 and 255 at 10 MHz, out held at 1.5 V" $codes [list \
     "vout out 0 1.5" \
     "" \
-    ".tran 1n [ns 13] 0 2n" \
+    ".tran 1n [ns 13] 0 $stimulus::step_limit" \
     ".meas tran iavdd avg i(vavdd) from=[ns 3] to=[ns 13]" \
     ".meas tran idvdd avg i(vdvdd) from=[ns 3] to=[ns 13]" \
     ".meas tran avdd_uw param='-iavdd * vdd * 1e6'" \
@@ -84,7 +85,7 @@ foreach {name volts title} {
         "" \
         ".control" \
         "save i(vout)" \
-        "tran 1n [ns [llength $codes]] 0 2n" \
+        "tran 1n [ns [llength $codes]] 0 $stimulus::step_limit" \
         "let sink = -i(vout)" \
         "set wr_singlescale" \
         "set wr_vecnames" \

@@ -1,23 +1,20 @@
 namespace eval spice_run {}
 
-# Runs every deck at once, each in its own folder under folder, and fails on a run that stops or on a log line that
-# matches failures.
-proc spice_run::side_by_side {folder decks failures} {
+# Runs the decks, each in its own folder under folder, at most jobs at a time, and fails on a run that stops or on a
+# log line that matches failures. signoff counts a command bench as one job, so a bench that runs more than one deck
+# at a time takes those cores from the others.
+proc spice_run::run {folder decks failures {jobs 1}} {
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "spice_run::run: jobs '$jobs' is not a positive integer"
+    }
     set script {
         cd "$1"
-        shift
-        jobs=""
-        for deck in "$@"; do
-            (cd "$(dirname "$deck")" && name=$(basename "$deck" .sp) && exec ngspice -b "$name.sp" > "$name.log" 2>&1) &
-            jobs="$jobs $!"
-        done
-        status=0
-        for job in $jobs; do
-            wait "$job" || status=1
-        done
-        exit "$status"
+        jobs="$2"
+        shift 2
+        printf '%s\n' "$@" | xargs -P "$jobs" -I{} sh -c \
+            'cd "$(dirname "$1")" && exec ngspice -b "$(basename "$1")" > "$(basename "$1" .sp).log" 2>&1' sh {}
     }
-    if {[catch {exec sh -c $script sh $folder {*}$decks} message]} {
+    if {[catch {exec sh -c $script sh $folder $jobs {*}$decks} message]} {
         error "ngspice stopped on [join $decks {, }]: $message; see the logs in $folder"
     }
     foreach deck $decks {
