@@ -6,6 +6,7 @@ if {[llength $argv] != 3} {
     exit 2
 }
 lassign $argv run name output
+set root [file normalize [file join [file dirname [info script]] ..]]
 set corners {tt ss_cold ss_hot ff_hot}
 set units 255
 set window 1.9
@@ -22,6 +23,28 @@ proc figure {path name} {
         error "no figure $name in $path"
     }
     return $value
+}
+
+# The value of a row at a place, from the run's spec/values.csv
+proc row_values {run row} {
+    set path [file join $run spec values.csv]
+    if {![file isfile $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[lindex $fields 0] eq $row} {
+            lappend values [lindex $fields 2]
+        }
+    }
+    if {[llength $values] == 0 || ![string is double -strict [lindex $values 0]]} {
+        error "no values of row $row in $path"
+    }
+    return $values
 }
 
 proc mean {values} {
@@ -63,7 +86,48 @@ foreach corner $corners {
     set unit_sigma [expr {4.0 * [rms $spreads]}]
     set inl_sigma [expr {0.5 * sqrt($units) * $unit_sigma}]
     lappend rows [list $corner [llength $folders] [expr {100.0 * $unit_sigma}] [expr {3.0 * $inl_sigma}] $worst]
+    dict set unit_sigmas $corner $unit_sigma
 }
+
+# 10 BITS
+# A unit is 4 LSB of 10 bits. A major carry of the 4 + 6 split turns one 16-unit segment on and 15.75 units off, and
+# one of a 5 + 5 split an 8-unit segment on and 7.75 units off. The worst carry and the mid-scale INL are taken at
+# 3 sigma, as in the INL budget above.
+proc budget10 {unit_sigma carry_units} {
+    list [expr {3.0 * 4.0 * $unit_sigma * sqrt($carry_units)}] [expr {3.0 * 4.0 * 0.5 * sqrt(255.75) * $unit_sigma}]
+}
+set rows10 {}
+foreach corner $corners {
+    lappend rows10 [list $corner {*}[budget10 [dict get $unit_sigmas $corner] 31.75]]
+}
+
+# UNIT OF THIS RUN
+set channel [open [file join $root build xschem unit_sink.spice]]
+set unit_netlist [read $channel]
+close $channel
+if {![regexp -line {^XM1 .* w=([0-9.]+)u l=([0-9.]+)u ng=([0-9]+)} $unit_netlist -> m1_width m1_length m1_fingers]} {
+    error "no M1 in build/xschem/unit_sink.spice"
+}
+source [file join $root layout geometry.tcl]
+
+# WAYS TO MEET THE 10-BIT DNL
+# Twice M1's area at the same W/L grows each finger by the square root of 2 in both directions, and the unit cell
+# with it. The gate line's capacitance is mostly M1's gates, so it doubles, and so does the start-up time, which the
+# gate line's charge and the reference loop's settling set.
+set worst_corner [lindex [lsort -stride 2 -index 1 -real -decreasing $unit_sigmas] 0]
+set sigma [dict get $unit_sigmas $worst_corner]
+set area [lindex [row_values $run array_area] 0]
+set startup [tcl::mathfunc::max {*}[row_values $run startup]]
+set growth [expr {sqrt(2.0) - 1.0}]
+set wider [expr {$pitch_x + $m1_fingers * $m1_length * $growth}]
+set taller [expr {$pitch_y + $m1_width / $m1_fingers * $growth}]
+set gate_area [expr {$m1_width * $m1_length}]
+set options [list \
+    [list "4 + 6 segments, this unit" $gate_area {*}[budget10 $sigma 31.75] [format %.0f $area] 1 $startup "no change"] \
+    [list "4 + 6 segments, M1 of twice the area" [expr {2 * $gate_area}] {*}[budget10 [expr {$sigma / sqrt(2.0)}] 31.75] \
+        [format "about %.0f" [expr {$area * $wider * $taller / ($pitch_x * $pitch_y)}]] 2 [expr {2 * $startup}] "no change"] \
+    [list "5 + 5 segments, this unit" $gate_area {*}[budget10 $sigma 15.75] [format %.0f $area] 1 $startup \
+        "17 more drivers and pairs in every whole-circuit bench, 16 more codes in the linearity ladder"]]
 
 # OUTPUT RESISTANCE
 # A load that moves out across the whole window with the code bends the transfer curve by
@@ -119,6 +183,35 @@ lappend lines "" \
     "With its switch on top, a whole segment's slope in the model bench (tt, [llength $model_logs] samples) gives a\
 full-scale Rout of [format %.0f $model_rout] Mohm and an INL bow of [format %.4f $model_bow] LSB for a load of\
 [format %.0f $load] ohm."
+
+lappend lines "" \
+    ".. list-table:: 10 bits from the unit of this run, 3 sigma" \
+    "   :header-rows: 1" \
+    "" \
+    "   * - Corner" \
+    "     - Predicted worst DNL (LSB of 10 bits)" \
+    "     - Predicted INL (LSB of 10 bits)"
+foreach row $rows10 {
+    lassign $row corner dnl inl
+    lappend lines "   * - $corner" "     - [format %.3f $dnl]" "     - [format %.3f $inl]"
+}
+lappend lines "" \
+    ".. list-table:: Ways to meet the 10-bit DNL, at $worst_corner, the largest unit sigma of this run" \
+    "   :header-rows: 1" \
+    "" \
+    "   * - Option" \
+    "     - M1 gate area (um2)" \
+    "     - Worst DNL (LSB of 10 bits)" \
+    "     - INL (LSB of 10 bits)" \
+    "     - Array area (um2)" \
+    "     - Gate-line capacitance" \
+    "     - Start-up (us)" \
+    "     - CI time"
+foreach option $options {
+    lassign $option label gate dnl inl array capacitance time ci
+    lappend lines "   * - $label" "     - [format %.0f $gate]" "     - [format %.3f $dnl]" "     - [format %.3f $inl]" \
+        "     - $array" "     - [format %gx $capacitance]" "     - [format %.1f $time]" "     - $ci"
+}
 
 set channel [open $output w]
 puts $channel [join $lines \n]
