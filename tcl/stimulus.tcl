@@ -15,10 +15,11 @@ namespace eval stimulus {
     variable settle_down_edge 42
     variable codes_sequence {0 1 2 4 8 16 32 64 128 254 253 251 247 239 223 191 127 48 80 96 112 144 160 176 192 208 224 240 15 255}
 
-    # The clocked decks integrate by the trapezoidal rule with a 10 ns step limit. Against gear with a 2 ns limit this
-    # took 26 % less CPU for the codes sequence at tt and moved its figures by under 0.0001 LSB (runs E1 and E2 of the
-    # README); the error control still takes sub-nanosecond steps at every edge.
-    variable step_limit 10n
+    # The clocked decks integrate by the trapezoidal rule with a 5 ns step limit. Against gear with a 2 ns limit the
+    # trapezoidal rule took about a quarter less CPU and moved the figures by at most 0.0002 LSB (runs E1, E2 and E4
+    # of the README). A 10 ns limit saved a little more but stopped part 19 of the 1024-code ramp on a logic node at
+    # a clock edge ("Timestep too small", run R1), which 5 ns runs through.
+    variable step_limit 5n
     variable integration ".option method=trap"
 }
 
