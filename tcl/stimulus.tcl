@@ -18,7 +18,7 @@ namespace eval stimulus {
     # The clocked decks integrate by the trapezoidal rule with a 5 ns step limit. Against gear with a 2 ns limit the
     # trapezoidal rule took about a quarter less CPU and moved the figures by at most 0.0002 LSB (runs E1, E2 and E4
     # of the README). A 10 ns limit saved a little more but stopped part 19 of the 1024-code ramp on a logic node at
-    # a clock edge ("Timestep too small", run R1), which 5 ns runs through.
+    # a clock edge ("Timestep too small", run R1), which 5 ns runs through (run E4).
     variable step_limit 5n
     variable integration ".option method=trap"
 }
