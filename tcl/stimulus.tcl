@@ -15,12 +15,12 @@ namespace eval stimulus {
     variable settle_down_edge 42
     variable codes_sequence {0 1 2 4 8 16 32 64 128 254 253 251 247 239 223 191 127 48 80 96 112 144 160 176 192 208 224 240 15 255}
 
-    # The clocked decks integrate by the trapezoidal rule with a 5 ns step limit. Against gear with a 2 ns limit the
-    # trapezoidal rule took about a quarter less CPU and moved the figures by at most 0.0002 LSB (runs E1, E2 and E4
-    # of the README). A 10 ns limit saved a little more but stopped part 19 of the 1024-code ramp on a logic node at
-    # a clock edge ("Timestep too small", run R1), which 5 ns runs through (run E4).
+    # The clocked decks integrate by the trapezoidal rule with a 5 ns step limit, damped with xmu 0.4 (0.5 is none).
+    # Against gear with a 2 ns limit this takes about a fifth less CPU, with the figures within 0.0002 LSB (runs E1,
+    # E2 and E4 of the README). The undamped rule stopped parts of the 1024-code ramp on the inverter of decoder line
+    # t8 at a clock edge, at a 10 ns limit (run R1) and at 5 ns (run R2), and the damped one runs them through (E5).
     variable step_limit 5n
-    variable integration ".option method=trap"
+    variable integration ".option method=trap xmu=0.4"
 }
 
 # Rising clock edge k, which loads code k of a sequence; the code is set up half a period earlier.
