@@ -2,7 +2,7 @@ linearity_full: all 256 codes in one DC sweep through the drivers, out held at 1
 .include ../spice/unit_array.spice
 .include ../spice/dac_core.spice
 
-xdut iref_pin out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 avdd dvdd 0 dac_core
+xdut iref_pin out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 avdd dvdd 0 dac_core
 
 * SUPPLIES
 vavdd avdd 0 {vdd}
@@ -17,7 +17,7 @@ cref iref_src 0 1p
 vref_meter iref_src iref_pin 0
 
 * CODE LINES
-* One swept value sets all 19 driver inputs, each through 50 ohm.
+* One swept 8-bit code sets the 19 driver inputs of t and b, each through 50 ohm, and f1 and f0 stay low.
 vcode code 0 0
 bt15 t15_src 0 v = {vddl} * (v(code) > 239.5 ? 1 : 0)
 bt14 t14_src 0 v = {vddl} * (v(code) > 223.5 ? 1 : 0)
@@ -57,6 +57,10 @@ rb3 b3_src b3 50
 rb2 b2_src b2 50
 rb1 b1_src b1 50
 rb0 b0_src b0 50
+vf1 f1_src 0 0
+vf0 f0_src 0 0
+rf1 f1_src f1 50
+rf0 f0_src f0 50
 
 .control
 save i(vout) i(vref_meter) v(code)

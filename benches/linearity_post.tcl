@@ -1,36 +1,30 @@
-# Endpoint INL, DNL and full-scale error of the linearity sweep. The 20-code sweep gives every code from its segment
-# currents; the 256-code sweep of linearity_full is taken as it is.
+# Endpoint INL, DNL and full-scale error of the linearity sweep. A ladder gives every code from its segment currents;
+# the 256-code sweep of linearity_full is taken as it is. The 8-bit figures come from the codes with f1 and f0 off, and
+# a ladder of 10-bit codes adds the figures over all 1024 codes.
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 
 set columns [measure::read_columns [file join $env(SIGNOFF_DIR) linearity.txt]]
-set codes {}
-foreach value [dict get $columns dac_code] {
-    if {abs($value - round($value)) > 1e-6} {
-        error "linearity.txt holds code $value, not an integer"
-    }
-    lappend codes [expr {round($value)}]
-}
-set measured [dict get $columns sink]
+set sweep [measure::sweep_codes $columns]
 set reference [dict get $columns reference]
 
-set all_codes {}
-for {set code 0} {$code < 256} {incr code} {
-    lappend all_codes $code
-}
-if {$codes eq $all_codes} {
-    set sink $measured
-} else {
-    set sink [measure::segment_codes $codes $measured]
-}
-
+# 8 BITS
+set sink [dict get $sweep sink8]
 set fit [measure::endpoint_fit $sink]
-set full_scale [lindex $sink end]
-
-puts "codes_measured = [llength $codes]"
+puts "codes_measured = [llength [dict get $sweep codes]]"
 puts "inl_max_lsb = [expr {abs([dict get $fit inl_max])}]"
 puts "inl_code = [dict get $fit inl_code]"
 puts "dnl_max_lsb = [expr {abs([dict get $fit dnl_max])}]"
 puts "dnl_code = [dict get $fit dnl_code]"
-puts "fs_error_pct = [measure::fs_error_pct $full_scale [lindex $reference end] 102]"
+puts "fs_error_pct = [measure::fs_error_pct [lindex $sink end] [lindex $reference end] 102]"
 puts "lsb_ua = [expr {[dict get $fit lsb] * 1e6}]"
 puts "iref_ua = [expr {[lindex $reference end] * 1e6}]"
+
+# 10 BITS
+if {[dict get $sweep bits] == 10} {
+    set fit10 [measure::endpoint_fit [dict get $sweep sink]]
+    puts "inl10_max_lsb = [expr {abs([dict get $fit10 inl_max])}]"
+    puts "inl10_code = [dict get $fit10 inl_code]"
+    puts "dnl10_max_lsb = [expr {abs([dict get $fit10 dnl_max])}]"
+    puts "dnl10_code = [dict get $fit10 dnl_code]"
+    puts "lsb10_ua = [expr {[dict get $fit10 lsb] * 1e6}]"
+}

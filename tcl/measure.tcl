@@ -128,15 +128,28 @@ proc measure::min_step {values} {
 }
 
 # STATIC LINEARITY
-# The segments that steer to out at a code: t1 to t15 from the thermometer of code[7:4], b0 to b3 from code[3:0].
-proc measure::Segments {code} {
+proc measure::CheckBits {caller bits} {
+    if {$bits ni {8 10}} {
+        Fail $caller "bits '$bits' is not 8 or 10"
+    }
+}
+
+# The segments that steer to out at a code. At 8 bits t1 to t15 come from the thermometer of code[7:4] and b0 to b3
+# from code[3:0]; at 10 bits the same from code[9:6] and code[5:2], and f1 and f0 from code[1:0].
+proc measure::Segments {code {bits 8}} {
+    set fraction [expr {$bits - 8}]
     set on {}
-    for {set j 1} {$j <= ($code >> 4)} {incr j} {
+    for {set j 1} {$j <= ($code >> ($bits - 4))} {incr j} {
         lappend on t$j
     }
     for {set k 0} {$k < 4} {incr k} {
-        if {($code >> $k) & 1} {
+        if {($code >> ($k + $fraction)) & 1} {
             lappend on b$k
+        }
+    }
+    for {set k 0} {$k < $fraction} {incr k} {
+        if {($code >> $k) & 1} {
+            lappend on f$k
         }
     }
     return $on
@@ -145,16 +158,18 @@ proc measure::Segments {code} {
 # Every code's current from codes that each steer one more segment to out than the one before, starting at code 0.
 # This holds where each segment's current into out does not depend on what the other segments do, as in DC with out
 # and dump held by sources.
-proc measure::segment_codes {codes currents} {
+proc measure::segment_codes {codes currents {bits 8}} {
+    CheckBits segment_codes $bits
     CheckNumbers segment_codes currents $currents 2
     if {[llength $codes] != [llength $currents]} {
         Fail segment_codes "[llength $codes] codes against [llength $currents] currents"
     }
+    set top [expr {(1 << $bits) - 1}]
     set previous {}
     set index 0
     foreach code $codes current $currents {
-        if {![string is integer -strict $code] || $code < 0 || $code > 255} {
-            Fail segment_codes "code '$code' is not an integer from 0 to 255"
+        if {![string is integer -strict $code] || $code < 0 || $code > $top} {
+            Fail segment_codes "code '$code' is not an integer from 0 to $top"
         }
         if {$index == 0} {
             if {$code != 0} {
@@ -162,8 +177,8 @@ proc measure::segment_codes {codes currents} {
             }
             set zero $current
         } else {
-            set before [Segments $previous]
-            set after [Segments $code]
+            set before [Segments $previous $bits]
+            set after [Segments $code $bits]
             set added {}
             foreach segment $after {
                 if {$segment ni $before} {
@@ -184,20 +199,63 @@ proc measure::segment_codes {codes currents} {
         set previous_current $current
         incr index
     }
-    foreach segment [Segments 255] {
+    foreach segment [Segments $top $bits] {
         if {![dict exists $segment_current $segment]} {
             Fail segment_codes "no code measures segment $segment"
         }
     }
     set result {}
-    for {set code 0} {$code < 256} {incr code} {
+    for {set code 0} {$code <= $top} {incr code} {
         set total $zero
-        foreach segment [Segments $code] {
+        foreach segment [Segments $code $bits] {
             set total [expr {$total + [dict get $segment_current $segment]}]
         }
         lappend result $total
     }
     return $result
+}
+
+# Currents of every code from the columns of a linearity sweep. code10 holds 10-bit codes and dac_code 8-bit ones; a
+# sweep of every code is taken as it is and a ladder is built up from its segment currents. The 8-bit code c is the
+# 10-bit code 4c, with f1 and f0 off.
+proc measure::sweep_codes {columns} {
+    if {[dict exists $columns code10]} {
+        set bits 10
+        set values [dict get $columns code10]
+    } elseif {[dict exists $columns dac_code]} {
+        set bits 8
+        set values [dict get $columns dac_code]
+    } else {
+        Fail sweep_codes "no column code10 or dac_code"
+    }
+    if {![dict exists $columns sink]} {
+        Fail sweep_codes "no column sink"
+    }
+    CheckNumbers sweep_codes codes $values 2
+    set codes {}
+    foreach value $values {
+        if {abs($value - round($value)) > 1e-6} {
+            Fail sweep_codes "code $value is not an integer"
+        }
+        lappend codes [expr {round($value)}]
+    }
+    set measured [dict get $columns sink]
+
+    set every {}
+    for {set code 0} {$code < (1 << $bits)} {incr code} {
+        lappend every $code
+    }
+    if {$codes eq $every} {
+        CheckNumbers sweep_codes currents $measured [llength $every]
+        set sink $measured
+    } else {
+        set sink [segment_codes $codes $measured $bits]
+    }
+    set sink8 {}
+    for {set code 0} {$code < [llength $sink]} {incr code [expr {1 << ($bits - 8)}]} {
+        lappend sink8 [lindex $sink $code]
+    }
+    return [dict create bits $bits codes $codes sink $sink sink8 $sink8]
 }
 
 proc measure::endpoint_fit {currents} {

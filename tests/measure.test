@@ -411,6 +411,226 @@ test segment_codes-2.7 {a current that is not a number} -body {
     measure::segment_codes {0 1} {0 nan}
 } -returnCodes error -result {measure::segment_codes: currents entry 1 is 'nan', not a finite number}
 
+test segment_codes-2.8 {a width other than 8 or 10 bits} -body {
+    measure::segment_codes {0 1} {0 4e-6} 9
+} -returnCodes error -result {measure::segment_codes: bits '9' is not 8 or 10}
+
+# SEGMENT_CODES AT 10 BITS
+# The same DAC at 10 bits, 1 uA a step: t1 to t15 from code[9:6], b0 to b3 from code[5:2] as above, f1 carries 2 uA
+# plus 3 nA and f0 1 uA less 2 nA. The ladder adds f0, f1, b0 to b3, then t1 to t15: 0, 1, 3, 7, 15, 31, 63, 127,
+# then 191 to 1023 in steps of 64.
+proc segment_dac10 {code} {
+    set current [segment_dac [expr {(($code >> 6) << 4) | (($code >> 2) & 15)}]]
+    if {$code & 2} {
+        set current [expr {$current + 2e-6 + 3e-9}]
+    }
+    if {$code & 1} {
+        set current [expr {$current + 1e-6 - 2e-9}]
+    }
+    return $current
+}
+proc ladder10_codes {} {
+    set codes {0 1 3 7 15 31 63}
+    for {set j 0} {$j < 15} {incr j} {
+        lappend codes [expr {127 + 64 * $j}]
+    }
+    return $codes
+}
+proc ladder10_currents {codes} {
+    lmap code $codes {segment_dac10 $code}
+}
+proc all_codes10 {} {
+    set all {}
+    for {set code 0} {$code < 1024} {incr code} {
+        lappend all [segment_dac10 $code]
+    }
+    return $all
+}
+
+test segment_codes-3.1 {all 1024 codes from the 22 ladder codes} -body {
+    set codes [ladder10_codes]
+    measure::segment_codes $codes [ladder10_currents $codes] 10
+} -match close -result [all_codes10]
+
+test segment_codes-3.2 {a ladder from the top segment down to f0} -body {
+    set codes {0}
+    for {set j 1} {$j <= 15} {incr j} {
+        lappend codes [expr {64 * $j}]
+    }
+    lappend codes 992 1008 1016 1020 1022 1023
+    set currents [measure::segment_codes $codes [ladder10_currents $codes] 10]
+    list [llength $currents] [lindex $currents 513] [lindex $currents 1023]
+} -match close -result [list 1024 [segment_dac10 513] [segment_dac10 1023]]
+
+test segment_codes-3.3 {segments of a 10-bit code} -body {
+    measure::Segments 711 10
+} -result {t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 b0 f0 f1}
+
+test segment_codes-3.4 {the same code at 8 bits has no fractional segments} -body {
+    measure::Segments 177
+} -result {t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 b0}
+
+test segment_codes-4.1 {a 10-bit ladder read as 8-bit codes} -body {
+    set codes [lrange [ladder10_codes] 0 6]
+    measure::segment_codes $codes [ladder10_currents $codes]
+} -returnCodes error -result {measure::segment_codes: code 63 adds 2 segments to code 31, not one}
+
+test segment_codes-4.2 {a ladder that never turns f0 on} -body {
+    set codes {0 2 6 14 30 62}
+    for {set j 0} {$j < 15} {incr j} {
+        lappend codes [expr {126 + 64 * $j}]
+    }
+    measure::segment_codes $codes [ladder10_currents $codes] 10
+} -returnCodes error -result {measure::segment_codes: no code measures segment f0}
+
+test segment_codes-4.3 {a code beyond 10 bits} -body {
+    measure::segment_codes {0 1 1024} {0 1e-6 2e-6} 10
+} -returnCodes error -result {measure::segment_codes: code '1024' is not an integer from 0 to 1023}
+
+# SWEEP_CODES
+# Segment errors in LSB of 10 bits on an ideal DAC of 1 a step, given as segment and error. The errors add up to zero,
+# so full scale stays at 1023, the LSB at exactly 1 and every INL and DNL is exact.
+proc ladder10_columns {errors} {
+    set codes [ladder10_codes]
+    set sink {}
+    foreach code $codes {
+        set current 0.0
+        foreach segment [measure::Segments $code 10] {
+            set units [dict get {t 64 b3 32 b2 16 b1 8 b0 4 f1 2 f0 1} \
+                [expr {[string index $segment 0] eq "t" ? "t" : $segment}]]
+            set current [expr {$current + $units + [dict_get_default $errors $segment 0.0]}]
+        }
+        lappend sink $current
+    }
+    dict create code10 $codes sink $sink
+}
+proc fit10 {errors} {
+    set fit [measure::endpoint_fit [dict get [measure::sweep_codes [ladder10_columns $errors]] sink]]
+    list [dict get $fit inl_max] [dict get $fit inl_code] [dict get $fit dnl_max] [dict get $fit dnl_code]
+}
+
+test sweep_codes-1.1 {a 10-bit ladder gives 1024 codes and the 256 codes with f1 and f0 off} -body {
+    set codes [ladder10_codes]
+    set sweep [measure::sweep_codes [dict create code10 $codes sink [ladder10_currents $codes]]]
+    list [dict get $sweep bits] [llength [dict get $sweep sink]] [llength [dict get $sweep sink8]] \
+        [lindex [dict get $sweep sink8] 177] [lindex [dict get $sweep sink] 711]
+} -match close -result [list 10 1024 256 [segment_dac 177] [segment_dac10 711]]
+
+test sweep_codes-1.2 {the 8-bit codes of a 10-bit ladder match the 8-bit ladder} -body {
+    set codes [ladder10_codes]
+    dict get [measure::sweep_codes [dict create code10 $codes sink [ladder10_currents $codes]]] sink8
+} -match close -result [all_codes]
+
+test sweep_codes-1.3 {an 8-bit ladder} -body {
+    set codes [ladder_codes]
+    set sweep [measure::sweep_codes [dict create dac_code $codes sink [ladder_currents $codes]]]
+    set sink8 [dict get $sweep sink8]
+    list [dict get $sweep bits] [expr {[dict get $sweep sink] eq $sink8}] [lindex $sink8 128]
+} -match close -result [list 8 1 [segment_dac 128]]
+
+test sweep_codes-1.4 {a sweep of every 8-bit code is taken as it is} -body {
+    set codes {}
+    for {set code 0} {$code < 256} {incr code} {
+        lappend codes $code.0
+    }
+    set sink [lmap code $codes {expr {$code * 4e-6 + ($code == 100 ? 1e-7 : 0.0)}}]
+    lindex [dict get [measure::sweep_codes [dict create dac_code $codes sink $sink]] sink8] 100
+} -match close -result 4.001e-4
+
+test sweep_codes-2.1 {equal worst DNL of both signs, the positive one first} -body {
+    fit10 {t3 0.5 t10 -0.5}
+} -match close -result {0.5 192 0.5 192}
+
+test sweep_codes-2.2 {equal worst DNL of both signs, the negative one first} -body {
+    fit10 {t3 -0.5 t10 0.5}
+} -match close -result {-0.5 192 -0.5 192}
+
+test sweep_codes-2.3 {worst negative DNL after a smaller positive one} -body {
+    fit10 {t3 0.25 t10 -0.5 t12 0.25}
+} -match close -result {0.25 192 -0.5 640}
+
+test sweep_codes-2.4 {worst positive DNL after a smaller negative one} -body {
+    fit10 {t3 -0.25 t10 0.5 t12 -0.25}
+} -match close -result {-0.25 192 0.5 640}
+
+test sweep_codes-2.5 {f1 short and b0 long, worst DNL at the first b0 carry} -body {
+    fit10 {b0 0.5 f1 -0.5}
+} -match close -result {-0.5 2 1.0 4}
+
+test sweep_codes-2.6 {worst positive INL after a smaller negative one} -body {
+    fit10 {t2 -0.25 t5 0.5 t6 0.25 t9 -0.5}
+} -match close -result {0.5 384 0.5 320}
+
+test sweep_codes-2.7 {worst negative INL after a smaller positive one} -body {
+    fit10 {t2 0.25 t5 -0.5 t6 -0.25 t9 0.5}
+} -match close -result {-0.5 384 -0.5 320}
+
+test sweep_codes-3.1 {no code column} -body {
+    measure::sweep_codes {code {0 1 3} sink {0 1 3}}
+} -returnCodes error -result {measure::sweep_codes: no column code10 or dac_code}
+
+test sweep_codes-3.2 {a code that is not an integer} -body {
+    measure::sweep_codes {code10 {0 1.5} sink {0 1}}
+} -returnCodes error -result {measure::sweep_codes: code 1.5 is not an integer}
+
+test sweep_codes-3.3 {a 10-bit ladder short of t15} -body {
+    set codes [lrange [ladder10_codes] 0 end-1]
+    measure::sweep_codes [dict create code10 $codes sink [ladder10_currents $codes]]
+} -returnCodes error -result {measure::segment_codes: no code measures segment t15}
+
+# LINEARITY POST SCRIPT
+# tests/cases/linearity_ladder10.txt holds the 22 ladder codes of a DAC of 1 uA a step, 10 uA into the reference,
+# whose segments are off by (uA) t3 +0.5, t4 -0.4, t9 -0.1, b3 +0.1, b2 -0.1, b1 +0.04, b0 -0.04, f1 +0.02 and f0 -0.02.
+# The errors of t and b add up to zero, so the full scale of 8 bits is exactly 102 times the reference. INL peaks with
+# t3, b3, b1 and f1 on and the others off (10-bit code 234, 8-bit code 58 without f1), and DNL at the carry into t3.
+proc post_figures {table} {
+    set folder [makeDirectory linearity_post]
+    file copy -force $table [file join $folder linearity.txt]
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    try {
+        set output [exec [info nameofexecutable] [file join $::here .. benches linearity_post.tcl]]
+    } finally {
+        unset ::env(SIGNOFF_DIR)
+        array set ::env $saved
+        removeDirectory linearity_post
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+test linearity_post-1.1 {8-bit figures of a 10-bit ladder} -body {
+    set figures [post_figures [file join $cases linearity_ladder10.txt]]
+    lmap name {codes_measured inl_max_lsb inl_code dnl_max_lsb dnl_code lsb_ua iref_ua} {dict get $figures $name}
+} -match close -result {22 0.16 58 0.125 48 4.0 10.0}
+
+test linearity_post-1.2 {full-scale error of a 10-bit ladder} -body {
+    expr {abs([dict get [post_figures [file join $cases linearity_ladder10.txt]] fs_error_pct]) < 1e-9}
+} -result 1
+
+test linearity_post-1.3 {10-bit figures} -body {
+    set figures [post_figures [file join $cases linearity_ladder10.txt]]
+    lmap name {inl10_max_lsb inl10_code dnl10_max_lsb dnl10_code lsb10_ua} {dict get $figures $name}
+} -match close -result {0.66 234 0.5 192 1.0}
+
+test linearity_post-1.4 {no 10-bit figures from 8-bit codes} -body {
+    set table [makeFile "" linearity_ladder8.txt]
+    set channel [open $table w]
+    puts $channel "dac_code sink reference"
+    foreach code [ladder_codes] current [ladder_currents [ladder_codes]] {
+        puts $channel "$code $current 1e-05"
+    }
+    close $channel
+    set figures [post_figures $table]
+    removeFile linearity_ladder8.txt
+    list [dict exists $figures inl_max_lsb] [dict exists $figures inl10_max_lsb]
+} -result {1 0}
+
 # SFDR
 # Coherent records of 4096 samples: a tone of amplitude 1 at a bin, 41 cycles unless given, and harmonics given as
 # order and level in dBc. A harmonic beyond 2048 folds back as the sampling makes it.
