@@ -20,23 +20,6 @@ proc run_ngspice {folder args} {
         {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*|.*[Nn]o convergence.*}
 }
 
-# Every code at out = 1.5 V, written to table
-proc sweep_control {table} {
-    return [list \
-        ".control" \
-        "save i(vout) i(vref_meter) v(step)" \
-        "alter vmode dc = 1" \
-        "dc vstep 0 255 1" \
-        "let dac_code = v(step)" \
-        "let sink = -i(vout)" \
-        "let reference = i(vref_meter)" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "wrdata $table dac_code sink reference" \
-        ".endc" \
-        ".end"]
-}
-
 proc write_deck {path lines} {
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -44,16 +27,21 @@ proc write_deck {path lines} {
 }
 
 # LINE SOURCES
-# mode 0 turns on segment v(step) alone (0 for none), mode 1 sets code v(step).
-set line_sources {}
+# mode 0 turns on segment v(step) alone (0 for none), mode 1 sets the 10-bit code v(step), and mode 2 steps through
+# the linearity bench's ladder of 22 codes, which adds one segment at each step.
+set ladder_code "(v(step) < 6.5 ? pow(2, floor(v(step) + 0.5)) - 1 : 127 + 64 * (floor(v(step) + 0.5) - 7))"
+set line_sources [list "bcode code 0 v = v(mode) > 1.5 ? $ladder_code : v(step)"]
 foreach segment $model::segments {
     set state [expr {[lsearch $model::segments $segment] + 1}]
-    if {[string index $segment 0] eq "t"} {
-        set threshold [expr {16 * [string range $segment 1 end] - 0.5}]
-        set coded "(v(step) > $threshold ? 1 : 0)"
-    } else {
-        set weight [expr {1 << [string range $segment 1 end]}]
-        set coded "(floor((v(step) + 0.5) / $weight) - 2 * floor((v(step) + 0.5) / [expr {2 * $weight}]))"
+    set index [string range $segment 1 end]
+    switch [string index $segment 0] {
+        t {
+            set coded "(v(code) > [expr {64 * $index - 0.5}] ? 1 : 0)"
+        }
+        default {
+            set weight [expr {[string index $segment 0] eq "b" ? 4 << $index : 1 << $index}]
+            set coded "(floor((v(code) + 0.5) / $weight) - 2 * floor((v(code) + 0.5) / [expr {2 * $weight}]))"
+        }
     }
     lappend line_sources \
         "b$segment ${segment}_src 0 v = {vddl} * (v(mode) > 0.5 ? $coded : (abs(v(step) - $state) < 0.5 ? 1 : 0))" \
@@ -74,9 +62,9 @@ set bench_lines [list \
     {*}$line_sources]
 
 # TRANSISTORS
-# The block simulations (each segment alone at three out voltages) and the sweep of every code at 1.5 V are two
-# decks with one netlist in one instance order. ngspice then draws the same mismatch sample for both, and a different
-# draw would show at once in the agreement figure (a tenth of an LSB against 1e-5).
+# The block simulations (each segment alone at three out voltages) and the sweeps at 1.5 V (every 8-bit code, then
+# the ladder) are two decks with one netlist in one instance order. ngspice then draws the same mismatch sample for
+# both, and a different draw would show at once in the agreement figure (a tenth of an LSB against 1e-5).
 set netlist [list \
     ".include \"$env(SIGNOFF_HEADER)\"" \
     ".include \"$env(SIGNOFF_NETLIST)\"" \
@@ -100,9 +88,26 @@ write_deck [file join $folder blocks.sp] [list \
     ".endc" \
     ".end"]
 write_deck [file join $folder sweep.sp] [list \
-    "model bench, dac_core transistors, every code" \
+    "model bench, dac_core transistors, every 8-bit code and the ladder" \
     {*}$netlist \
-    {*}[sweep_control sweep.txt]]
+    ".control" \
+    "save i(vout) i(vref_meter) v(step) v(code)" \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "alter vmode dc = 1" \
+    "dc vstep 0 1020 4" \
+    "let dac_code = v(step) / 4" \
+    "let sink = -i(vout)" \
+    "let reference = i(vref_meter)" \
+    "wrdata sweep.txt dac_code sink reference" \
+    "alter vmode dc = 2" \
+    "dc vstep 0 21 1" \
+    "let code10 = v(code)" \
+    "let sink = -i(vout)" \
+    "let reference = i(vref_meter)" \
+    "wrdata ladder.txt code10 sink reference" \
+    ".endc" \
+    ".end"]
 run_ngspice $folder blocks sweep
 
 # MODEL PARAMETERS
@@ -110,14 +115,25 @@ set parameters [model::parameters [measure::read_columns [file join $folder bloc
 set card [model::card dac_model $parameters]
 write_deck [file join $folder parameters.spice] [list $card]
 
-# MODEL, EVERY CODE AT 1.5 V
+# MODEL, EVERY 10-BIT CODE AT 1.5 V
 write_deck [file join $folder model_sweep.sp] [list \
     "model bench, dac_core model sweep" \
     ".include \"$env(SIGNOFF_HEADER)\"" \
     ".include parameters.spice" \
     "ndut $dut_ports dac_model" \
     {*}$bench_lines \
-    {*}[sweep_control model_sweep.txt]]
+    ".control" \
+    "save i(vout) i(vref_meter) v(step)" \
+    "alter vmode dc = 1" \
+    "dc vstep 0 1023 1" \
+    "let code10 = v(step)" \
+    "let sink = -i(vout)" \
+    "let reference = i(vref_meter)" \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "wrdata model_sweep.txt code10 sink reference" \
+    ".endc" \
+    ".end"]
 run_ngspice $folder model_sweep
 
 # MODEL, FULL-SCALE SINE
@@ -152,16 +168,25 @@ write_deck [file join $folder model_sine.sp] [list \
 run_ngspice $folder model_sine
 
 # LINEARITY OF BOTH
-set transistors [measure::read_columns [file join $folder sweep.txt]]
-set model_sweep [measure::read_columns [file join $folder model_sweep.txt]]
-foreach columns [list $transistors $model_sweep] {
-    if {[llength [dict get $columns sink]] != 256} {
-        error "a sweep holds [llength [dict get $columns sink]] codes, not 256"
+# The model's 8-bit codes are its 10-bit codes with f1 and f0 off. The transistors' 10-bit curve is built from the
+# ladder, as the linearity bench builds it.
+set transistors [measure::sweep_codes [measure::read_columns [file join $folder sweep.txt]]]
+set ladder [measure::sweep_codes [measure::read_columns [file join $folder ladder.txt]]]
+set model_sweep [measure::sweep_codes [measure::read_columns [file join $folder model_sweep.txt]]]
+foreach {name sweep bits codes} [list \
+    sweep.txt $transistors 8 256 \
+    ladder.txt $ladder 10 22 \
+    model_sweep.txt $model_sweep 10 1024] {
+    if {[dict get $sweep bits] != $bits || [llength [dict get $sweep codes]] != $codes} {
+        error "$name holds [llength [dict get $sweep codes]] codes of [dict get $sweep bits] bits, not $codes of $bits"
     }
 }
-set transistor_fit [measure::endpoint_fit [dict get $transistors sink]]
-set model_fit [measure::endpoint_fit [dict get $model_sweep sink]]
+set transistor_fit [measure::endpoint_fit [dict get $transistors sink8]]
+set model_fit [measure::endpoint_fit [dict get $model_sweep sink8]]
 lassign [model::agreement [dict get $model_fit inl] [dict get $transistor_fit inl]] difference code
+set transistor_fit10 [measure::endpoint_fit [dict get $ladder sink]]
+set model_fit10 [measure::endpoint_fit [dict get $model_sweep sink]]
+lassign [model::agreement [dict get $model_fit10 inl] [dict get $transistor_fit10 inl]] difference10 code10
 
 # SPECTRUM
 set columns [measure::read_columns [file join $folder model_sine.txt]]
@@ -188,6 +213,12 @@ puts "inl_max_lsb = [expr {abs([dict get $model_fit inl_max])}]"
 puts "dnl_max_lsb = [expr {abs([dict get $model_fit dnl_max])}]"
 puts "transistor_inl_max_lsb = [expr {abs([dict get $transistor_fit inl_max])}]"
 puts "transistor_dnl_max_lsb = [expr {abs([dict get $transistor_fit dnl_max])}]"
+puts "inl10_max_lsb = [expr {abs([dict get $model_fit10 inl_max])}]"
+puts "dnl10_max_lsb = [expr {abs([dict get $model_fit10 dnl_max])}]"
+puts "transistor_inl10_max_lsb = [expr {abs([dict get $transistor_fit10 inl_max])}]"
+puts "transistor_dnl10_max_lsb = [expr {abs([dict get $transistor_fit10 dnl_max])}]"
+puts "inl10_agreement_lsb = $difference10"
+puts "inl10_agreement_code = $code10"
 puts "unit_ua = [expr {[dict get $parameters unit] * 1e6}]"
 puts "segment_rout_mohm = [expr {1e-6 / [dict get $parameters gout_t8]}]"
 puts "fs_rout_mohm = [expr {1e-6 / [dict get $parameters gout_total]}]"

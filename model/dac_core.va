@@ -2,11 +2,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module dac_core_model(iref, out, dump, t15, t14, t13, t12, t11, t10, t9, t8, t7, t6, t5, t4, t3, t2, t1, b3, b2, b1, b0, avdd, dvdd, vss);
+module dac_core_model(iref, out, dump, t15, t14, t13, t12, t11, t10, t9, t8, t7, t6, t5, t4, t3, t2, t1, b3, b2, b1, b0, f1, f0, avdd, dvdd, vss);
     inout iref, out, dump, avdd, dvdd, vss;
-    input t15, t14, t13, t12, t11, t10, t9, t8, t7, t6, t5, t4, t3, t2, t1, b3, b2, b1, b0;
+    input t15, t14, t13, t12, t11, t10, t9, t8, t7, t6, t5, t4, t3, t2, t1, b3, b2, b1, b0, f1, f0;
     electrical iref, out, dump, avdd, dvdd, vss;
-    electrical t15, t14, t13, t12, t11, t10, t9, t8, t7, t6, t5, t4, t3, t2, t1, b3, b2, b1, b0;
+    electrical t15, t14, t13, t12, t11, t10, t9, t8, t7, t6, t5, t4, t3, t2, t1, b3, b2, b1, b0, f1, f0;
 
     // REFERENCE INPUT
     parameter real rin = 100k from (0:inf);      // pin voltage over pin current at the bias point
@@ -34,6 +34,8 @@ module dac_core_model(iref, out, dump, t15, t14, t13, t12, t11, t10, t9, t8, t7,
     parameter real ratio_b2 = 1.6 from [0:inf);
     parameter real ratio_b1 = 0.8 from [0:inf);
     parameter real ratio_b0 = 0.4 from [0:inf);
+    parameter real ratio_f1 = 0.2 from [0:inf);
+    parameter real ratio_f0 = 0.1 from [0:inf);
 
     // SEGMENT OUTPUT CONDUCTANCE
     parameter real gout_t15 = 64p from [0:inf);
@@ -55,6 +57,8 @@ module dac_core_model(iref, out, dump, t15, t14, t13, t12, t11, t10, t9, t8, t7,
     parameter real gout_b2 = 16p from [0:inf);
     parameter real gout_b1 = 8p from [0:inf);
     parameter real gout_b0 = 4p from [0:inf);
+    parameter real gout_f1 = 2p from [0:inf);
+    parameter real gout_f0 = 1p from [0:inf);
 
     real iin, vth, share, current_out, current_dump;
 
@@ -176,6 +180,18 @@ module dac_core_model(iref, out, dump, t15, t14, t13, t12, t11, t10, t9, t8, t7,
         share = 0.5 * (1 + tanh((V(b0, vss) - vth) / vsteer));
         current_out = ratio_b0 * iin + gout_b0 * (V(out, vss) - vout0);
         current_dump = ratio_b0 * iin + gout_b0 * (V(dump, vss) - vout0);
+        I(out, vss) <+ share * current_out;
+        I(dump, vss) <+ (1 - share) * current_dump;
+
+        share = 0.5 * (1 + tanh((V(f1, vss) - vth) / vsteer));
+        current_out = ratio_f1 * iin + gout_f1 * (V(out, vss) - vout0);
+        current_dump = ratio_f1 * iin + gout_f1 * (V(dump, vss) - vout0);
+        I(out, vss) <+ share * current_out;
+        I(dump, vss) <+ (1 - share) * current_dump;
+
+        share = 0.5 * (1 + tanh((V(f0, vss) - vth) / vsteer));
+        current_out = ratio_f0 * iin + gout_f0 * (V(out, vss) - vout0);
+        current_dump = ratio_f0 * iin + gout_f0 * (V(dump, vss) - vout0);
         I(out, vss) <+ share * current_out;
         I(dump, vss) <+ (1 - share) * current_dump;
     end

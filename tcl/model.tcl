@@ -1,7 +1,7 @@
 namespace eval model {
     # Segment lines in the port order of dac_core
-    variable segments {t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0}
-    variable units {t 16 b3 8 b2 4 b1 2 b0 1}
+    variable segments {t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0}
+    variable units {t 16 b3 8 b2 4 b1 2 b0 1 f1 0.5 f0 0.25}
 }
 
 proc model::Fail {caller message} {
@@ -70,6 +70,7 @@ proc model::parameters {columns vout0} {
     set total 0.0
     set unit_sum 0.0
     set unit_count 0
+    set full_scale [measure::Segments 255]
     set state 0
     foreach segment $segments {
         incr state
@@ -90,9 +91,13 @@ proc model::parameters {columns vout0} {
         dict set result ratio_$segment [expr {$current / $reference}]
         dict set result gout_$segment [expr {1.0 / $rout}]
         dict set result current_$segment $current
-        set total [expr {$total + 1.0 / $rout}]
-        set unit_sum [expr {$unit_sum + $current}]
-        incr unit_count [Units $segment]
+
+        # full scale and unit of 8 bits
+        if {$segment in $full_scale} {
+            set total [expr {$total + 1.0 / $rout}]
+            set unit_sum [expr {$unit_sum + $current}]
+            incr unit_count [Units $segment]
+        }
     }
     dict set result gout_total $total
     dict set result unit [expr {$unit_sum / $unit_count}]
@@ -147,7 +152,7 @@ proc model::sine_codes {count cycles} {
 }
 
 # Piecewise-linear line sources for a code sequence: code k is held from (k - 1/2) to (k + 1/2) periods, each line
-# fed through 50 ohm.
+# fed through 50 ohm. The codes are 8-bit ones, so f1 and f0 stay low.
 proc model::line_sources {codes period edge} {
     variable segments
     set lines {}

@@ -11,12 +11,12 @@ proc near {expected actual} {
 customMatch near near
 
 # Block table with known answers: segment k sinks its units times 4 uA at 1.5 V plus (V - 1.5) / rout, with
-# rout of 2 Gohm for a 16-unit segment and 1/units of 32 Gohm otherwise. 10 uA enters the pin at 0.75 V, and
-# code 0 leaks 1 nA that the segment currents must not keep.
+# rout of 2 Gohm for a 16-unit segment and 1/units of 32 Gohm otherwise (128 Gohm for the quarter unit f0). 10 uA
+# enters the pin at 0.75 V, and code 0 leaks 1 nA that the segment currents must not keep.
 proc block_table {{skip {}}} {
     set columns [dict create state {} volts {} sink {} reference {} pin {}]
     foreach volts {1.1 1.3 1.5 1.7 1.9} {
-        for {set state 0} {$state <= 19} {incr state} {
+        for {set state 0} {$state <= [llength $model::segments]} {incr state} {
             if {[list $state $volts] eq $skip} {
                 continue
             }
@@ -52,10 +52,19 @@ test parameters-1.4 {input resistance of the reference pin} -body {
     dict get [model::parameters [block_table] 1.5] rin
 } -match near -result 75000.0
 
-test parameters-1.5 {unit current and total conductance} -body {
+test parameters-1.5 {unit current and total conductance of the 8-bit full scale, f1 and f0 left out} -body {
     set parameters [model::parameters [block_table] 1.5]
     list [format %.9g [dict get $parameters unit]] [format %.9g [expr {[dict get $parameters gout_total] * 32e9}]]
 } -result {4e-06 255}
+
+test parameters-1.6 {ratio of the half-unit segment f1} -body {
+    dict get [model::parameters [block_table] 1.5] ratio_f1
+} -match near -result 0.2
+
+test parameters-1.7 {ratio and output conductance of the quarter-unit segment f0} -body {
+    set parameters [model::parameters [block_table] 1.5]
+    list [format %.9g [dict get $parameters ratio_f0]] [format %.9g [expr {[dict get $parameters gout_f0] * 128e9}]]
+} -result {0.1 1}
 
 test parameters-2.1 {a missing point is refused} -body {
     model::parameters [block_table {7 1.7}] 1.5
@@ -78,7 +87,8 @@ test parameters-2.4 {no point at the bias voltage} -body {
 test parameters-2.5 {a segment that sinks nothing is refused} -body {
     set columns [block_table]
     set sinks [dict get $columns sink]
-    foreach index {1 21 41 61 81} {
+    set count [expr {[llength $model::segments] + 1}]
+    foreach index [lmap volts {0 1 2 3 4} {expr {$volts * $count + 1}}] {
         set sinks [lreplace $sinks $index $index [lindex $sinks [expr {$index - 1}]]]
     }
     dict set columns sink $sinks
@@ -88,8 +98,13 @@ test parameters-2.5 {a segment that sinks nothing is refused} -body {
 # MODEL CARD
 test card-1.1 {every segment on the card} -body {
     set card [model::card dac_model [model::parameters [block_table] 1.5]]
-    list [regexp -all {ratio_[tb][0-9]+=} $card] [regexp -all {gout_[tb][0-9]+=} $card] [string range $card 0 30]
-} -result {19 19 {.model dac_model dac_core_model}}
+    list [regexp -all {ratio_[tbf][0-9]+=} $card] [regexp -all {gout_[tbf][0-9]+=} $card] [string range $card 0 30]
+} -result {21 21 {.model dac_model dac_core_model}}
+
+test card-1.2 {the fractional segments come last, f1 before f0} -body {
+    set card [model::card dac_model [model::parameters [block_table] 1.5]]
+    lrange [regexp -all -inline {ratio_[tbf][0-9]+} $card] end-2 end
+} -result {ratio_b0 ratio_f1 ratio_f0}
 
 # AGREEMENT
 test agreement-1.1 {largest difference and its code} -body {
@@ -123,6 +138,10 @@ test line_sources-1.1 {one edge for each change of a line, half a period before 
 test line_sources-1.2 {the binary line of bit 0} -body {
     lindex [model::line_sources {1 1 0} 10e-6 1e-9] [expr {2 * 18}]
 } -result {vb0 b0_src 0 pwl(0 {vddl} 1.5e-05 {vddl} 1.5001e-05 0)}
+
+test line_sources-1.3 {8-bit codes hold f1 and f0 low} -body {
+    lrange [model::line_sources {0 255 0} 10e-6 1e-9] end-3 end
+} -result {{vf1 f1_src 0 pwl(0 0)} {rf1 f1_src f1 50} {vf0 f0_src 0 pwl(0 0)} {rf0 f0_src f0 50}}
 
 test line_sources-2.1 {a code out of range is refused} -body {
     model::line_sources {0 256} 10e-6 1e-9
