@@ -13,7 +13,7 @@ LAYOUT := build/layout/unit_array.gds
 MODEL := build/model/dac_core.osdi
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-.PHONY: all setup netlists array layout synth model decks test rules check signoff cpu-minutes ramp linearity-full crossings vss-drop clean
+.PHONY: all setup netlists array layout synth model decks test rules check signoff cpu-minutes ramp ramp10 linearity-full crossings vss-drop clean
 BENCHES := model rout logic linearity compliance settling power ramp codes refloop startup driver overlap op
 
 all: netlists array layout synth model decks
@@ -125,6 +125,12 @@ ramp: all
 	signoff sim $(CONFIG) ramp --corner tt
 	tclsh scripts/plot_transfer.tcl build/signoff/astutesink.sim.ramp/spec/ramp/tt/ramp.txt doc/transfer.png
 
+# THE SAME RAMP THROUGH ALL 1024 10-BIT CODES, OUTSIDE CI
+# 32 part-ramps, RAMP_JOBS at a time; the ramp10 row of full/astutesink.toml judges its smallest step.
+RAMP_JOBS ?= 8
+ramp10: all
+	signoff sim full/astutesink.toml ramp10 --corner tt -D ramp_jobs=$(RAMP_JOBS) --out build/ramp10
+
 check: all test rules signoff
 
 # DATASHEET PLOTS
@@ -139,8 +145,10 @@ plots: plot-transfer plot-linearity plot-compliance plot-settling plot-startup p
 plot-transfer:
 	tclsh scripts/plot_transfer.tcl $(PLOT_RUN)/spec/ramp/tt/ramp.txt doc/transfer.png
 
+LINEARITY_TABLES = $(or $(wildcard $(PLOT_RUN)/spec/linearity/$(CORNER)_sample_*/linearity.txt),$(PLOT_RUN)/spec/linearity/$(CORNER)/linearity.txt)
 plot-linearity:
-	tclsh scripts/plot_linearity.tcl $(or $(wildcard $(PLOT_RUN)/spec/linearity/$(CORNER)_sample_*/linearity.txt),$(PLOT_RUN)/spec/linearity/$(CORNER)/linearity.txt) doc/linearity.png
+	tclsh scripts/plot_linearity.tcl $(LINEARITY_TABLES) doc/linearity.png
+	tclsh scripts/plot_linearity.tcl -bits 10 $(LINEARITY_TABLES) doc/linearity10.png
 
 plot-compliance:
 	tclsh scripts/plot_compliance.tcl $(PLOT_RUN)/spec/compliance/$(CORNER)/compliance.txt doc/compliance.png

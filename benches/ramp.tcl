@@ -1,5 +1,6 @@
-# Clocked ramp through all 256 codes, run as eight part-ramps from reset. Each part overlaps the next by one code, so
-# every step is measured inside one run.
+# Clocked ramp through every code, run as part-ramps of 32 steps from reset: eight for the 256 codes of 8 bits, two at
+# a time, or 32 for the 1024 codes of 10 bits (tclsh benches/ramp.tcl 10 JOBS). Each part overlaps the next by one code,
+# so every step is measured inside one run.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
@@ -11,10 +12,16 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
         error "$name is not set; the ramp runs under signoff"
     }
 }
+set bits [expr {[llength $argv] > 0 ? [lindex $argv 0] : 8}]
+set jobs [expr {[llength $argv] > 1 ? [lindex $argv 1] : 2}]
+if {[llength $argv] > 2 || $bits ni {8 10} || ![string is integer -strict $jobs] || $jobs < 1} {
+    error "usage: tclsh benches/ramp.tcl ?BITS? ?JOBS?, with BITS 8 (default) or 10 and JOBS the parts run at a time (2)"
+}
 set folder $env(SIGNOFF_DIR)
+set top [expr {(1 << $bits) - 1}]
 set parts {}
-for {set first 0} {$first < 255} {incr first 32} {
-    lappend parts [list $first [expr {min($first + 32, 255)}]]
+for {set first 0} {$first < $top} {incr first 32} {
+    lappend parts [list $first [expr {min($first + 32, $top)}]]
 }
 
 # DECKS
@@ -40,7 +47,7 @@ foreach range $parts {
         "vout out 0 1.5" \
         {*}[stimulus::reference_lines] \
         {*}[stimulus::control_lines] \
-        {*}[stimulus::code_lines $codes] \
+        {*}[stimulus::code_lines $codes $bits] \
         ".control" \
         "save i(vout)" \
         "tran 1n [stimulus::format_time [stimulus::edge [llength $codes]]] 0 $stimulus::step_limit" \
@@ -56,14 +63,14 @@ foreach range $parts {
     incr number
 }
 
-# PARTS TWO AT A TIME
-# The sign-off target gives signoff one job fewer for the second part that runs beside the first.
+# PARTS SIDE BY SIDE
+# At 8 bits two parts run at a time, and the sign-off target gives signoff one job fewer for the second.
 set decks {}
 for {set number 0} {$number < [llength $parts]} {incr number} {
     lappend decks part$number.sp
 }
 file delete {*}[glob -nocomplain -directory $folder part*.txt]
-spice_run::run $folder $decks {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} 2
+spice_run::run $folder $decks {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} $jobs
 
 # SETTLED CURRENT OF EACH CODE, 70 TO 95 NS AFTER ITS EDGE
 set samples {}
@@ -98,11 +105,11 @@ foreach part $samples {
         lappend stitched [expr {[lindex $stitched end] + $step}]
     }
 }
-if {[llength $stitched] != 256} {
-    error "the parts cover [llength $stitched] codes, not 256"
+if {[llength $stitched] != $top + 1} {
+    error "the parts cover [llength $stitched] codes, not [expr {$top + 1}]"
 }
 
-set lsb [expr {([lindex $currents end] - [lindex $currents 0]) / 255.0}]
+set lsb [expr {([lindex $currents end] - [lindex $currents 0]) / double($top)}]
 lassign [measure::min_step $stitched] smallest code
 puts "min_step_lsb = [expr {$smallest / $lsb}]"
 puts "min_step_code = $code"
@@ -111,7 +118,7 @@ puts "lsb_ua = [expr {$lsb * 1e6}]"
 # TRANSFER CURVE
 set channel [open [file join $folder ramp.txt] w]
 puts $channel "code sink step"
-for {set code 0} {$code < 256} {incr code} {
+for {set code 0} {$code <= $top} {incr code} {
     puts $channel "$code [lindex $currents $code] [lindex $steps $code]"
 }
 close $channel

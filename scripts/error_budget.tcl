@@ -70,10 +70,11 @@ foreach corner $corners {
     }
     set spreads {}
     set worst 0.0
+    set worst_dnl10 {}
+    set worst_inl10 {}
     foreach folder $folders {
-        set columns [measure::read_columns [file join $folder linearity.txt]]
-        set codes [lmap value [dict get $columns dac_code] {expr {round($value)}}]
-        set currents [measure::segment_codes $codes [dict get $columns sink]]
+        set sweep [measure::sweep_codes [measure::read_columns [file join $folder linearity.txt]]]
+        set currents [dict get $sweep sink8]
         set segments {}
         for {set k 1} {$k <= 15} {incr k} {
             lappend segments [expr {[lindex $currents [expr {16 * $k}]] - [lindex $currents [expr {16 * ($k - 1)}]]}]
@@ -82,7 +83,15 @@ foreach corner $corners {
         lappend spreads [rms [lmap value $segments {expr {$value / $average - 1.0}}]]
         set fit [measure::endpoint_fit $currents]
         set worst [expr {max($worst, abs([dict get $fit inl_max]))}]
+
+        # worst DNL and INL of 10 bits, where the run swept 10-bit codes
+        if {[dict get $sweep bits] == 10} {
+            set fit10 [measure::endpoint_fit [dict get $sweep sink]]
+            set worst_dnl10 [tcl::mathfunc::max {*}$worst_dnl10 [expr {abs([dict get $fit10 dnl_max])}]]
+            set worst_inl10 [tcl::mathfunc::max {*}$worst_inl10 [expr {abs([dict get $fit10 inl_max])}]]
+        }
     }
+    dict set measured10 $corner [list $worst_dnl10 $worst_inl10]
     set unit_sigma [expr {4.0 * [rms $spreads]}]
     set inl_sigma [expr {0.5 * sqrt($units) * $unit_sigma}]
     lappend rows [list $corner [llength $folders] [expr {100.0 * $unit_sigma}] [expr {3.0 * $inl_sigma}] $worst]
@@ -98,7 +107,7 @@ proc budget10 {unit_sigma carry_units} {
 }
 set rows10 {}
 foreach corner $corners {
-    lappend rows10 [list $corner {*}[budget10 [dict get $unit_sigmas $corner] 31.75]]
+    lappend rows10 [list $corner {*}[budget10 [dict get $unit_sigmas $corner] 31.75] {*}[dict get $measured10 $corner]]
 }
 
 # UNIT OF THIS RUN
@@ -190,10 +199,15 @@ lappend lines "" \
     "" \
     "   * - Corner" \
     "     - Predicted worst DNL (LSB of 10 bits)" \
-    "     - Predicted INL (LSB of 10 bits)"
+    "     - Predicted INL (LSB of 10 bits)" \
+    "     - Measured worst DNL (LSB of 10 bits)" \
+    "     - Measured worst INL (LSB of 10 bits)"
 foreach row $rows10 {
-    lassign $row corner dnl inl
+    lassign $row corner dnl inl measured_dnl measured_inl
     lappend lines "   * - $corner" "     - [format %.3f $dnl]" "     - [format %.3f $inl]"
+    foreach value [list $measured_dnl $measured_inl] {
+        lappend lines [expr {$value eq "" ? "     - -" : "     - [format %.3f $value]"}]
+    }
 }
 lappend lines "" \
     ".. list-table:: Ways to meet the 10-bit DNL, at $worst_corner, the largest unit sigma of this run" \

@@ -2,31 +2,36 @@ set library [file join [file dirname [info script]] .. tcl]
 source [file join $library measure.tcl]
 source [file join $library plot.tcl]
 
-plot::main "usage: tclsh scripts/plot_linearity.tcl LINEARITY_TXT... PNG (one linearity.txt for each sample of a linearity run)" 2 {
-    set tables [lrange $argv 0 end-1]
-    set png [lindex $argv end]
+plot::main "usage: tclsh scripts/plot_linearity.tcl ?-bits 10? LINEARITY_TXT... PNG (one linearity.txt for each sample of a linearity run)" 2 {
+    set bits 8
+    set arguments $argv
+    if {[lindex $arguments 0] eq "-bits"} {
+        set bits [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
+    if {$bits ni {8 10}} {
+        error "bits '$bits' is not 8 or 10"
+    }
+    if {[llength $arguments] < 2} {
+        error "no linearity.txt or no PNG given"
+    }
+    set tables [lrange $arguments 0 end-1]
+    set png [lindex $arguments end]
+    set count [expr {1 << $bits}]
 
     # INL AND DNL OF EACH SAMPLE
-    # The 20-code sweep is turned into all 256 codes as the linearity bench's post script does; a 256-code sweep is
-    # taken as it is.
+    # A ladder is turned into every code as the linearity bench's post script does, and a sweep of every code is
+    # taken as it is. The 8-bit codes of a 10-bit sweep are those with f1 and f0 off.
     set blocks ""
     set corners {}
     set fits {}
     set index 0
     foreach table $tables {
-        set columns [measure::read_columns $table]
-        set codes {}
-        foreach value [plot::column $columns dac_code $table] {
-            if {abs($value - round($value)) > 1e-6} {
-                error "'$table' holds code $value, not an integer"
-            }
-            lappend codes [expr {round($value)}]
+        set sweep [measure::sweep_codes [measure::read_columns $table]]
+        if {[dict get $sweep bits] < $bits} {
+            error "'$table' holds 8-bit codes, not 10-bit ones"
         }
-        set sink [plot::column $columns sink $table]
-        if {[llength $codes] != 256} {
-            set sink [measure::segment_codes $codes $sink]
-        }
-        set fit [measure::endpoint_fit $sink]
+        set fit [measure::endpoint_fit [dict get $sweep [expr {$bits == 8 ? "sink8" : "sink"}]]]
         lappend fits $fit
 
         set rows {}
@@ -44,7 +49,7 @@ plot::main "usage: tclsh scripts/plot_linearity.tcl LINEARITY_TXT... PNG (one li
     # The samples are drawn as a grey band from their least to their greatest value at each code, and the one with the
     # largest peak as a line, which keeps the file small.
     set rows {}
-    for {set code 0} {$code < 256} {incr code} {
+    for {set code 0} {$code < $count} {incr code} {
         set inls [lmap fit $fits {lindex [dict get $fit inl] $code}]
         set row [list $code [tcl::mathfunc::min {*}$inls] [tcl::mathfunc::max {*}$inls]]
         if {$code == 0} {
@@ -90,16 +95,17 @@ plot::main "usage: tclsh scripts/plot_linearity.tcl LINEARITY_TXT... PNG (one li
     }
 
     set script $blocks
-    append script [string map [list @HEADING@ $heading @INL@ [lindex $plots 0] @DNL@ [lindex $plots 1]] {
-set multiplot layout 2,1 title "Endpoint INL and DNL, out at 1.5 V, @HEADING@"
+    append script [string map [list @HEADING@ $heading @INL@ [lindex $plots 0] @DNL@ [lindex $plots 1] \
+        @TOP@ [expr {$count - 1}] @TICS@ [expr {$count / 8}] @BITS@ $bits] {
+set multiplot layout 2,1 title "Endpoint INL and DNL of @BITS@-bit codes, out at 1.5 V, @HEADING@"
 set grid
-set xrange [0:255]
-set xtics 32
+set xrange [0:@TOP@]
+set xtics @TICS@
 set key top right opaque box font ",9"
 set offsets 0, 0, graph 0.3, 0
-set ylabel "INL (LSB)"
+set ylabel "INL (LSB of @BITS@ bits)"
 plot @INL@
-set ylabel "DNL (LSB)"
+set ylabel "DNL (LSB of @BITS@ bits)"
 set xlabel "code"
 plot @DNL@
 unset multiplot
