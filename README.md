@@ -200,8 +200,10 @@ make setup check
 shortest bench at the crossings of process, supply, temperature and passives that the locked corners do not hold,
 and writes `doc/crossings_table.rst` (see `doc/crossings.rst`). `make vss-drop` solves the drawn vss mesh.
 `make linearity-full` sweeps all 256 codes one after another at the linearity row's corners and samples, where the
-row's own bench measures 20 codes and builds the rest from the segment currents. `make flow` takes dac_logic through
-the stock OpenROAD flow into `build/flow`. After `make signoff`, `make plots RUN_NAME=NAME` draws the datasheet's
+row's own bench measures a ladder of 22 10-bit codes and builds the rest from the segment currents. `make ramp10`
+clocks all 1024 10-bit codes through the whole circuit at tt as 32 part-ramps, `RAMP_JOBS` (8) at a time, into
+`build/ramp10`, and judges its smallest step against the ramp10 row of `full/astutesink.toml`. `make flow` takes
+dac_logic through the stock OpenROAD flow into `build/flow`. After `make signoff`, `make plots RUN_NAME=NAME` draws the datasheet's
 curves and writes its characteristics and error budget tables from `build/signoff/astutesink`. CI runs
 `.ci/run`, which installs make and then calls `make setup check`.
 
@@ -221,7 +223,7 @@ curves and writes its characteristics and error budget tables from `build/signof
 | `scripts/plot_*.tcl`, `scripts/characteristics.tcl`, `scripts/error_budget.tcl` | the datasheet's curves and tables |
 | `scripts/check_rules.tcl`, `scripts/vss_drop.tcl` | the rule check that `make rules` runs on the drawn array, and the vss drop of its mesh |
 | `crossings/`, `scripts/crossings.tcl`, `scripts/crossings_table.tcl` | the crossings configuration, its runner and the script that writes its table |
-| `full/` | the configuration of the 256-code linearity sweep, outside CI |
+| `full/` | the configuration of the 256-code linearity sweep and the 1024-code ramp, outside CI |
 | `tests/` | tcltest cases, their inputs, and the planted faults |
 | `signoff/` | sign-off configurations of the whole design and of the drawn array, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, crossings, notes on design failures and the plots |
