@@ -2,7 +2,7 @@ compliance: full-scale current as out sweeps from 0.8 V to 2.7 V
 .include ../spice/unit_array.spice
 .include ../spice/dac_core.spice
 
-xdut iref_pin out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 avdd dvdd 0 dac_core
+xdut iref_pin out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 avdd dvdd 0 dac_core
 
 * SUPPLIES
 vavdd avdd 0 {vdd}
@@ -16,7 +16,7 @@ rref iref_src 0 10meg
 cref iref_src 0 1p
 vref_meter iref_src iref_pin 0
 
-* CODE 255, EACH LINE THROUGH 50 OHM
+* CODE 255 (1020 AT 10 BITS), EACH LINE THROUGH 50 OHM
 vcode_high high 0 {vddl}
 rt15 high t15 50
 rt14 high t14 50
@@ -37,6 +37,8 @@ rb3 high b3 50
 rb2 high b2 50
 rb1 high b1 50
 rb0 high b0 50
+rf1 0 f1 50
+rf0 0 f0 50
 
 .control
 save i(vout) i(vref_meter)

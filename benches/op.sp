@@ -3,7 +3,7 @@
 
 * DEVICE UNDER TEST
 xref vbn vbn vcn vsw avdd dvdd 0 ref_bias
-xarray t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 dump vbn vcn 0 unit_array
+xarray t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 dump vbn vcn 0 unit_array
 
 * SUPPLY, REFERENCE AND SEGMENT NODES
 va avdd 0 {vdd}
@@ -29,6 +29,8 @@ vb3 b3 0 1.5
 vb2 b2 0 1.5
 vb1 b1 0 1.5
 vb0 b0 0 1.5
+vf1 f1 0 1.5
+vf0 f0 0 1.5
 
 .control
 op

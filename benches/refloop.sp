@@ -3,7 +3,7 @@
 
 * DEVICE UNDER TEST
 xref iref vbn vcn vsw avdd dvdd 0 ref_bias
-xarray seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg dump vbn vcn 0 unit_array
+xarray seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg dump vbn vcn 0 unit_array
 
 * WIRE LOADS
 xcvbn vbn 0 cparasitic C=2p

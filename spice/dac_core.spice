@@ -1,4 +1,4 @@
-.subckt dac_core iref out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 avdd dvdd vss
+.subckt dac_core iref out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 avdd dvdd vss
 
 * REFERENCE AND BIAS
 * iref and vbn are one net here; the loop bench breaks it between the two ports.
@@ -6,7 +6,7 @@ xbias iref iref vcn vsw avdd dvdd vss ref_bias
 
 * UNIT ARRAY
 xarray seg_t15 seg_t14 seg_t13 seg_t12 seg_t11 seg_t10 seg_t9 seg_t8 seg_t7 seg_t6 seg_t5 seg_t4 seg_t3 seg_t2 seg_t1
-+ seg_b3 seg_b2 seg_b1 seg_b0 dump iref vcn vss unit_array
++ seg_b3 seg_b2 seg_b1 seg_b0 seg_f1 seg_f0 dump iref vcn vss unit_array
 
 * STEERING PAIRS
 xsw_t15 seg_t15 out dump on_t15 onb_t15 vss steer_pair
@@ -28,6 +28,8 @@ xsw_b3 seg_b3 out dump on_b3 onb_b3 vss steer_pair units=8
 xsw_b2 seg_b2 out dump on_b2 onb_b2 vss steer_pair units=4
 xsw_b1 seg_b1 out dump on_b1 onb_b1 vss steer_pair units=2
 xsw_b0 seg_b0 out dump on_b0 onb_b0 vss steer_pair units=1
+xsw_f1 seg_f1 out dump on_f1 onb_f1 vss steer_pair units=0.5
+xsw_f0 seg_f0 out dump on_f0 onb_f0 vss steer_pair w=0.3u l=1.6u
 
 * DRIVERS
 xdrv_t15 t15 on_t15 onb_t15 vsw dvdd avdd vss ls_driver
@@ -49,6 +51,8 @@ xdrv_b3 b3 on_b3 onb_b3 vsw dvdd avdd vss ls_driver
 xdrv_b2 b2 on_b2 onb_b2 vsw dvdd avdd vss ls_driver
 xdrv_b1 b1 on_b1 onb_b1 vsw dvdd avdd vss ls_driver
 xdrv_b0 b0 on_b0 onb_b0 vsw dvdd avdd vss ls_driver
+xdrv_f1 f1 on_f1 onb_f1 vsw dvdd avdd vss ls_driver
+xdrv_f0 f0 on_f0 onb_f0 vsw dvdd avdd vss ls_driver
 
 * WIRE LOADS
 * The array is extracted, so only the wiring outside it is estimated here: the gate lines from ref_bias to the
@@ -78,5 +82,7 @@ xc_b3 seg_b3 vss cparasitic c=20f
 xc_b2 seg_b2 vss cparasitic c=20f
 xc_b1 seg_b1 vss cparasitic c=20f
 xc_b0 seg_b0 vss cparasitic c=20f
+xc_f1 seg_f1 vss cparasitic c=20f
+xc_f0 seg_f0 vss cparasitic c=20f
 
 .ends dac_core

@@ -49,20 +49,26 @@ proc stimulus::control_lines {} {
 }
 
 # CODE LINES
-# Each bit gets its own piecewise-linear source, with a breakpoint only where the bit changes.
-proc stimulus::code_lines {codes} {
+# Each bit of code[9:0] gets its own piecewise-linear source, with a breakpoint only where the bit changes. An 8-bit
+# code goes on code[9:2] with code[1:0] at 0, as in every row of the specification.
+proc stimulus::code_lines {codes {bits 8}} {
     variable period
     variable edge_time
+    if {$bits ni {8 10}} {
+        error "codes of $bits bits; only 8 and 10 are defined"
+    }
+    set top [expr {(1 << $bits) - 1}]
+    set shift [expr {10 - $bits}]
     set lines {}
-    for {set bit 7} {$bit >= 0} {incr bit -1} {
+    for {set bit 9} {$bit >= 0} {incr bit -1} {
         set level 0
         set points [list 0 0]
         set index 0
         foreach code $codes {
-            if {![string is integer -strict $code] || $code < 0 || $code > 255} {
-                error "code '$code' is not an integer from 0 to 255"
+            if {![string is integer -strict $code] || $code < 0 || $code > $top} {
+                error "code '$code' is not an integer from 0 to $top"
             }
-            set wanted [expr {($code >> $bit) & 1}]
+            set wanted [expr {(($code << $shift) >> $bit) & 1}]
             if {$wanted != $level} {
                 set start [expr {[edge $index] - $period / 2}]
                 lappend points [format_time $start] [expr {$level ? "{vddl}" : 0}] \
@@ -86,5 +92,5 @@ proc stimulus::reference_lines {} {
 }
 
 proc stimulus::dut_line {} {
-    return "xdut avdd dvdd 0 iref out dump clk rst_n code7 code6 code5 code4 code3 code2 code1 code0 astutesink"
+    return "xdut avdd dvdd 0 iref out dump clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 astutesink"
 }

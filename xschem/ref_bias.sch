@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {5 fingers of the unit finger, 10 uA in gives 4 uA per unit} 70 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1R l=5u w=37.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1R l=7u w=52.5u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p1 lab=midr}
 C {lab_pin.sym} -20 0 0 0 {name=p2 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=p3 lab=vss}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 1580 0 0 0 {name=p18 lab=clamp2}
 C {lab_pin.sym} 1620 30 0 1 {name=p19 lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=p20 lab=vss}
 T {copy of vbn, two units, 8 uA into the bias mirror} 2070 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M3 l=5u w=30u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M3 l=7u w=42u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=p21 lab=pg}
 C {lab_pin.sym} 1980 0 0 0 {name=p22 lab=vbn}
 C {lab_pin.sym} 2020 30 0 1 {name=p23 lab=vss}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 380 1200 0 0 {name=p102 lab=vcn}
 C {lab_pin.sym} 420 1230 0 1 {name=p103 lab=sref}
 C {lab_pin.sym} 420 1200 0 1 {name=p104 lab=vss}
 T {ten units of sink under the replica, more than M8 gives} 870 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=M9 l=5u w=150u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=M9 l=7u w=210u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=p105 lab=sref}
 C {lab_pin.sym} 780 1200 0 0 {name=p106 lab=vbn}
 C {lab_pin.sym} 820 1230 0 1 {name=p107 lab=vss}
