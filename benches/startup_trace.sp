@@ -1,4 +1,4 @@
-startup_trace: the segment nodes, switch gates and out current while dvdd comes up 5 us after avdd, code 255
+startup_trace: the segment nodes, switch gates, switch rail and out current while dvdd comes up 5 us after avdd, code 255
 .include ../spice/unit_array.spice
 .include ../spice/dac_core.spice
 
@@ -23,7 +23,7 @@ rhigh dvdd high 50
 .control
 save i(vout) v(dvdd) v(iref_pin) v(xdut.vsw) v(xdut.xbias.stu) v(xdut.seg_t1) v(xdut.seg_t8) v(xdut.seg_t15)
 + v(xdut.seg_b0) v(xdut.seg_b3) v(xdut.on_t8) v(xdut.onb_t8)
-tran 1n 10u 0 1n
+tran 1n 30u 0 1n
 let sink = -i(vout)
 set wr_singlescale
 set wr_vecnames
@@ -36,8 +36,12 @@ meas tran vsw_before_v find v(xdut.vsw) at=5.9u
 meas tran release_s when v(xdut.xbias.stu)=0.6 fall=1
 meas tran seg_t8_release_v find v(xdut.seg_t8) when v(xdut.xbias.stu)=0.6 fall=1
 meas tran vsw_release_v find v(xdut.vsw) when v(xdut.xbias.stu)=0.6 fall=1
-meas tran seg_t8_end_v find v(xdut.seg_t8) at=9.9u
-meas tran vsw_end_v find v(xdut.vsw) at=9.9u
+meas tran seg_t8_end_v find v(xdut.seg_t8) at=29.9u
+meas tran vsw_end_v find v(xdut.vsw) at=29.9u
+
+* SWITCH RAIL AFTER THE RELEASE
+meas tran vsw_peak_v max v(xdut.vsw) from=7u to=30u
+meas tran vsw_peak_s when v(xdut.vsw)=vsw_peak_v
 
 * OUT CURRENT WHILE DVDD RISES
 meas tran early_peak max sink from=6u to=7u
@@ -48,5 +52,7 @@ echo "early_peak_ua = $&early_peak_ua"
 let release_us = release_s * 1e6
 echo "early_source_ua = $&early_source_ua"
 echo "release_us = $&release_us"
+let vsw_peak_us = vsw_peak_s * 1e6
+echo "vsw_peak_us = $&vsw_peak_us"
 .endc
 .end
