@@ -1,8 +1,9 @@
 unit_array: the drawn array mirroring one of its own segments
 * Segment t8 (16 units) is the reference, with both gate lines on its own line, so the array needs no other block.
-* The other 14 thermometer segments, the four binary segments and the spare (240 units) sink into 1.5 V.
+* The other 14 thermometer segments, the four binary segments and the fractional cell (f1, f0 and the spare, one
+* unit in all), 240 units together, sink into 1.5 V.
 
-xarray seg seg seg seg seg seg seg ref seg seg seg seg seg seg seg seg seg seg seg seg ref ref 0 unit_array
+xarray seg seg seg seg seg seg seg ref seg seg seg seg seg seg seg seg seg seg seg seg seg seg ref ref 0 unit_array
 
 * SEGMENT LINES
 vseg seg 0 1.5
