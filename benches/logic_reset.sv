@@ -6,9 +6,10 @@ module logic_reset;
 
     logic        clk = 1'bx;
     logic        rst_n = 1'bx;
-    logic [7:0]  code = 8'bx;
+    logic [9:0]  code = 10'bx;
     wire  [15:1] t;
     wire  [3:0]  b;
+    wire  [1:0]  f;
 
     int checks = 0;
     int unknown = 0;
@@ -22,13 +23,15 @@ module logic_reset;
         .clk(clk), .rst_n(rst_n),
         .\code[0] (code[0]), .\code[1] (code[1]), .\code[2] (code[2]), .\code[3] (code[3]),
         .\code[4] (code[4]), .\code[5] (code[5]), .\code[6] (code[6]), .\code[7] (code[7]),
+        .\code[8] (code[8]), .\code[9] (code[9]),
         .\t[1] (t[1]), .\t[2] (t[2]), .\t[3] (t[3]), .\t[4] (t[4]), .\t[5] (t[5]),
         .\t[6] (t[6]), .\t[7] (t[7]), .\t[8] (t[8]), .\t[9] (t[9]), .\t[10] (t[10]),
         .\t[11] (t[11]), .\t[12] (t[12]), .\t[13] (t[13]), .\t[14] (t[14]), .\t[15] (t[15]),
-        .\b[0] (b[0]), .\b[1] (b[1]), .\b[2] (b[2]), .\b[3] (b[3])
+        .\b[0] (b[0]), .\b[1] (b[1]), .\b[2] (b[2]), .\b[3] (b[3]),
+        .\f[0] (f[0]), .\f[1] (f[1])
     );
 `else
-    dac_logic dut (.clk, .rst_n, .code, .t, .b);
+    dac_logic dut (.clk, .rst_n, .code, .t, .b, .f);
 `endif
 
     // COUNT
@@ -42,14 +45,17 @@ module logic_reset;
         for (int k = 0; k < 4; k++)
             if (b[k] !== 1'b0)
                 bad++;
+        for (int k = 0; k < 2; k++)
+            if (f[k] !== 1'b0)
+                bad++;
         checks++;
         unknown += bad;
         if (bad > 0)
-            $display("unknown at %0d ns (%s): t %b b %b", $time, step, t, b);
+            $display("unknown at %0d ns (%s): t %b b %b f %b", $time, step, t, b, f);
     endtask
 
     // ONE CLOCK IN RESET
-    task automatic clock_in_reset(input logic [7:0] value);
+    task automatic clock_in_reset(input logic [9:0] value);
         clk = 1'b1;
         #1.0;
         check("rising edge in reset");
@@ -63,7 +69,7 @@ module logic_reset;
 
     // ONE CLOCK OUT OF RESET
     // The outputs are left unchecked here, since the register takes whatever code holds.
-    task automatic clock_free(input logic [7:0] value);
+    task automatic clock_free(input logic [9:0] value);
         clk = 1'b1;
         #(PERIOD / 2);
         clk = 1'b0;
@@ -91,12 +97,12 @@ module logic_reset;
         // clock running in reset, code unknown, floating or moving
         clk = 1'b0;
         #(PERIOD / 2);
-        clock_in_reset(8'bx);
-        clock_in_reset(8'bz);
-        clock_in_reset(8'hFF);
-        clock_in_reset(8'h0x);
-        clock_in_reset(8'hx0);
-        clock_in_reset(8'bx);
+        clock_in_reset(10'bx);
+        clock_in_reset(10'bz);
+        clock_in_reset(10'h3FF);
+        clock_in_reset(10'b0000_xxxxxx);
+        clock_in_reset(10'bxxxx_000000);
+        clock_in_reset(10'bx);
 
         // release with code unknown, clear up to the first rising edge
         #(PERIOD / 4);
@@ -108,9 +114,9 @@ module logic_reset;
         #1.0;
 
         // register filled with X, then reset between edges
-        clock_free(8'bx);
-        clock_free(8'hFF);
-        clock_free(8'bx);
+        clock_free(10'bx);
+        clock_free(10'h3FF);
+        clock_free(10'bx);
         clk = 1'b1;
         #(PERIOD / 4);
         rst_n = 1'b0;
@@ -119,27 +125,27 @@ module logic_reset;
         #(PERIOD / 4 - 1.0);
         clk = 1'b0;
         #(PERIOD / 2);
-        clock_in_reset(8'bx);
-        clock_in_reset(8'bz);
+        clock_in_reset(10'bx);
+        clock_in_reset(10'bz);
 
         #(PERIOD / 4);
         rst_n = 1'b1;
         #(PERIOD / 4);
-        clock_free(8'bx);
-        clock_free(8'bx);
+        clock_free(10'bx);
+        clock_free(10'bx);
         #(PERIOD / 4);
         rst_n = 1'b0;
         #1.0;
         check("reset from an unknown register, clock low");
         #(PERIOD / 4 - 1.0);
-        clock_in_reset(8'bx);
+        clock_in_reset(10'bx);
 
         // reset on the same instant as a rising edge, code unknown
         #(PERIOD / 4);
         rst_n = 1'b1;
         #(PERIOD / 4);
-        clock_free(8'bx);
-        clock_free(8'bx);
+        clock_free(10'bx);
+        clock_free(10'bx);
         clk = 1'b1;
         rst_n = 1'b0;
         #1.0;
@@ -147,7 +153,7 @@ module logic_reset;
         #(PERIOD / 2 - 1.0);
         clk = 1'b0;
         #(PERIOD / 2);
-        clock_in_reset(8'bx);
+        clock_in_reset(10'bx);
 
         $display("logic_reset: %0d checks, %0d unknown outputs", checks, unknown);
         $finish;
