@@ -15,7 +15,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
 set bits [expr {[llength $argv] > 0 ? [lindex $argv 0] : 8}]
 set jobs [expr {[llength $argv] > 1 ? [lindex $argv 1] : 2}]
 if {[llength $argv] > 2 || $bits ni {8 10} || ![string is integer -strict $jobs] || $jobs < 1} {
-    error "usage: tclsh benches/ramp.tcl ?BITS? ?JOBS?, with BITS 8 (default) or 10 and JOBS the parts run at a time (2)"
+    error "usage: tclsh benches/ramp.tcl ?BITS? ?JOBS?, BITS 8 (default) or 10, JOBS the parts run at a time (2)"
 }
 set folder $env(SIGNOFF_DIR)
 set top [expr {(1 << $bits) - 1}]
