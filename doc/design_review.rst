@@ -163,3 +163,84 @@ the array extracted from its layout, unless the row says otherwise.
        at ss_hot; vcn and vsw settle within 0.65 us). Code 0 steers every unit to dump, so its level is the supply
        through the load and is taken before the step up, in the state held since the operating point.
      - Rows settle_up and settle_down.
+
+Release and modes plan
+----------------------
+
+The release was reviewed by a clean-clone CI run and by reading its netlists, layout script, start-up waveforms and
+pending list, which gave G1 and G2. The plan for 10-bit codes and a second full-scale range was reviewed by reading,
+which gave M1 to M5. M1, M2, M3 and M5 concern the low range, so their rows come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - While dvdd comes up with avdd 5 us ahead, out sank 81 uA for about 15 ns and sourced 5.7 uA at the same
+       instant (tt, run S2). The gate line is at 0 V then, so no unit conducts, and the cause was not traced.
+     - low
+     - @G1FIX@
+     - Stretch row startup_charge (every order, every corner), bench startup_trace (run @T@) and the note on the
+       start-up overshoot.
+   * - G2
+     - Clean-clone CI of the release took 20.8 to 30.0 minutes on 8 cores, and the load went above 12, because the
+       ramp's and the codes bench's own ngspice runs came on top of signoff's jobs.
+     - medium
+     - @G2FIX@
+     - The CPU table of the README (runs @U1@ and @U4@) and the CI wall time of run @C8@.
+   * - M1
+     - In the low range M3 and M9 fall by four and the keep-alive does not, so the switch-rail follower would have to
+       sink 0.1 to 3.5 uA. It cannot, so vsw climbs until M8 runs out of headroom and the segment nodes lose their
+       level. No DC row would see it.
+     - high
+     - M9's share against M8 is to be set for the low range, so that the follower carries a few microamps at every
+       corner, and the op bench is to print the follower current in both ranges. The start-up trace shows the same
+       mechanism today: after the release vsw rises to @VSWPEAK@ V against @VSWEND@ V final (tt, run @T@).
+     - Row follower_low and the codes sequence in the low range (next issue).
+   * - M2
+     - A range change loaded with a code switches the segments within 10 ns while vbn needs about 1 us to move. After
+       reset, code 255 written with the low range would sink nearly 1 mA against a final 255 uA.
+     - high
+     - The peak is to be bounded at 1.1 times the larger of the old and new final currents, for example by holding
+       every segment at dump for a count of clocks after a change.
+     - Row range_switch, with the first write after reset (next issue).
+   * - M3
+     - In the low range vcn falls by 0.14 to 0.19 V, into the band where stu2 adds its start current.
+     - medium
+     - stu2 is to trip below the low range's vcn at every corner, or latch until stu clears it. The op bench is to
+       print vcn and stu2 in both ranges.
+     - The op bench in both ranges and row startup (next issue).
+   * - M4
+     - Runs of the same rows took 20.8 to 30.0 minutes, and the modes add rows at every corner, so CI had no margin.
+     - medium
+     - G2 freed the time first. The 10-bit rows come from the 22-code linearity run that the 8-bit rows already use,
+       and the 1024-code ramp runs outside CI (`make ramp10`). The range change is to run on dac_core with sources on
+       the driver inputs.
+     - The CPU table of the README (run @S7@) and the CI wall time of run @C8@.
+   * - M5
+     - If the 15 extra reference fingers share midr while only five M2R drains stay connected, all 20 share the
+       10 uA and full scale falls to a quarter in the high range.
+     - low
+     - The extra fingers are to be a stack of their own with their own midr and a switch in its drain.
+     - Row fs_error_low and the locked fs_error row (next issue).
+
+10-bit DNL
+----------
+
+At a major carry one 16-unit segment replaces 15.75 units, so that step has a sigma of sigma_u sqrt(31.75) units of
+4 LSB each. With the unit of the release the worst of 15 carries over 8 draws came close to the 0.5 LSB limit of
+dnl10. `scripts/error_budget.tcl` printed three ways out from the unit sigma of run @B1@:
+
+@OPTIONS@
+
+We doubled M1's area (21u/7u, W/L kept at 3). It has the margin that the unchanged unit lacks, keeps the 21
+segments and the drivers of the 8-bit design, and the start-up row had room for the doubled gate line. Segmentation of
+5 + 5 bits would have added 17 pairs and drivers to every whole-circuit bench, which CI could not carry. M1R, M3 and
+M9 in ref_bias follow the unit finger (10.5u/7u), so every ratio of the bias generator stays. The result, run @S7@:
+
+@RESULT10@
