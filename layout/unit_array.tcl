@@ -2,11 +2,9 @@ set table array/assignment.txt
 set folder build/layout
 source [file join [file dirname [info script]] geometry.tcl]
 
-# Finger widths are half of the schematic's w, because the generator takes w for each finger.
-set m1_parameters {w 7.5 l 5 nf 2}
-set m2_parameters {w 10 l 2 nf 2}
-
-set segments {t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 dump}
+set segments {t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 dump}
+set part_names {f1 f0 dump}
+set device_cells {}
 
 proc fail {message} {
     puts stderr "unit_array layout: $message"
@@ -66,21 +64,51 @@ proc tie_row {x1 x2 y columns} {
 }
 
 # READ TABLE
-proc read_table {table size segments} {
+# The grid comes first, then a line for each part of the fractional cell: part NAME m1 WIDTH m2 WIDTH.
+proc read_table {table size segments part_names} {
     if {[catch {open $table r} channel]} {
         fail "cannot read $table: $channel"
     }
     set grid {}
+    set parts {}
+    set number 0
     while {[gets $channel line] >= 0} {
-        if {[string trim $line] ne ""} {
-            lappend grid [regexp -all -inline {\S+} $line]
+        incr number
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[llength $tokens] == 0} {
+            continue
         }
+        if {[lindex $tokens 0] ne "part"} {
+            if {[llength $parts] > 0} {
+                fail "$table line $number: a grid row after the part lines"
+            }
+            lappend grid $tokens
+            continue
+        }
+        if {[llength $tokens] != 6 || [lindex $tokens 2] ne "m1" || [lindex $tokens 4] ne "m2"} {
+            fail "$table line $number: expected part NAME m1 WIDTH m2 WIDTH"
+        }
+        set name [lindex $tokens 1]
+        if {$name ni $part_names || [dict exists $parts $name]} {
+            fail "$table line $number: part $name is unknown or given twice"
+        }
+        set widths {}
+        foreach width [list [lindex $tokens 3] [lindex $tokens 5]] {
+            if {![regexp {^(\d+(\.\d+)?)u$} $width -> value] || $value <= 0} {
+                fail "$table line $number: width $width is no positive number of um with the suffix u"
+            }
+            lappend widths $value
+        }
+        dict set parts $name $widths
     }
     close $channel
+    if {[dict size $parts] != [llength $part_names]} {
+        fail "$table has [dict size $parts] part lines, expected [llength $part_names]"
+    }
     if {[llength $grid] != $size} {
         fail "$table has [llength $grid] rows, expected $size"
     }
-    set known [concat dm sp [lrange $segments 0 end-1]]
+    set known [concat dm fr [lsearch -all -inline -not -regexp $segments {^(f[01]|dump)$}]]
     set row 0
     foreach tokens $grid {
         if {[llength $tokens] != $size} {
@@ -93,106 +121,263 @@ proc read_table {table size segments} {
         }
         incr row
     }
-    return $grid
+    return [list $grid $parts]
 }
 
 proc order {segments first second} {
     expr {[lsearch -exact $segments $first] - [lsearch -exact $segments $second]}
 }
 
-# UNIT CELL
-# Gate contacts are on top only and joined on metal1, so the bottom of M1 stays free for its source. The generator
-# names its cells at random, so each is renamed and placed again by its own origin.
-proc draw_device {name instance parameters x y} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_hv_nmos $instance {*}$parameters guard 0 topc 1 botc 0 conn_gates 1 viagate 0
-    set generated [lsearch -all -inline -not -regexp [cellname list children unit_sink] {^unit_sink_m[12]$}]
-    if {[llength $generated] != 1} {
-        fail "the device generator left [llength $generated] new cells for $instance"
+# DEVICE OFFSETS
+# Offsets from a device's origin in the generator's drawing with the gate contact on top: the diffusion contact k
+# of nf + 1, and the bottom of the gate contact's metal1 over a finger of width w.
+proc contact_x {size k} {
+    dict with size {
+        return [expr {($k - $nf / 2.0) * ($l + 0.38)}]
     }
-    cellname rename [lindex $generated 0] $name
-    select cell $instance
-    delete
+}
+
+proc head_y {w} {
+    expr {$w / 2.0 + 0.045}
+}
+
+# Gate contacts are on top only and joined on metal1, so the bottom of each device stays free for its source. The
+# generator names its cells at random, so each is renamed and placed again by its own origin, and a second device
+# of the same drawing reuses the cell.
+proc draw_device {parent name instance parameters x y} {
+    global device_cells
+    if {$name ni $device_cells} {
+        set before [cellname list children $parent]
+        box values 0 0 0 0
+        magic::gencell sg13g2::sg13_hv_nmos $instance {*}$parameters guard 0 conn_gates 1 viagate 0
+        set generated {}
+        foreach child [cellname list children $parent] {
+            if {$child ni $before} {
+                lappend generated $child
+            }
+        }
+        if {[llength $generated] != 1} {
+            fail "the device generator left [llength $generated] new cells for $instance"
+        }
+        cellname rename [lindex $generated 0] $name
+        select cell $instance
+        delete
+        lappend device_cells $name
+    }
     getcell $name child 0 0 parent [um $x] [um $y]
     identify $instance
 }
 
+# Shield under the segment tracks
+# The fringe of a track reaches gates and gate lines several um away, so the sheet spans the cell and stops only
+# around the cell's own metal3, given as rectangles. It joins vss at the tie's stack alone, which leaves it out of
+# the path of the units' current. It is drawn before that metal3, which the erase would take with it.
+proc shield_around {holes space} {
+    global shield shield_top stack_cut margin
+    lassign $shield left right
+    rect m3 $left [expr {[lindex $stack_cut 0] - $margin}] $right $shield_top
+    foreach hole $holes {
+        lassign $hole x1 y1 x2 y2
+        area [expr {$x1 - $space}] [expr {$y1 - $space}] [expr {$x2 + $space}] [expr {$y2 + $space}]
+        erase m3
+    }
+}
+
+# Pad of a via2 or via3 on metal3, as via_at draws it
+proc pad {x y} {
+    global margin
+    set half [expr {0.15 + $margin}]
+    list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# UNIT CELL
 proc draw_unit {} {
     global pitch_x pitch_y centre m1_y m2_y source_offset vbn_line vcn_line stub_y riser_x track_first topmetal
-    global m1_parameters m2_parameters shield shield_top shield_space stack_cut margin
+    global m1_size m2_size shield_space
     load unit_sink -silent
-    draw_device unit_sink_m1 M1 $m1_parameters $centre $m1_y
-    draw_device unit_sink_m2 M2 $m2_parameters $centre $m2_y
+    draw_device unit_sink unit_sink_m1 M1 [concat $m1_size topc 1 botc 0] $centre $m1_y
+    draw_device unit_sink unit_sink_m2 M2 [concat $m2_size topc 1 botc 0] $centre $m2_y
     set c $centre
+    set w1 [dict get $m1_size w]
+    set w2 [dict get $m2_size w]
+    set drain [contact_x $m2_size 2]
 
-    # Offsets from the device origins below are those of the generator's drawing at these two sizes, so a change
-    # of w, l or nf needs them measured again.
     tie_row 0 $pitch_x 0 1
     rect m6 [lindex $topmetal 0] 0 [lindex $topmetal 1] $pitch_y
 
     # M1 source down to the tie
     foreach side {-1 1} {
-        set inner [expr {$c + $side * ($source_offset - 0.15)}]
-        set outer [expr {$c + $side * ($source_offset + 0.15)}]
-        rect m1 [expr {min($inner, $outer)}] 0.5 [expr {max($inner, $outer)}] [expr {$m1_y - 3.67}]
+        set x [expr {$c + $side * $source_offset}]
+        rect m1 [expr {$x - 0.15}] 0.5 [expr {$x + 0.15}] [expr {$m1_y - $w1 / 2.0 + 0.08}]
     }
 
     # Gate lines
-    rect m1 [expr {$c - 5.38}] [expr {$m1_y + 3.795}] [expr {$c + 5.38}] [expr {[lindex $vbn_line 1] + 0.05}]
+    rect m1 [expr {$c - $source_offset}] [expr {$m1_y + [head_y $w1]}] [expr {$c + $source_offset}] \
+        [expr {[lindex $vbn_line 1] + 0.05}]
     rect m2 0 [lindex $vbn_line 0] $pitch_x [lindex $vbn_line 1]
-    rect m1 [expr {$c - 2.38}] [expr {$m2_y + 5.045}] [expr {$c + 2.38}] [expr {[lindex $vcn_line 1] + 0.05}]
+    rect m1 [expr {$c - $drain}] [expr {$m2_y + [head_y $w2]}] [expr {$c + $drain}] [expr {[lindex $vcn_line 1] + 0.05}]
     rect m2 0 [lindex $vcn_line 0] $pitch_x [lindex $vcn_line 1]
 
+    # Metal3 of the mid node and the drain stub, with the shield around it
+    set mid_low [expr {$m1_y + $w1 / 2.0 - 0.6}]
+    set mid_high [expr {$m2_y - $w2 / 2.0 + 0.65}]
+    set mid [list [expr {$c - 0.21}] [expr {$mid_low - 0.21}] [expr {$c + 0.21}] [expr {$mid_high + 0.21}]]
+    set bar [list [expr {$c - $drain - 0.21}] [expr {$stub_y - 0.21}] [expr {$riser_x + 0.21}] [expr {$stub_y + 0.21}]]
+    shield_around [list $mid $bar] $shield_space
+
     # Mid node, the middle diffusions of M1 and M2
-    via_at via2 $c [expr {$m1_y + 3.15}]
-    via_at via2 $c [expr {$m2_y - 4.35}]
-    rect m3 [expr {$c - 0.21}] [expr {$m1_y + 2.94}] [expr {$c + 0.21}] [expr {$m2_y - 4.14}]
+    via_at via2 $c $mid_low
+    via_at via2 $c $mid_high
+    rect m3 {*}$mid
 
     # Drain stub, M2 outer diffusions up to metal5
-    via_at via2 [expr {$c - 2.38}] $stub_y
-    via_at via2 [expr {$c + 2.38}] $stub_y
-    rect m3 [expr {$c - 2.59}] [expr {$stub_y - 0.21}] [expr {$riser_x + 0.21}] [expr {$stub_y + 0.21}]
+    via_at via2 [expr {$c - $drain}] $stub_y
+    via_at via2 [expr {$c + $drain}] $stub_y
+    rect m3 {*}$bar
     via_at via3 $riser_x $stub_y
     via_at via4 $riser_x $stub_y
     rect m5 [expr {$track_first - 0.3}] [expr {$stub_y - 0.25}] [expr {$riser_x + 0.25}] [expr {$stub_y + 0.25}]
+}
 
-    # Shield under the segment tracks
-    # The fringe of a track reaches gates and gate lines several um away, so the sheet spans the unit and stops
-    # only around the mid node, the drain stub and its riser. It joins vss at the tie's stack alone, which leaves
-    # it out of the path of the units' current.
-    lassign $shield left right
-    set bottom [expr {[lindex $stack_cut 0] - $margin}]
-    set mid_left [expr {$c - 0.21 - $shield_space}]
-    set mid_right [expr {$c + 0.21 + $shield_space}]
-    set mid_low [expr {$m1_y + 2.94 - $shield_space}]
-    set mid_high [expr {$m2_y - 4.14 + $shield_space}]
-    set stub_left [expr {$c - 2.59 - $shield_space}]
-    set stub_right [expr {$riser_x + 0.21 + $shield_space}]
-    set stub_low [expr {$stub_y - 0.21 - $shield_space}]
-    set stub_high [expr {$stub_y + 0.21 + $shield_space}]
-    rect m3 $left $bottom $right $mid_low
-    rect m3 $left $mid_low $mid_left $mid_high
-    rect m3 $mid_right $mid_low $right $mid_high
-    rect m3 $left $mid_high $right $stub_low
-    rect m3 $left $stub_low $stub_left $stub_high
-    rect m3 $stub_right $stub_low $right $stub_high
-    rect m3 $left $stub_high $right $shield_top
+# FRACTIONAL CELL
+# Returns each part's drain riser and stub height, for the hookup to its track.
+proc draw_fraction {parts} {
+    global pitch_x pitch_y centre m1_y m2_y source_offset vbn_line vcn_line track_first topmetal row_metal
+    global m1_size m2_size fraction_gap fraction_stack fraction_space fraction_drain_y fraction_riser
+    load unit_fraction -silent
+    set c $centre
+    set l1 [dict get $m1_size l]
+    set l2 [dict get $m2_size l]
+    set unit_w1 [dict get $m1_size w]
+    set unit_w2 [dict get $m2_size w]
+    set half1 [expr {($l1 + 0.38) / 2.0}]
+    set half2 [expr {($l2 + 0.38) / 2.0}]
+    lassign [dict keys $parts] left upper lower
+    foreach name [dict keys $parts] {
+        lassign [dict get $parts $name] w1($name) w2($name)
+        if {$w2($name) > $unit_w2} {
+            fail "part $name has an M2 wider than the unit's finger"
+        }
+    }
+
+    # Device origins and the right column's fit
+    if {$w1($left) > $unit_w1} {
+        fail "part $left has an M1 wider than the unit's finger"
+    }
+    set x1(left) [expr {$c - $fraction_gap - $half1}]
+    set x1(right) [expr {$c + $fraction_gap + $half1}]
+    set y1($left) [expr {$m1_y + ($unit_w1 - $w1($left)) / 2.0}]
+    set y1($upper) [expr {$m1_y + ($unit_w1 - $w1($upper)) / 2.0}]
+    set upper_bottom [expr {$y1($upper) - $w1($upper) / 2.0 - 0.095}]
+    set lower_top [expr {$upper_bottom - $fraction_stack}]
+    set y1($lower) [expr {$lower_top - $w1($lower) / 2.0}]
+    if {$y1($lower) - $w1($lower) / 2.0 - 0.18 < [lindex $row_metal 1] + 0.25} {
+        fail "parts $upper and $lower do not fit one above the other in the unit's height"
+    }
+    set inner(left) [expr {$c - $fraction_gap}]
+    set inner(right) [expr {$c + $fraction_gap}]
+    set outer(left) [expr {$inner(left) - 2 * $half1}]
+    set outer(right) [expr {$inner(right) + 2 * $half1}]
+
+    # M2 of the left part under its own mid node, the other two side by side to its right
+    set mid_x($left) $inner(left)
+    set mid_x($upper) $inner(right)
+    set mid_x($lower) [expr {$inner(right) + 2 * $half2 + 0.82}]
+    set drain_x($left) [expr {$mid_x($left) - 2 * $half2}]
+    set drain_x($upper) [expr {$mid_x($upper) + 2 * $half2}]
+    set drain_x($lower) [expr {$mid_x($lower) + 2 * $half2}]
+
+    set slot 0
+    foreach name [list $left $upper $lower] {
+        set contacts [expr {$name eq $lower ? {topc 0 botc 0} : {topc 1 botc 0}}]
+        set x [expr {$name eq $left ? $x1(left) : $x1(right)}]
+        draw_device unit_fraction fraction_m1_$slot M1_$name [list w $w1($name) l $l1 nf 1 {*}$contacts] $x $y1($name)
+        set y2($name) [expr {$m2_y + ($unit_w2 - $w2($name)) / 2.0}]
+        set x [expr {($mid_x($name) + $drain_x($name)) / 2.0}]
+        draw_device unit_fraction fraction_m2_$slot M2_$name [list w $w2($name) l $l2 nf 1 topc 1 botc 0] $x $y2($name)
+        incr slot
+    }
+
+    tie_row 0 $pitch_x 0 1
+    rect m6 [lindex $topmetal 0] 0 [lindex $topmetal 1] $pitch_y
+
+    # Sources down to the tie, the right column's two joined on metal1
+    rect m1 [expr {$outer(left) - 0.15}] 0.5 [expr {$outer(left) + 0.15}] [expr {$y1($left) - $w1($left) / 2.0 + 0.08}]
+    set lower_strip [expr {$y1($lower) - $w1($lower) / 2.0 + 0.07}]
+    rect m1 [expr {$outer(right) - 0.15}] 0.5 [expr {$outer(right) + 0.15}] [expr {$lower_strip + 0.105}]
+    rect m1 [expr {$outer(right) - 0.15}] [expr {$lower_top - 0.17}] [expr {$outer(right) + 0.15}] \
+        [expr {$upper_bottom + 0.17}]
+
+    # Gate lines, the lower M1 through its poly joined to the one above
+    rect poly [expr {$x1(right) - $l1 / 2.0}] [expr {$lower_top + 0.05}] [expr {$x1(right) + $l1 / 2.0}] \
+        [expr {$upper_bottom - 0.05}]
+    rect m1 $outer(left) [expr {$m1_y + [head_y $unit_w1]}] $outer(right) [expr {[lindex $vbn_line 1] + 0.05}]
+    rect m2 0 [lindex $vbn_line 0] $pitch_x [lindex $vbn_line 1]
+    rect m1 $drain_x($left) [expr {$m2_y + [head_y $unit_w2]}] $drain_x($lower) [expr {[lindex $vcn_line 1] + 0.05}]
+    rect m2 0 [lindex $vcn_line 0] $pitch_x [lindex $vcn_line 1]
+
+    # Metal3 of the mid nodes and the drain stubs, with the shield around it
+    set mid_top [expr {$m1_y + $unit_w1 / 2.0 - 0.6}]
+    set wires {}
+    foreach name [list $left $upper] {
+        set mid_low($name) $mid_top
+        set mid_high($name) [expr {$y2($name) - $w2($name) / 2.0 + 0.65}]
+        lappend wires [list [expr {$mid_x($name) - 0.21}] [expr {$mid_top - 0.21}] [expr {$mid_x($name) + 0.21}] \
+            [expr {$mid_high($name) + 0.21}]]
+    }
+    set mid_low($lower) $y1($lower)
+    set mid_high($lower) [expr {$y2($lower) - $w2($lower) / 2.0 + 0.65}]
+    lappend wires [list [expr {$inner(right) - 0.21}] [expr {$y1($lower) - 0.21}] [expr {$mid_x($lower) + 0.21}] \
+        [expr {$y1($lower) + 0.21}]]
+    lappend wires [list [expr {$mid_x($lower) - 0.21}] [expr {$y1($lower) - 0.21}] [expr {$mid_x($lower) + 0.21}] \
+        [expr {$mid_high($lower) + 0.21}]]
+    foreach name [list $left $upper $lower] stub $fraction_drain_y {
+        set stub_y($name) $stub
+        set riser($name) [expr {$name eq $left ? $fraction_riser : $drain_x($name)}]
+        lappend wires [list [expr {min($drain_x($name), $riser($name)) - 0.21}] [expr {$stub - 0.21}] \
+            [expr {max($drain_x($name), $riser($name)) + 0.21}] [expr {$stub + 0.21}]]
+    }
+    shield_around $wires $fraction_space
+    foreach wire $wires {
+        rect m3 {*}$wire
+    }
+
+    # Mid nodes
+    via_at via2 $inner(left) $mid_low($left)
+    via_at via2 $inner(right) $mid_low($upper)
+    via_at via2 $inner(right) $mid_low($lower)
+    foreach name [list $left $upper $lower] {
+        via_at via2 $mid_x($name) $mid_high($name)
+    }
+
+    # Drain stubs, each up to metal5 on its own height
+    set drains {}
+    foreach name [list $left $upper $lower] {
+        via_at via2 $drain_x($name) $stub_y($name)
+        via_at via3 $riser($name) $stub_y($name)
+        via_at via4 $riser($name) $stub_y($name)
+        rect m5 [expr {$track_first - 0.3}] [expr {$stub_y($name) - 0.25}] [expr {$riser($name) + 0.25}] \
+            [expr {$stub_y($name) + 0.25}]
+        lappend drains $name $riser($name) $stub_y($name)
+    }
+    return $drains
 }
 
 # ARRAY
-proc draw_array {grid} {
-    global size pitch_x pitch_y centre m1_y m2_y vbn_line vcn_line stub_y riser_x
-    global track_first track_pitch tracks topmetal bar segments
+proc draw_array {grid drains} {
+    global size pitch_x pitch_y centre m1_y m2_y vbn_line vcn_line stub_y riser_x source_offset
+    global track_first track_pitch tracks topmetal bar segments part_names m1_size m2_size
     load unit_array -silent
     set width [expr {$size * $pitch_x}]
     set height [expr {$size * $pitch_y}]
 
-    # Units, in the netlist's names, table row 0 at the top
+    # Units and the fractional cell, in the netlist's names, table row 0 at the top
     for {set row 0} {$row < $size} {incr row} {
         for {set column 0} {$column < $size} {incr column} {
             set x [expr {$column * $pitch_x}]
             set y [expr {($size - 1 - $row) * $pitch_y}]
-            getcell unit_sink child 0 0 parent [um $x] [um $y]
+            set cell [expr {[lindex $grid $row $column] eq "fr" ? "unit_fraction" : "unit_sink"}]
+            getcell $cell child 0 0 parent [um $x] [um $y]
             identify [format x_r%02d_c%02d $row $column]
         }
     }
@@ -204,9 +389,11 @@ proc draw_array {grid} {
     for {set column 1} {$column < $size - 1} {incr column} {
         set held {}
         for {set row 1} {$row < $size - 1} {incr row} {
-            set token [string map {sp dump} [lindex $grid $row $column]]
-            if {$token ni $held} {
-                lappend held $token
+            set token [lindex $grid $row $column]
+            foreach segment [expr {$token eq "fr" ? $part_names : [list $token]}] {
+                if {$segment ni $held} {
+                    lappend held $segment
+                }
             }
         }
         if {[llength $held] > $tracks} {
@@ -229,18 +416,24 @@ proc draw_array {grid} {
         label $segment c m5
     }
 
-    # Hookup of each unit
-    # Live units take their gates from the row lines and land their stub on their segment's track. Dummies tie
+    # Hookup of each cell
+    # Live cells take their gates from the row lines and land each drain stub on its segment's track. Dummies tie
     # M1's gate to its source, M2's gate to its drain, and the drain stub to the metal5 row of vss.
+    set w1 [dict get $m1_size w]
+    set w2 [dict get $m2_size w]
+    set drain [contact_x $m2_size 2]
     for {set row 0} {$row < $size} {incr row} {
         for {set column 0} {$column < $size} {incr column} {
             set x [expr {$column * $pitch_x}]
             set y [expr {($size - 1 - $row) * $pitch_y}]
             set c [expr {$x + $centre}]
-            set token [string map {sp dump} [lindex $grid $row $column]]
+            set token [lindex $grid $row $column]
             if {$token eq "dm"} {
-                rect m1 [expr {$c + 5.23}] [expr {$y + $m1_y + 3.5}] [expr {$c + 5.53}] [expr {$y + $m1_y + 3.955}]
-                rect m1 [expr {$c + 2.23}] [expr {$y + $m2_y + 4.75}] [expr {$c + 2.53}] [expr {$y + $m2_y + 5.205}]
+                set right [expr {$c + $source_offset}]
+                rect m1 [expr {$right - 0.15}] [expr {$y + $m1_y + $w1 / 2.0 - 0.25}] [expr {$right + 0.15}] \
+                    [expr {$y + $m1_y + [head_y $w1] + 0.16}]
+                rect m1 [expr {$c + $drain - 0.15}] [expr {$y + $m2_y + $w2 / 2.0 - 0.25}] [expr {$c + $drain + 0.15}] \
+                    [expr {$y + $m2_y + [head_y $w2] + 0.16}]
                 rect m5 [expr {$x + $riser_x - 0.25}] [expr {$y + 0.5}] [expr {$x + $riser_x + 0.25}] [expr {$y + $stub_y}]
                 continue
             }
@@ -249,7 +442,13 @@ proc draw_array {grid} {
             via via1 [expr {$c + 2.2}] [expr {$low + 0.05}] [expr {$c + 3.2}] [expr {$high - 0.05}]
             lassign [span $vcn_line $y] low high
             via via1 [expr {$c - 1.0}] [expr {$low + 0.05}] [expr {$c + 1.0}] [expr {$high - 0.05}]
-            via_at via4 [dict get $track_of $column $token] [expr {$y + $stub_y}]
+            if {$token ne "fr"} {
+                via_at via4 [dict get $track_of $column $token] [expr {$y + $stub_y}]
+                continue
+            }
+            foreach {part riser stub} $drains {
+                via_at via4 [dict get $track_of $column $part] [expr {$y + $stub}]
+            }
         }
     }
 
@@ -293,13 +492,14 @@ proc draw_array {grid} {
 # MAIN
 # Magic carries on after a failed command and then exits 0, so the whole build runs under one catch that exits 1.
 if {[catch {
-    set grid [read_table $table $size $segments]
+    lassign [read_table $table $size $segments $part_names] grid parts
     file mkdir $folder
     cd $folder
-    file delete -force unit_sink_m1.mag unit_sink_m2.mag unit_sink.mag unit_array.mag unit_array.gds
+    file delete -force {*}[glob -nocomplain *.mag] unit_array.gds
     draw_unit
-    draw_array $grid
-    foreach cell {unit_sink_m1 unit_sink_m2 unit_sink unit_array} {
+    set drains [draw_fraction $parts]
+    draw_array $grid $drains
+    foreach cell [concat $device_cells unit_sink unit_fraction unit_array] {
         load $cell
         save $cell
     }
