@@ -47,17 +47,46 @@ proc vss::cuts {type length} {
 }
 
 # READ TABLE
+# The grid comes first, then a line for each part of the fractional cell: part NAME m1 WIDTH m2 WIDTH. The parts
+# are returned in the table's order, which is the order of the cell's columns, each with its M1 finger width in um.
 proc vss::read_table {table size} {
     if {[catch {open $table r} channel]} {
         error "cannot read $table: $channel"
     }
     set grid {}
+    set parts [dict create]
+    set number 0
     while {[gets $channel line] >= 0} {
-        if {[string trim $line] ne ""} {
-            lappend grid [regexp -all -inline {\S+} $line]
+        incr number
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[llength $tokens] == 0} {
+            continue
         }
+        if {[lindex $tokens 0] ne "part"} {
+            if {[dict size $parts] > 0} {
+                close $channel
+                error "$table line $number: a grid row after the part lines"
+            }
+            lappend grid $tokens
+            continue
+        }
+        if {[llength $tokens] != 6 || [lindex $tokens 2] ne "m1" || [lindex $tokens 4] ne "m2"
+                || ![regexp {^(\d+(\.\d+)?)u$} [lindex $tokens 3] -> width] || $width <= 0
+                || ![regexp {^\d+(\.\d+)?u$} [lindex $tokens 5]]} {
+            close $channel
+            error "$table line $number: expected part NAME m1 WIDTH m2 WIDTH, widths in um with the suffix u"
+        }
+        set name [lindex $tokens 1]
+        if {$name ni {f1 f0 dump} || [dict exists $parts $name]} {
+            close $channel
+            error "$table line $number: part $name is unknown or given twice"
+        }
+        dict set parts $name $width
     }
     close $channel
+    if {[dict size $parts] != 3} {
+        error "$table has [dict size $parts] part lines, expected 3"
+    }
     if {[llength $grid] != $size} {
         error "$table has [llength $grid] rows, expected $size"
     }
@@ -66,7 +95,24 @@ proc vss::read_table {table size} {
             error "$table has a row of [llength $tokens] tokens, expected $size"
         }
     }
-    return $grid
+    return [list $grid $parts]
+}
+
+# FRACTIONAL CELL
+# The current of each column of the fractional cell, from the M1 widths of its parts against the unit's two fingers,
+# and the top of each column's source strap, which in the right column reaches the lower of its two devices. The
+# heights follow the drawing of layout/unit_array.tcl.
+proc vss::fraction_columns {parts} {
+    global m1_y m1_size fraction_stack
+    variable unit_current
+    set unit_width [dict get $m1_size w]
+    lassign [dict values $parts] left upper lower
+    set currents [list [expr {$unit_current * $left / (2.0 * $unit_width)}] \
+        [expr {$unit_current * ($upper + $lower) / (2.0 * $unit_width)}]]
+    set upper_bottom [expr {$m1_y + ($unit_width - $upper) / 2.0 - $upper / 2.0 - 0.095}]
+    set lower_bottom [expr {$upper_bottom - $fraction_stack - $lower}]
+    set tops [list [expr {$m1_y + ($unit_width - $left) / 2.0 - $left / 2.0 + 0.08}] [expr {$lower_bottom + 0.175}]]
+    return [list $currents $tops]
 }
 
 # GAUSS-SEIDEL
@@ -135,7 +181,7 @@ proc vss::worst {volts candidates} {
 
 # RESISTOR GRID OF THE DRAWN MESH
 # One node for each cell on the TopMetal1 column, the metal5 row and the metal1 tie, one for each half of a live
-# unit's source, one for each column on the bar, and the sense point. Rows run from 0 at the bottom to size - 1,
+# cell's source, one for each column on the bar, and the sense point. Rows run from 0 at the bottom to size - 1,
 # and the tie along the top edge is row size.
 proc vss::node {name} {
     variable index
@@ -150,8 +196,9 @@ proc vss::link {first second resistance} {
     lappend links [node $first] [node $second] [expr {1.0 / $resistance}]
 }
 
-proc vss::build {grid resistance} {
-    global size pitch_x pitch_y centre m1_y source_offset tie_metal row_metal stack stack_cut top_cut topmetal bar
+proc vss::build {grid parts resistance} {
+    global size pitch_x pitch_y centre m1_y m1_size source_offset fraction_gap tie_metal row_metal stack stack_cut
+    global top_cut topmetal bar
     variable index [dict create]
     variable links {}
     variable injected [dict create]
@@ -177,10 +224,14 @@ proc vss::build {grid resistance} {
     set count [expr {[cuts via5 $stack_length] * [cuts via5 [expr {[lindex $top_cut 1] - [lindex $top_cut 0]}]]}]
     set top_via [expr {[dict get $resistance via5] / $count}]
 
-    # Each half of M1's source reaches the tie down a 0.3 um strap, then runs along the tie to the stack.
-    set down [expr {$metal1 * ($m1_y - 3.67 - $tie_y) / 0.3}]
-    set left [expr {$down + $metal1 * ($stack_x - ($centre - $source_offset)) / $tie_width}]
-    set right [expr {$down + $metal1 * abs(($centre + $source_offset) - $stack_x) / $tie_width}]
+    # Each half of a cell's source reaches the tie down a 0.3 um strap, then runs along the tie to the stack. The
+    # unit's halves carry half its current each, the fractional cell's columns their parts' currents.
+    set unit_top [expr {$m1_y - [dict get $m1_size w] / 2.0 + 0.08}]
+    set unit_sides [list [expr {$centre - $source_offset}] $unit_top [expr {$unit_current / 2.0}] \
+        [expr {$centre + $source_offset}] $unit_top [expr {$unit_current / 2.0}]]
+    lassign [fraction_columns $parts] currents tops
+    set fraction_sides [list [expr {$centre - $fraction_gap - $source_offset}] [lindex $tops 0] [lindex $currents 0] \
+        [expr {$centre + $fraction_gap + $source_offset}] [lindex $tops 1] [lindex $currents 1]]
 
     for {set row 0} {$row <= $size} {incr row} {
         for {set column 0} {$column < $size} {incr column} {
@@ -193,12 +244,18 @@ proc vss::build {grid resistance} {
                 link "row $row $column" "row $row [expr {$column + 1}]" [expr {$metal5 * $pitch_x / $row_width}]
                 link "tie $row $column" "tie $row [expr {$column + 1}]" [expr {$metal1 * $pitch_x / $tie_width}]
             }
-            if {$row == $size || [lindex $grid [expr {$size - 1 - $row}] $column] eq "dm"} {
+            if {$row == $size} {
                 continue
             }
-            foreach side {left right} {
-                link "source $row $column $side" "tie $row $column" [set $side]
-                dict set injected [node "source $row $column $side"] [expr {$unit_current / 2.0}]
+            set token [lindex $grid [expr {$size - 1 - $row}] $column]
+            if {$token eq "dm"} {
+                continue
+            }
+            set sides [expr {$token eq "fr" ? $fraction_sides : $unit_sides}]
+            foreach side {left right} {x top current} $sides {
+                set strap [expr {$metal1 * ($top - $tie_y) / 0.3 + $metal1 * abs($x - $stack_x) / $tie_width}]
+                link "source $row $column $side" "tie $row $column" $strap
+                dict set injected [node "source $row $column $side"] $current
             }
         }
     }
@@ -231,11 +288,11 @@ proc vss::main {table} {
         error "PDK_ROOT is not set"
     }
     set technology [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
-    set grid [read_table $table $size]
+    lassign [read_table $table $size] grid parts
 
     puts [format "%-8s %9s %9s %11s %8s %13s %11s" variant "worst uV" "mean uV" "worst unit" segment "full scale %" "residual A"]
     foreach {variant label} {() typical (hrhc) high} {
-        build $grid [kit_resistance $technology $variant]
+        build $grid $parts [kit_resistance $technology $variant]
         lassign [solve [dict size $index] $links $injected [dict get $index sense] $iterations $tolerance] volts residual
         set sources [dict keys $injected]
         set sum 0.0

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts vss_drop.tcl]
+source [file join $here .. layout geometry.tcl]
 set cases [file join $here cases]
 set kit_extract [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]
 
@@ -87,5 +88,31 @@ test table-1.1 {a short row fails} -body {
 test table-1.2 {a missing table fails} -body {
     vss::read_table [file join $cases no_such.txt] 18
 } -returnCodes error -match glob -result {cannot read *}
+
+test table-1.3 {the project's table gives the fractional cell's parts in order with their M1 widths} -body {
+    lassign [vss::read_table [file join $here .. array assignment.txt] 18] grid parts
+    list [llength $grid] [lindex $grid 9 9] $parts
+} -result {18 fr {f1 10.5 f0 5.25 dump 5.25}}
+
+test table-1.4 {a part width without its unit fails} -body {
+    vss::read_table [file join $cases assignment_part_no_unit.txt] 18
+} -returnCodes error -match glob -result {*line 20: expected part NAME m1 WIDTH m2 WIDTH*}
+
+test table-1.5 {a missing part line fails} -body {
+    vss::read_table [file join $cases assignment_missing_part.txt] 18
+} -returnCodes error -match glob -result {*has 2 part lines, expected 3}
+
+# FRACTIONAL CELL
+# f1 alone in the left column carries half a unit, f0 and the spare in the right column a quarter each. The left
+# column's strap ends where a unit's does, the right column's 0.4 um lower, at the bottom of its lower device.
+test fraction-1.1 {the columns of the drawn cell carry 2 uA each} -body {
+    lassign [vss::fraction_columns {f1 10.5 f0 5.25 dump 5.25}] currents tops
+    rounded [concat $currents $tops]
+} -result {2e-06 2e-06 1.93 1.53}
+
+test fraction-1.2 {with the names of f1 and f0 swapped the columns still carry a unit} -body {
+    lassign [vss::fraction_columns {f0 10.5 f1 5.25 dump 5.25}] currents
+    rounded $currents
+} -result {2e-06 2e-06}
 
 cleanupTests
