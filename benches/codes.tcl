@@ -49,8 +49,9 @@ foreach {part deck} $parts {
 }
 
 # BOTH RUNS
-spice_run::run $folder [lmap part [dict keys $parts] {file join $part codes.sp}] \
-    {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*}
+set rerun [spice_run::run $folder [lmap part [dict keys $parts] {file join $part codes.sp}] \
+    {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*}]
+puts "gear_reruns = [llength $rerun]"
 
 # FIGURES
 foreach {part prefix} {high "" low low_} {

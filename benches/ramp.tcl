@@ -63,7 +63,8 @@ for {set number 0} {$number < [llength $parts]} {incr number} {
     lappend decks part$number.sp
 }
 file delete {*}[glob -nocomplain -directory $folder part*.txt]
-spice_run::run $folder $decks {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} 2
+set rerun [spice_run::run $folder $decks {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*} 2]
+puts "gear_reruns = [llength $rerun]"
 
 # SETTLED CURRENT OF EACH CODE, 70 TO 95 NS AFTER ITS EDGE
 set samples {}

@@ -15,10 +15,10 @@ namespace eval stimulus {
     variable settle_down_edge 42
     variable codes_sequence {0 1 2 4 8 16 32 64 128 254 253 251 247 239 223 191 127 48 80 96 112 144 160 176 192 208 224 240 15 255}
 
-    # The clocked decks integrate by the trapezoidal rule with a 5 ns step limit, damped with xmu 0.4 (0.5 is none).
-    # Against gear with a 2 ns limit this takes about a fifth less CPU, with the figures within 0.0002 LSB (runs E1,
-    # E2 and E4 of the README). The undamped rule stopped parts of the 1024-code ramp on the inverter of decoder line
-    # t8 at a clock edge, at a 10 ns limit (run R1) and at 5 ns (run R2), and the damped one runs them through (E5).
+    # The codes and ramp decks integrate by the trapezoidal rule, damped with xmu 0.4 (0.5 is none), which takes far
+    # less CPU than gear. It can stop on a logic node at a clock edge with the time step too small, so their runner
+    # runs such a deck again by gear. signoff runs the settling and power decks itself, with no second try, so they
+    # keep gear. Every clocked deck has a 5 ns step limit.
     variable step_limit 5n
     variable integration ".option method=trap xmu=0.4"
 }
