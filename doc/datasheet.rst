@@ -1,25 +1,28 @@
 astutesink datasheet
 ====================
 
-astutesink is an 8-bit current-steering sink DAC for IHP SG13G2 that sets the excitation current of RTD and bridge
-sensors. Its out pin sinks 0 to 1.02 mA in 4 uA steps while it sits anywhere from 0.8 V to 2.7 V, and the full scale
-is 102 times the reference current that enters the iref pin (10 uA nominal). The analog core runs on sg13_hv devices
-from avdd, the input register and decoder on sg13g2_stdcell from dvdd.
+astutesink is a 10-bit current-steering sink DAC for IHP SG13G2 that sets the excitation current of RTD and bridge
+sensors. Its out pin sinks 0 to 1.023 mA in 1 uA steps while it sits anywhere from 0.8 V to 2.7 V, and the full
+scale is 102.3 times the reference current that enters the iref pin (10 uA nominal). An 8-bit code on code[9:2] with
+code[1:0] at 0 gives 4 uA steps to 1.02 mA, and every row of the specification is taken that way. The analog core
+runs on sg13_hv devices from avdd, the input register and decoder on sg13g2_stdcell from dvdd.
 
 How it works
 ------------
 
-Every unit source is a low-swing cascode mirror: a bottom device M1 (15 um by 5 um) under a cascode M2 (20 um by 2 um)
+Every unit source is a low-swing cascode mirror: a bottom device M1 (21 um by 7 um) under a cascode M2 (20 um by 2 um)
 that carries 4 uA. The bias generator sets the cascode gate vcn with a diode-connected replica over a triode device,
 so that every bottom device sits at about 1.5 VDSat (1.46 at tt), and the reference branch is a 5-finger replica of
-the 2-finger unit stack. The array of 18 by 18 units holds 255 active units in a common-centroid assignment, the
-spare unit and a ring of dummies.
+the 2-finger unit stack. The array of 18 by 18 cells holds 255 active units in a common-centroid assignment, a ring of
+dummies and, at the centre, a fractional cell of three finger pairs: f1 at the unit's finger width (half a unit), f0
+and a spare at half that width (a quarter unit each).
 
-The four MSBs of the code drive fifteen thermometer segments of 16 units and the four LSBs drive binary segments of
-8, 4, 2 and 1 units. Each segment is steered to out or to dump by an NMOS pair whose gates swing from 0 V to vsw, a
+code[9:6] drives fifteen thermometer segments of 16 units, code[5:2] binary segments of 8, 4, 2 and 1 units, and
+code[1:0] the fractional segments f1 and f0. Each segment is steered to out or to dump by an NMOS pair whose gates swing from 0 V to vsw, a
 rail that sets the segment node just above what the unit stack needs, so the switch adds a third stacked device and
 the output resistance of a segment is far above that of its units. A segment that is off sinks its current into dump,
-which is tied to avdd, so the reference stack and the array always carry the same current.
+which is tied to avdd, so the reference stack and the array always carry the same current. The spare always sinks
+into dump.
 
 At power-up vcn and vsw come up with avdd. A start-up flag holds the reference node at 0 V until vcn has passed about
 0.6 V and dvdd is present, so the out current rises to full scale without overshoot in every order of supplies and
@@ -30,14 +33,14 @@ Block diagram
 
 ::
 
-   code[7:0], clk, rst_n
+   code[9:0], clk, rst_n
       |
-    dac_logic (dvdd) ---- t[15:1], b[3:0] ----> ls_driver x19 (dvdd to vsw)
+    dac_logic (dvdd) -- t[15:1], b[3:0], f[1:0] --> ls_driver x21 (dvdd to vsw)
     input register, 4-to-15 decoder                  | on, onb (0 V to vsw)
                                                      v
-    iref --> ref_bias --- vbn, vcn ---> unit_array ---> steer_pair x19 ---> out
-                |                       18x18 units     segment nodes   \---> dump
-                +-- vsw (switch rail)   + dummy ring    spare unit ----------^
+    iref --> ref_bias --- vbn, vcn ---> unit_array ---> steer_pair x21 ---> out
+                |                       18x18 cells     segment nodes   \---> dump
+                +-- vsw (switch rail)   + dummy ring    spare ---------------^
 
 Pins
 ----
@@ -64,15 +67,15 @@ Pins
    * - iref
      - analog input
      - 10 uA into the pin
-     - sets the full scale, 102 times the current that enters
+     - sets the full scale, 102.3 times the current that enters
    * - out
      - analog output
      - 0.8 to 2.7 V
-     - sinks 16 T + B units of 4 uA
+     - sinks the code times a tenth of the current into iref
    * - dump
      - analog
      - tied to avdd
-     - takes the current of the segments that are off and of the spare unit
+     - takes the current of the segments that are off and of the spare
    * - clk
      - logic input
      - 10 MHz
@@ -81,10 +84,10 @@ Pins
      - logic input
      - active low, asynchronous
      - clears the register, so every segment goes to dump
-   * - code[7:0]
+   * - code[9:0]
      - logic input
-     - code[7] is the MSB
-     - T = code[7:4], B = code[3:0]
+     - code[9] is the MSB
+     - T = code[9:6], B = code[5:2], F = code[1:0]; an 8-bit code goes on code[9:2] with code[1:0] at 0
 
 Operating conditions
 --------------------
@@ -201,14 +204,14 @@ Model of the analog core
   rest to dump.
 - The current of segment k into a pin at voltage V is I_k = r_k I_in + g_k (V - 1.5 V), where r_k is its ratio to the
   reference current and g_k its output conductance.
-- The out current is the sum of s_k I_k over the 19 segments, with 1 pF on out.
+- The out current is the sum of s_k I_k over the 21 segments, with 1 pF on out.
 
 It is continuous-time only, so it holds no event, timer or delay. The model bench takes its parameters from block
 simulations of the same dac_core netlist at the same corner and mismatch sample: each segment alone at out = 1.1,
 1.5 and 1.9 V, which gives r_k at 1.5 V and g_k by the slope, and the pin voltage at 10 uA, which gives R_in. It then
-sweeps all 256 codes through the model and through the transistors, fits both, and prints the largest difference of
-the two INL curves (row model_inl). Compiled by OpenVAF, the model runs the 256-code sweep in under a second and the
-41 ms sine record in about 3 s (file times of run S2).
+sweeps all 1024 codes through the model, and all 256 8-bit codes and the 22-code ladder of the linearity bench through
+the transistors, fits both, and prints the largest difference of the two INL curves at 8 bits (row model_inl) and at
+10 bits, where the transistors' codes are built from the ladder.
 
 .. list-table:: Model parameters at tt, run S2
    :header-rows: 1
@@ -280,25 +283,25 @@ quarter of the 1 LSB limit.
 Logic
 -----
 
-dac_logic is an 8-bit register with an asynchronous active-low reset and a 4-to-15 thermometer decoder
-(t[k] = code[7:4] >= k, b = code[3:0]), synthesised by Yosys to sg13g2_stdcell. The figures below come from run
-S2. Its testbench runs in Icarus around
-a reference model written apart from the RTL: every code up and down, every code followed by its complement, steps
-across each segment boundary, asynchronous resets in both clock phases, and 2000 codes from a fixed seed. It checks
-6209 times and found 0 mismatches. The reset test starts with clock, code and reset unknown and counts
+dac_logic is a 10-bit register with an asynchronous active-low reset and a 4-to-15 thermometer decoder
+(t[k] = code[9:6] >= k, b = code[5:2], f = code[1:0]), synthesised by Yosys to sg13g2_stdcell. The figures below
+come from run S7. Its testbench runs in Icarus around a reference model written apart from the RTL: every code up and
+down, every code followed by its complement, every 8-bit code on code[9:2] followed by its complement, steps across
+each segment boundary, asynchronous resets in both clock phases, and 2000 codes from a fixed seed. It checks 13,377
+times and found 0 mismatches. The reset test starts with clock, code and reset unknown and counts
 every output bit that is not a clean 0 after reset, on the RTL and on the gate netlist with the kit's cell models
 (0 unknown outputs).
 
 The stock OpenROAD flow takes the RTL to a routed block at 10 MHz, timed at the slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) corners with a 5 % derate. It reports 0 violations after detailed routing, a worst
-setup slack of 78.7 ns and a worst hold slack of 0.107 ns. The flow times with its own extraction, one model
+setup slack of «SETUP» ns and a worst hold slack of «HOLD» ns. The flow times with its own extraction, one model
 for both corners.
 
 Area
 ----
 
-The drawn unit array with its dummy ring covers 104,566 um2. The rest of the core is not drawn yet, so its area is
-an estimate from the device areas in its netlists:
+The drawn unit array with its dummy ring covers «AREA» um2 (run S7). The rest of the core is not drawn yet, so its
+area is an estimate from the device areas in its netlists:
 
 .. list-table::
    :header-rows: 1
@@ -308,22 +311,22 @@ an estimate from the device areas in its netlists:
      - Estimate (um2)
    * - unit_array
      - drawn
-     - 104,566
+     - «AREA»
    * - ref_bias
-     - four 75 um by 75 um MIM capacitors (22,500 um2), 19,750 um2 of MOS gate, most of it the 72 pF of MOS
+     - four 75 um by 75 um MIM capacitors (22,500 um2), 20,800 um2 of MOS gate, most of it the 72 pF of MOS
        capacitors, drawn at about 1.3 times its device area
-     - 55,000
-   * - 19 steer_pair and 19 ls_driver
-     - 640 um2 of gate, at about four times that
-     - 2,600
+     - 56,000
+   * - 21 steer_pair and 21 ls_driver
+     - 670 um2 of gate, at about four times that
+     - 2,700
    * - dac_logic
-     - 804 um2 of cells after placement in the flow, routed in the space around them
+     - «LOGIC_AREA» um2 of cells after placement in the flow, routed in the space around them
      - 1,500
    * - wiring between the blocks
      - about a tenth of the above
-     - 16,000
+     - 21,000
    * - core
      -
-     - about 180,000
+     - about 235,000
 
-The core is therefore about 0.18 mm2, with the array close to 60 % of it.
+The core is therefore about 0.24 mm2, with the array close to two thirds of it.

@@ -184,8 +184,12 @@ which gave M1 to M5. M1, M2, M3 and M5 concern the low range, so their rows come
      - While dvdd comes up with avdd 5 us ahead, out sank 81 uA for about 15 ns and sourced 5.7 uA at the same
        instant (tt, run S2). The gate line is at 0 V then, so no unit conducts, and the cause was not traced.
      - low
-     - @G1FIX@
-     - Stretch row startup_charge (every order, every corner), bench startup_trace (run @T@) and the note on the
+     - None needed. The startup_trace bench (run T1) shows that before dvdd both switches of every pair are off and
+       the segment nodes float at 0.23 V. When the drivers resolve, the out switches join them to out, which charges
+       them toward their working level (102 uA at the peak, about 4.6 pC within the first microsecond). The source
+       current before it is the rising on lines coupling through the switches. It is the charge of the nodes, not a
+       fault, and the note on the start-up overshoot traces it.
+     - Stretch row startup_charge (every order, every corner), bench startup_trace (run T1) and the note on the
        start-up overshoot.
    * - G2
      - Clean-clone CI of the release took 20.8 to 30.0 minutes on 8 cores, and the load went above 12, because the
@@ -200,7 +204,7 @@ which gave M1 to M5. M1, M2, M3 and M5 concern the low range, so their rows come
      - high
      - M9's share against M8 is to be set for the low range, so that the follower carries a few microamps at every
        corner, and the op bench is to print the follower current in both ranges. The start-up trace shows the same
-       mechanism today: after the release vsw rises to @VSWPEAK@ V against @VSWEND@ V final (tt, run @T@).
+       mechanism today: after the release vsw rises to 2.70 V against 1.64 V final (tt, run T1).
      - Row follower_low and the codes sequence in the low range (next issue).
    * - M2
      - A range change loaded with a code switches the segments within 10 ns while vbn needs about 1 us to move. After
@@ -234,9 +238,43 @@ which gave M1 to M5. M1, M2, M3 and M5 concern the low range, so their rows come
 
 At a major carry one 16-unit segment replaces 15.75 units, so that step has a sigma of sigma_u sqrt(31.75) units of
 4 LSB each. With the unit of the release the worst of 15 carries over 8 draws came close to the 0.5 LSB limit of
-dnl10. `scripts/error_budget.tcl` printed three ways out from the unit sigma of run @B1@:
+dnl10. `scripts/error_budget.tcl` printed three ways out from the unit sigma of run B1, the spec rows of the 8-bit design:
 
-@OPTIONS@
+.. list-table:: Ways to meet dnl10 at ss_cold, the largest unit sigma (0.79 %) of run B1
+   :header-rows: 1
+
+   * - Option
+     - M1 gate area (um2)
+     - Worst DNL (LSB of 10 bits)
+     - INL (LSB of 10 bits)
+     - Array area (um2)
+     - Gate-line capacitance
+     - Start-up (us)
+     - CI time
+   * - 4 + 6 segments, the unit of the release
+     - 75
+     - 0.535
+     - 0.759
+     - 104,566
+     - 1x
+     - 7.0
+     - no change
+   * - 4 + 6 segments, M1 of twice the area
+     - 150
+     - 0.378
+     - 0.537
+     - about 155,000
+     - 2x
+     - 14.1 (start-up scaled with the gate line)
+     - no change
+   * - 5 + 5 segments, the unit of the release
+     - 75
+     - 0.377
+     - 0.759
+     - 104,566 and 17 more pairs and drivers
+     - 1x
+     - 7.0
+     - 17 more drivers and pairs in every whole-circuit bench, 16 more codes in the ladder
 
 We doubled M1's area (21u/7u, W/L kept at 3). It has the margin that the unchanged unit lacks, keeps the 21
 segments and the drivers of the 8-bit design, and the start-up row had room for the doubled gate line. Segmentation of

@@ -15,6 +15,7 @@ set sources {
     ramp {transistors, extracted array}
     codes {transistors, extracted array}
     startup {transistors, extracted array}
+    levels {transistors, extracted array}
     refloop {transistors, schematics}
     driver {transistors, schematics}
     overlap {transistors, schematics}

@@ -1,18 +1,21 @@
 # astutesink
 
-astutesink is an 8-bit current-steering sink DAC for IHP SG13G2 that sets the excitation current of RTD and bridge
-sensors. It sinks 0 to 1.02 mA in 4 uA steps into its output pin while that pin sits anywhere from 0.8 V to 2.7 V, and
-its full scale is 102 times a 10 uA reference current. The analog core runs on sg13_hv devices from avdd (3.0 to
-3.6 V), the input register and decoder on sg13g2_stdcell from dvdd (1.08 to 1.32 V), from -40 C to 125 C.
+astutesink is a 10-bit current-steering sink DAC for IHP SG13G2 that sets the excitation current of RTD and bridge
+sensors. It sinks 0 to 1.023 mA in 1 uA steps into its output pin while that pin sits anywhere from 0.8 V to 2.7 V,
+and its full scale is 102.3 times a 10 uA reference current. An 8-bit code on code[9:2], with code[1:0] at 0, gives
+the 4 uA steps to 1.02 mA of the specification, and every row of the specification is judged that way. The analog core
+runs on sg13_hv devices from avdd (3.0 to 3.6 V), the input register and decoder on sg13g2_stdcell from dvdd (1.08 to
+1.32 V), from -40 C to 125 C.
 
 The unit sources are low-swing cascode mirrors. A triode device in the bias generator sets the cascode gate vcn so
 that every bottom device sits at 1.5 VDSat, and the reference branch is a 5-finger replica of the 2-finger unit
-stack. The four MSBs drive fifteen thermometer segments of 16 units and the four LSBs drive binary segments of 8, 4,
-2 and 1 units. Each segment is steered to out or to dump by an NMOS pair whose gates swing from 0 V to vsw, a rail that
-the bias generator sets with a replica of the switch on an LV follower from vcn. The segment node then sits at vcn
-less one LV Vgs (0.53 to 0.58 V over the corners), just above what the unit stack needs, and every switch is 0.75 um
-wide for each unit of its segment, so all segment nodes sit at that level and barely move when a segment changes over,
-even with out at 0.8 V.
+stack. code[9:6] drives fifteen thermometer segments of 16 units, code[5:2] binary segments of 8, 4, 2 and 1 units,
+and code[1:0] two fractional segments, f1 (half a unit) and f0 (a quarter), that share one cell of the array with a
+quarter-unit spare. Each segment is steered to out or to dump by an NMOS pair whose gates swing from 0 V to vsw, a
+rail that the bias generator sets with a replica of the switch on an LV follower from vcn. The segment node then sits
+at vcn less one LV Vgs, just above what the unit stack needs, and every switch is 0.75 um wide for each unit of its
+segment, so the nodes sit within a few tens of millivolts of one another and barely move when a segment changes over,
+even with out at 0.8 V. f0's switch would need 0.19 um, below the kit's 0.3 um, so it is 0.3 um wide and 1.6 um long.
 
 At power-up vcn and vsw come up with avdd, fed by a keep-alive sink and a start current on the bias mirror. Until vcn
 has passed about 0.6 V and dvdd is present, a start-up flag holds the reference node at 0 V, so the gate line always
@@ -25,25 +28,25 @@ ref_bias, the switches, the drivers and the logic are still schematics with esti
 ## Block diagram
 
 ```
-code[7:0], clk, rst_n
+code[9:0], clk, rst_n
    |
- dac_logic (dvdd) ---- t[15:1], b[3:0] ----> ls_driver x19 (dvdd to vsw)
+ dac_logic (dvdd) -- t[15:1], b[3:0], f[1:0] --> ls_driver x21 (dvdd to vsw)
  input register, 4-to-15 decoder                  | on, onb (0 V to vsw)
                                                   v
- iref --> ref_bias --- vbn, vcn ---> unit_array ---> steer_pair x19 ---> out
+ iref --> ref_bias --- vbn, vcn ---> unit_array ---> steer_pair x21 ---> out
              |                       16x16 units     seg nodes     \---> dump
-             +-- vsw (switch rail)   + dummy ring    spare unit ---------^
+             +-- vsw (switch rail)   + dummy ring    spare -------------^
 ```
 
 | Block | View | Contents |
 |---|---|---|
-| unit_sink | xschem | M1 15u/5u (2 fingers) under cascode M2 20u/2u, 4 uA |
+| unit_sink | xschem | M1 21u/7u (2 fingers) under cascode M2 20u/2u, 4 uA |
 | ref_bias | xschem | M1R/M2R with 5 fingers each; bias mirror from a two-unit copy of vbn; vcn generator (M5 diode over triode M6) with 72 pF of MOS capacitors; vsw generator (switch replica on an LV follower from vcn) with four 75 um by 75 um MIM capacitors; keep-alive, start current and start-up flags; iref clamp of three diodes |
-| steer_pair | hand-written SPICE | two sg13_hv_nmos, 0.75 um wide for each unit of the segment and 1 um long, with a common source at the segment node |
+| steer_pair | hand-written SPICE | two sg13_hv_nmos, 0.75 um wide for each unit of the segment and 1 um long (f0 0.3 um by 1.6 um), with a common source at the segment node |
 | ls_driver | xschem | LV inverter, HV input pair 10u/0.45u, latch PMOS 0.3u/1u, output inverters on vsw |
-| unit_array | SPICE typed out by `scripts/unit_array.tcl`, layout drawn in Magic by `layout/unit_array.tcl`, both from `array/assignment.txt` | 18 x 18 unit_sink, common centroid, dummy ring, vss mesh, gate lines shielded from the segment lines |
+| unit_array | SPICE typed out by `scripts/unit_array.tcl`, layout drawn in Magic by `layout/unit_array.tcl`, both from `array/assignment.txt` | 18 x 18 cells, 255 units and the fractional cell (f1, f0 and the spare) in a common centroid, dummy ring, vss mesh, gate lines shielded from the segment lines |
 | dac_core | hand-written SPICE | the analog blocks and the estimated wire loads outside the array |
-| dac_logic | SystemVerilog, synthesised by Yosys to sg13g2_stdcell | 8 flip-flops with asynchronous reset, 4-to-15 decoder |
+| dac_logic | SystemVerilog, synthesised by Yosys to sg13g2_stdcell | 10 flip-flops with asynchronous reset, 4-to-15 decoder |
 | astutesink | hand-written SPICE | dac_logic and dac_core |
 
 ## Pins
@@ -53,12 +56,12 @@ code[7:0], clk, rst_n
 | avdd | 3.0 to 3.6 V | bias generator, drivers |
 | dvdd | 1.08 to 1.32 V | logic, driver inputs, the LV follower that sets the segment node level; the DAC waits for it at start-up |
 | vss | 0 V | one ground for both domains and the substrate |
-| iref | 10 uA into the pin | sets the full scale, 102 times the current that enters |
-| out | 0.8 to 2.7 V | sinks 16 T + B units of 4 uA |
-| dump | tied to avdd | takes the current of segments that are off and of the spare unit |
+| iref | 10 uA into the pin | sets the full scale, 102.3 times the current that enters |
+| out | 0.8 to 2.7 V | sinks the code times 1 uA with 10 uA into iref (T = code[9:6] segments of 64 uA, B = code[5:2] and F = code[1:0]) |
+| dump | tied to avdd | takes the current of segments that are off and of the spare |
 | clk | 10 MHz | loads the code on its rising edge |
 | rst_n | active low, asynchronous | clears the register, so every segment goes to dump |
-| code[7:0] | code[7] is the MSB | T = code[7:4], B = code[3:0] |
+| code[9:0] | code[9] is the MSB | an 8-bit code goes on code[9:2] with code[1:0] at 0 |
 
 ## Results
 
@@ -203,7 +206,8 @@ and writes `doc/crossings_table.rst` (see `doc/crossings.rst`). `make vss-drop` 
 row's own bench measures a ladder of 22 10-bit codes and builds the rest from the segment currents. `make ramp10`
 clocks all 1024 10-bit codes through the whole circuit at tt as 32 part-ramps, `RAMP_JOBS` (8) at a time, into
 `build/ramp10`, and judges its smallest step against the ramp10 row of `full/astutesink.toml`. `make flow` takes
-dac_logic through the stock OpenROAD flow into `build/flow`. After `make signoff`, `make plots RUN_NAME=NAME` draws the datasheet's
+dac_logic through the stock OpenROAD flow into `build/flow`. `make cpu-minutes` runs the whole sign-off with every
+ngspice and Icarus run clocked and writes the CPU minutes of each bench to `build/cpu_minutes.txt`. After `make signoff`, `make plots RUN_NAME=NAME` draws the datasheet's
 curves and writes its characteristics and error budget tables from `build/signoff/astutesink`. CI runs
 `.ci/run`, which installs make and then calls `make setup check`.
 
