@@ -181,11 +181,13 @@ within 0.5 LSB 6.7 us after both supplies pass 90 % at tt (7.0 us at worst), wit
 
 .. image:: startup.png
 
-Before the main rise, out carries short pulses while dvdd comes up, which no row holds. At tt (files of run S2) the
-largest is 81 uA at its peak and about 15 ns wide at half height when avdd leads dvdd by 5 us, with out briefly
-sourcing 5.7 uA at the same instant. With the reference leading, the peak is 33 uA, and with everything together
-15 uA, wider at 0.4 us. They end before the main rise and come only at power-up, but a sensor interface that samples
-during start-up must wait for the startup row's settling time in any case. Their cause has not been traced yet.
+Before the main rise, out carries a short pulse while dvdd comes up, which only the stretch row startup_charge holds.
+Until dvdd is present both switches of every pair are off and the segment nodes float at about 0.23 V. When the
+drivers resolve, the out switches join the nodes to out, which charges them toward their working level. With avdd
+5 us ahead of dvdd at tt the pulse peaks at 102 uA and decays over about 100 ns, and out sources 5.3 uA just before
+it while the switch gates rise (startup_trace bench, run T1). The charge into out before the main rise is at most
+«CHARGE» pC over the three orders and four corners (run S7). It comes only at power-up, and a sensor interface that
+samples during start-up must wait for the startup row's settling time in any case.
 
 Power
 -----

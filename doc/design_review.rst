@@ -195,8 +195,13 @@ which gave M1 to M5. M1, M2, M3 and M5 concern the low range, so their rows come
      - Clean-clone CI of the release took 20.8 to 30.0 minutes on 8 cores, and the load went above 12, because the
        ramp's and the codes bench's own ngspice runs came on top of signoff's jobs.
      - medium
-     - @G2FIX@
-     - The CPU table of the README (runs @U1@ and @U4@) and the CI wall time of run @C8@.
+     - The codes and ramp decks integrate by the trapezoidal rule (xmu 0.4) with a 5 ns step limit, and a deck that
+       it stops on a logic node is run again by gear. The settling and power decks keep gear at 5 ns, the startup
+       deck has a 50 ns limit, and the settling run ends six cycles after the step down. Every command bench runs one
+       simulation at a time but the ramp, which runs two, and signoff gets the cores that are left. No row and no
+       hold that a row needs changed. A whole sign-off took 163.9 CPU minutes before (run U1) and 120.1 after
+       (run U4), with every figure within 0.00015 LSB, 1.8 ns and 0.01 us of the one before.
+     - The CPU table of the README (runs U1 and U4) and the CI wall time of run @C8@.
    * - M1
      - In the low range M3 and M9 fall by four and the keep-alive does not, so the switch-rail follower would have to
        sink 0.1 to 3.5 uA. It cannot, so vsw climbs until M8 runs out of headroom and the segment nodes lose their

@@ -17,4 +17,6 @@ that differs only in its option line, keeps the first log beside it, and the ben
 gear_reruns. signoff runs the settling and power decks itself with no second try, so they integrate by gear with the
 5 ns limit. Run E1, the codes bench at ss_cold by gear with the 5 ns limit on 1e1d18e, read 0.068 LSB for codes,
 0.052 LSB for codes_low and 0.0024 LSB for fs_tail, with 14.3 CPU minutes for both sequences against 16.0 by gear at
-2 ns in run U1. The trapezoidal rule is kept for the decks that run through, because gear takes about twice the CPU.
+2 ns in run U1. The trapezoidal rule is kept for the decks that run through, because it takes less CPU: 5.2 to 5.9
+minutes a sequence in run U4 against 6.9 for the one sequence that run U4 ran again by gear (codes_low at ss_cold,
+after 2.9 minutes of the stopped run).

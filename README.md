@@ -148,33 +148,46 @@ draws): 104,566 um2 with its dummy ring, DRC and LVS clean in run S2.
 | V1 | `make vss-drop` | eab0e0d | worst vss drop 61.2 uV typical and 84.2 uV at high resistance, -0.051 % and -0.072 % of full scale |
 | P1 | `signoff sim signoff/astutesink.toml op --corner tt --schematic` (the op bench probes device numbers, which the extracted array renumbers) | 30a090d | the operating-point table above |
 
-The landing CI of eab0e0d took 1882 s, over the 30 minutes that CI aims at. At that commit `signoff sim` of the
-256-code linearity bench at ss_cold took about 10 minutes for one sample and passed the 15-minute limit with another.
-Run C4 is the first with the 20-code linearity bench.
+## CPU time
 
-Minutes of each bench in run S2, all corners and samples together. Each figure is the sum of the wall times of the
-bench's runs under the load of the whole run, so it overstates the CPU time. Every bench but refloop, overlap,
-driver, rout, logic and flow simulates the extracted array.
+CPU minutes of each bench of a whole `make cpu-minutes` run, all corners, samples and faults together, on one 8-core
+machine. The before (run U1) is the released design with its decks as they were, the after (run U4) the same 8-bit
+design with the G2 repair of the design review, and run S7 the 10-bit design as signed off. Each figure is the user
+and system time of the bench's ngspice and Icarus runs and the flow's step logs; signoff's own DRC, LVS and
+extraction are not clocked.
 
-| Bench | Runs | Minutes |
-|---|---|---|
-| ramp | 8 part-ramps at tt, four at a time | about 57 (7 each) |
-| codes | 4 | 41.6 |
-| codes_low | 4 | 31.7 |
-| startup | 4, three supply orders each | 23.4 |
-| settling | 4 | 22.1 |
-| linearity | 32 (8 samples at 4 corners) | 10.7 |
-| power | 1 | 3.6 |
-| model | 2 samples at tt, two transistor decks side by side in each | 3.4 |
-| flow | 1, on three cores | 1.4 |
-| refloop | 4 | 0.8 |
-| compliance | 4 | 0.8 |
-| overlap | 4 | 0.4 |
-| driver, rout, logic | 1, 4 and 1 | under 0.2 |
+| Bench | Runs | U1 | U4 | S7 |
+|---|---|---|---|---|
+| codes | 8 (U4: 9) | 63.2 | 49.0 | «S7codes» |
+| ramp | 8 part-ramps at tt | 43.9 | 30.7 | «S7ramp» |
+| startup | 4, three supply orders each | 17.6 | 5.5 | «S7startup» |
+| settling | 4 | 17.4 | 12.6 | «S7settling» |
+| linearity | 32 (8 samples at 4 corners) | 5.9 | 7.0 | «S7linearity» |
+| fault crossed_bits | 8 | 4.2 | 3.9 | «S7crossed» |
+| model | 2 samples at tt | 3.7 | 3.5 | «S7model» |
+| power | 1 | 3.0 | 2.6 | «S7power» |
+| array (unit_array) | 32 | 1.9 | 2.1 | «S7array» |
+| «S7extra» |
+| compliance, refloop, overlap, driver, rout, flow, logic, faults narrow_triode and late_segment | 57 | 2.2 | 2.4 | «S7rest» |
+| total | | 163.9 | 120.1 | «S7total» |
+| wall time of the whole run | | 1565 s | 1316 s | «S7wall» s |
 
-Since run C5 the codes bench runs both sequences (out at 1.5 V and at 0.8 V) side by side in each of its runs, so
-codes_low is no longer a bench of its own and its row reads codes.low_worst_error_lsb. At ss_hot the two runs gave the
-same figures as the separate benches of run S2 (`signoff sim signoff/astutesink.toml codes --corner ss_hot`).
+The repair cut the CPU time by 27 % and the four longest benches (codes, ramp, startup, settling) from 142.1 to 97.8
+minutes, with every row and every hold that a row needs unchanged:
+
+- The codes and ramp decks integrate by the trapezoidal rule, damped with xmu 0.4, where gear ran before, and every
+  clocked deck has a 5 ns step limit instead of 2 ns. A deck that the trapezoidal rule stops is run again by gear (the
+  note on clocked decks stopped by the trapezoidal rule), which run U4 did once, for codes_low at ss_cold. The
+  settling and power decks, which signoff runs with no second try, stay on gear.
+- The startup deck has a 50 ns step limit instead of 10 ns, and its error control still resolves the supply ramps.
+- The settling run ends six cycles after the step down instead of ten, which is past the 500 ns limit.
+- Every command bench runs one simulation at a time, but the ramp, which runs two, and signoff gets the cores that are
+  left (six for astutesink beside one for unit_array), so the load stays at the core count.
+
+Every figure of run U4 is within 0.00015 LSB of run U1 in the LSB rows, within 1.8 ns in settle_up and settle_down
+(the 5 ns step limit against 2 ns, both by gear) and within 0.01 us in startup. Run U1 shared the machine with other runs for most of its time
+and U4 did not, so their wall times are not a fair pair; the CI wall time of run «C8» is the one to compare with the
+earlier CI runs.
 
 ## Use
 
