@@ -13,6 +13,13 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set folder $env(SIGNOFF_DIR)
 set vout0 1.5
+
+# With fit, the bench runs only the block simulations and the model's own sweep, for the model_linearity row and its
+# fault, and leaves out the transistor sweeps and the sine.
+set fit [expr {[lindex $argv 0] eq "fit"}]
+if {$argc > 1 || ($argc == 1 && !$fit)} {
+    error "usage: tclsh benches/model.tcl ?fit?"
+}
 set slope_volts {1.1 1.5 1.9}
 
 proc run_ngspice {folder args} {
@@ -108,7 +115,11 @@ write_deck [file join $folder sweep.sp] [list \
     "wrdata ladder.txt code10 sink reference" \
     ".endc" \
     ".end"]
-run_ngspice $folder blocks sweep
+if {$fit} {
+    run_ngspice $folder blocks
+} else {
+    run_ngspice $folder blocks sweep
+}
 
 # MODEL PARAMETERS
 set parameters [model::parameters [measure::read_columns [file join $folder blocks.txt]] $vout0]
@@ -135,6 +146,20 @@ write_deck [file join $folder model_sweep.sp] [list \
     ".endc" \
     ".end"]
 run_ngspice $folder model_sweep
+
+set model_sweep [measure::sweep_codes [measure::read_columns [file join $folder model_sweep.txt]]]
+if {[dict get $model_sweep bits] != 10 || [llength [dict get $model_sweep codes]] != 1024} {
+    error "model_sweep.txt holds [llength [dict get $model_sweep codes]] codes of [dict get $model_sweep bits] bits, not 1024 of 10"
+}
+set model_fit [measure::endpoint_fit [dict get $model_sweep sink8]]
+set model_fit10 [measure::endpoint_fit [dict get $model_sweep sink]]
+if {$fit} {
+    puts "inl_max_lsb = [expr {abs([dict get $model_fit inl_max])}]"
+    puts "dnl_max_lsb = [expr {abs([dict get $model_fit dnl_max])}]"
+    puts "inl10_max_lsb = [expr {abs([dict get $model_fit10 inl_max])}]"
+    puts "dnl10_max_lsb = [expr {abs([dict get $model_fit10 dnl_max])}]"
+    exit 0
+}
 
 # MODEL, FULL-SCALE SINE
 # Code n is held from (n - 0.5) to (n + 0.5) sample periods, so the sample at n periods sits mid-hold, hundreds of
@@ -172,20 +197,16 @@ run_ngspice $folder model_sine
 # ladder, as the linearity bench builds it.
 set transistors [measure::sweep_codes [measure::read_columns [file join $folder sweep.txt]]]
 set ladder [measure::sweep_codes [measure::read_columns [file join $folder ladder.txt]]]
-set model_sweep [measure::sweep_codes [measure::read_columns [file join $folder model_sweep.txt]]]
 foreach {name sweep bits codes} [list \
     sweep.txt $transistors 8 256 \
-    ladder.txt $ladder 10 22 \
-    model_sweep.txt $model_sweep 10 1024] {
+    ladder.txt $ladder 10 22] {
     if {[dict get $sweep bits] != $bits || [llength [dict get $sweep codes]] != $codes} {
         error "$name holds [llength [dict get $sweep codes]] codes of [dict get $sweep bits] bits, not $codes of $bits"
     }
 }
 set transistor_fit [measure::endpoint_fit [dict get $transistors sink8]]
-set model_fit [measure::endpoint_fit [dict get $model_sweep sink8]]
 lassign [model::agreement [dict get $model_fit inl] [dict get $transistor_fit inl]] difference code
 set transistor_fit10 [measure::endpoint_fit [dict get $ladder sink]]
-set model_fit10 [measure::endpoint_fit [dict get $model_sweep sink]]
 lassign [model::agreement [dict get $model_fit10 inl] [dict get $transistor_fit10 inl]] difference10 code10
 
 # SPECTRUM

@@ -29,8 +29,7 @@ rhigh dvdd high 50
 
 .control
 * A 50 ns step limit, and the error control resolves the supply ramps and the early out current. Against a 10 ns limit
-* the settling times moved by under 0.01 us and the early charge by 0.3 %, and the early peak read 4 % low (run E3 of
-* the README).
+* the settling times moved by under 0.01 us (runs U1 and U4 of the README).
 save i(vout) v(avdd) v(dvdd)
 set wr_singlescale
 set wr_vecnames

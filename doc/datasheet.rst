@@ -121,7 +121,7 @@ at tt.
 Electrical characteristics
 --------------------------
 
-The table below is written by ``make characteristics`` from run S2 of the README, a whole ``make signoff``. "At tt" gives the typical corner's value, or the range over its mismatch samples. "Worst" is the value
+The table below is written by ``make characteristics`` from run S7 of the README, a whole ``make cpu-minutes`` (the sign-off with every simulation clocked). "At tt" gives the typical corner's value, or the range over its mismatch samples. "Worst" is the value
 nearest the limit over every corner and sample that the row names, and "Where" names that corner. The unit array is
 simulated as extracted from its layout (capacitance only). ref_bias, steer_pair, ls_driver and the synthesised logic
 are simulated as schematics or netlists with estimated wire loads, which is why signoff marks the rows "met on the
@@ -132,42 +132,95 @@ schematic".
 Transfer curve and linearity
 ----------------------------
 
-The ramp bench clocks all 256 codes through the whole circuit (logic, drivers, switches, array and bias) at tt with
-out held at 1.5 V, and takes each code's current 70 to 95 ns after its clock edge. The smallest step is 0.999 LSB
-(code 237 of run S2), so the transfer curve is monotonic.
+The ramp bench clocks all 256 8-bit codes through the whole circuit (logic, drivers, switches, array and bias) at tt
+with out held at 1.5 V, and takes each code's current 70 to 95 ns after its clock edge. The smallest step is
+0.999 LSB (code 245 of run S7), so the transfer curve is monotonic. The same ramp through all 1024 10-bit
+codes (``make ramp10``, outside CI) gives a smallest step of 0.950 LSB of 10 bits at code 1005 (run R3).
 
 .. image:: transfer.png
 
-INL and DNL come from a DC sweep of 20 codes, each of which turns one more segment on. In DC, with out and dump held,
-the segments share no path, so every code is built from the segment currents. The 256-code sweep of the model bench
-gives the same curve to within 1e-5 LSB. The plot shows the eight mismatch samples at tt, with the worst one drawn
-as a line.
+INL and DNL come from a DC sweep of 22 10-bit codes (0, 1, 3, 7, 15, 31, 63, then 127 to 1023 in steps of 64), each
+of which turns one more segment on: f0, f1, b0 to b3, then t1 to t15. In DC, with out and dump held, the segments
+share no path, so every code is built from the segment currents, the 8-bit codes (10-bit code 4c, f1 and f0 off)
+and all 1024 10-bit codes from the same run. The 256-code sweep of the model bench gives the same 8-bit curve to
+within 1e-6 LSB. The plots show the eight mismatch samples at tt, with the worst one drawn as a line.
 
 .. image:: linearity.png
 
-The worst INL over the four corners and eight samples at each is 0.132 LSB and the worst DNL 0.106 LSB, both at
-ss_cold (run S2). The INL has the shape of a random walk over the fifteen thermometer segments, with no bow, as
-expected of a common-centroid array whose gradients cancel.
+The worst 8-bit INL over the four corners and eight samples at each is 0.104 LSB (ss_cold, sample 7) and the worst 8-bit DNL
+0.072 LSB (ss_cold, sample 7, run S7). The INL has the shape of a random walk over the fifteen thermometer segments, with no
+bow, as expected of a common-centroid array whose gradients cancel.
+
+.. image:: linearity10.png
+
+At 10 bits the worst INL is 0.427 LSB of 10 bits (ss_cold, sample 7) and the worst DNL 0.349 LSB of 10 bits
+(ss_cold, sample 6, run S7), against the rows inl10 (1.0) and dnl10 (0.5). The largest DNL sits at a major carry, where
+one 16-unit segment replaces 15.75 units, and the 10-bit error budget below predicts it from the unit sigma.
+
+The segment nodes sit at these levels at tt (levels bench, run S7), out at 1.5 V with every segment on it (code
+1023) and dump at avdd with every segment on dump (code 0):
+
+.. list-table:: Segment node levels at tt, run S7
+   :header-rows: 1
+
+   * - Segments
+     - Switch (W/L, um)
+     - On out, code 1023 (V)
+     - On dump, code 0 (V)
+   * - t15 to t1
+     - 12/1
+     - 0.553
+     - 0.566
+   * - b3
+     - 6/1
+     - 0.556
+     - 0.569
+   * - b2
+     - 3/1
+     - 0.563
+     - 0.577
+   * - b1
+     - 1.5/1
+     - 0.584
+     - 0.600
+   * - b0
+     - 0.75/1
+     - 0.598
+     - 0.616
+   * - f1
+     - 0.375/1
+     - 0.598
+     - 0.622
+   * - f0
+     - 0.3/1.6
+     - 0.607
+     - 0.626
+
+The spread over the 21 nodes is 54 mV on out and 59 mV on dump at tt, and at most 69 mV at the four corners (stretch
+row level_spread).
+
+Every switch has the same width for each unit of its segment, but the narrow switches of the small segments need
+less Vgs at that current density, so their nodes sit higher than those of the 16-unit segments. f0's 0.3 um by
+1.6 um switch keeps its node within 9 mV of f1's on out and 4 mV on dump.
 
 Output compliance
 -----------------
 
-The full-scale current changes by at most 0.034 LSB as out sweeps from 0.8 V to 2.7 V (row compliance,
-ss_hot, run S2). At tt the slope of the curve below gives an output resistance of 135 Mohm
-between 1.2 and 1.8 V, falling to 17 Mohm between 0.8 and 0.9 V, where the segment node starts to lose headroom,
-and to 3.8 Mohm between 2.5 and 2.7 V, where the current rises by about 0.07 uA (slopes from the compliance file of
-run S2).
+The full-scale current changes by at most 0.032 LSB as out sweeps from 0.8 V to 2.7 V (row compliance,
+ss_hot, run S7). At tt the slope of the curve below gives an output resistance of 168 Mohm between 1.2 and 1.8 V,
+falling to 22 Mohm between 0.8 and 0.9 V, where the segment node starts to lose headroom, and to 3.6 Mohm between
+2.5 and 2.7 V, where the current rises by about 0.06 uA (slopes from the compliance file of run S7).
 
 .. image:: compliance.png
 
 Settling
 --------
 
-With 1 kohm to avdd and 20 pF to ground, the step from code 0 to 255 and back settles to 0.5 LSB in 133 ns at
-tt and 136 ns at worst. The load's time constant (1 kohm and about 21 pF) sets this figure, because
+With 1 kohm to avdd and 20 pF to ground, the step from code 0 to 255 and back settles to 0.5 LSB in 131 ns at
+tt and 134 ns at worst (run S7). The load's time constant (1 kohm and about 21 pF) sets this figure, because
 ln(510) time constants are about 130 ns. After the rising step, out approaches its final value with a tail that lasts
 a few microseconds while vcn recovers from the kick of the segment nodes (see the note "Bias tail after a change
-of segments"). The fs_tail row holds that tail against the same code held 3 us: 0.005 LSB at tt and 0.030 LSB at ss_hot (run S2).
+of segments"). The fs_tail row holds that tail against the same code held 3 us: 0.016 LSB at tt and 0.017 LSB at ss_cold (run S7).
 
 .. image:: settling.png
 
@@ -186,14 +239,14 @@ Until dvdd is present both switches of every pair are off and the segment nodes 
 drivers resolve, the out switches join the nodes to out, which charges them toward their working level. With avdd
 5 us ahead of dvdd at tt the pulse peaks at 102 uA and decays over about 100 ns, and out sources 5.3 uA just before
 it while the switch gates rise (startup_trace bench, run T1). The charge into out before the main rise is at most
-«CHARGE» pC over the three orders and four corners (run S7). It comes only at power-up, and a sensor interface that
+18.5 pC over the three orders and four corners (run S7), 16.5 pC at tt. It comes only at power-up, and a sensor interface that
 samples during start-up must wait for the startup row's settling time in any case.
 
 Power
 -----
 
-Both supplies draw 327 uW at tt with the code alternating between 0 and 255 at 10 MHz (run S2). avdd takes 295 uW for
-the bias generator and the drivers, dvdd 31 uW for the logic, the driver inputs and the follower of the switch rail.
+Both supplies draw 325 uW at tt with the code alternating between 0 and 255 at 10 MHz (run S7). avdd takes 294 uW for
+the bias generator and the drivers, dvdd 32 uW for the logic, the driver inputs and the follower of the switch rail.
 The array's own 1.02 mA enters through out and dump, which the figure leaves out.
 
 Model of the analog core
@@ -215,32 +268,32 @@ sweeps all 1024 codes through the model, and all 256 8-bit codes and the 22-code
 the transistors, fits both, and prints the largest difference of the two INL curves at 8 bits (row model_inl) and at
 10 bits, where the transistors' codes are built from the ladder.
 
-.. list-table:: Model parameters at tt, run S2
+.. list-table:: Model parameters at tt, run S7
    :header-rows: 1
 
    * - Parameter
      - Sample 1
      - Sample 2
    * - R_in (kohm)
-     - 74.27
-     - 74.25
+     - 73.83
+     - 73.81
    * - r_k of the 16-unit segments
-     - 6.412 to 6.462
-     - 6.393 to 6.446
-   * - r_k of b3, b2, b1, b0
-     - 3.226, 1.609, 0.813, 0.401
-     - 3.205, 1.601, 0.805, 0.401
+     - 6.407 to 6.439
+     - 6.407 to 6.425
+   * - r_k of b3, b2, b1, b0, f1, f0
+     - 3.218, 1.603, 0.804, 0.398, 0.201, 0.099
+     - 3.199, 1.604, 0.801, 0.398, 0.199, 0.097
    * - 1/g_k of the 16-unit segments (Gohm)
-     - 1.96 to 2.09
-     - 1.98 to 2.02
-   * - 1/g_k of b3, b2, b1, b0 (Gohm)
-     - 3.9, 7.6, 14.4, 25.6
-     - 4.0, 7.7, 14.6, 25.3
-   * - Full-scale output resistance (Mohm)
-     - 124.9
-     - 125.3
+     - 2.49 to 2.55
+     - 2.52 to 2.58
+   * - 1/g_k of b3, b2, b1, b0, f1, f0 (Gohm)
+     - 4.9, 9.9, 18.2, 33.0, 44.9, 107
+     - 5.0, 9.7, 18.7, 32.2, 48.1, 116
+   * - Full-scale output resistance at 8 bits (Mohm)
+     - 157.9
+     - 159.5
 
-The model agrees with the transistors to 7.1e-6 LSB, far inside the 0.2 LSB of its row, because in DC with
+The model agrees with the transistors to 1.0e-6 LSB at 8 bits and 5.3e-6 LSB at 10 bits (run S7), far inside the 0.2 LSB of its row, because in DC with
 out held the segments do not interact. What the model leaves out:
 
 - It is static. Settling, glitches, clock feedthrough and start-up are simulated on transistors only.
@@ -250,7 +303,7 @@ out held the segments do not interact. What the model leaves out:
 
 The spectrum below is the model driven by a full-scale sine of 41 cycles in 4096 samples at 100 kS/s (codes
 round(127.5 + 127.5 sin(2 pi 41 n / 4096))) into 1 kohm to avdd and 20 pF, with each code held one sample period and
-its current taken mid-period. SFDR is 67.41 and 67.45 dBc for the two samples of run S2, against the stretch row's
+its current taken mid-period. SFDR is 67.43 and 67.38 dBc for the two samples of run S7, against the stretch row's
 55 dBc. The same codes as ideal levels give 67.40 dBc, so rounding to 8 bits sets the figure and the model's mismatch
 and output resistance add little. Note that with this load out swings from 2.29 V to 3.3 V, above the compliance
 window, where the model extends its straight line and the transistors would lose some of their output resistance.
@@ -261,7 +314,7 @@ Error budget
 ------------
 
 Unit mismatch and finite output resistance are the two ways the core spends its 1 LSB of INL. The tables are written
-by ``make error-budget`` from run S2.
+by ``make error-budget`` from run S7.
 
 - Mismatch. Each linearity sample gives fifteen 16-unit segment currents. Their spread, times four, is the spread of
   one unit, and an endpoint-fitted INL at mid-scale then has a sigma of sqrt(255)/2 unit sigmas. Three of those stand
@@ -274,13 +327,18 @@ by ``make error-budget`` from run S2.
 
 .. include:: error_budget.rst
 
-Mismatch is the larger share. The unit sigma of 0.6 to 0.8 % predicts a 3-sigma INL of 0.14 to 0.19 LSB, and the
-worst of the eight samples at each corner lies below it. Output resistance costs little. The unit stack alone,
-at 0.71 to 1.09 Gohm by both the formula and the slope (which agree within 1 %), would bend the curve by at most
-0.043 LSB with out swinging across the whole window. The switch multiplies a segment's output resistance by about 37
-(2 Gohm for 16 units against 54 Mohm for their stacks alone), so the bow falls to 0.001 LSB, and what is left is the
-change near the window's ends that the compliance row measures (0.034 LSB at worst). Together the two stay under a
-quarter of the 1 LSB limit.
+Mismatch is the larger share. The unit sigma of 0.42 to 0.55 % predicts a 3-sigma INL of 0.10 to 0.13 LSB, and the
+worst of the eight samples at each corner lies below it. Output resistance costs little. The unit stack alone, at
+0.91 to 1.38 Gohm by both the formula and the slope (which agree within 1.2 %), would bend the curve by at most
+0.033 LSB with out swinging across the whole window. The switch multiplies a segment's output resistance many times
+over (2.5 Gohm for 16 units against 69 Mohm for their stacks alone at tt), so the bow falls to 0.0007 LSB, and what is
+left is the change near the window's ends that the compliance row measures (0.032 LSB at worst).
+
+At 10 bits a major carry has a sigma of sigma_u sqrt(31.75) units of 4 LSB, and the worst of 15 carries over 8
+draws lies near 3 sigma. The table "10 bits from the unit of this run" gives that prediction beside the measured
+worst DNL and INL of 10 bits. The M1 of twice the release's area was chosen for this margin (the design review's
+section on the 10-bit DNL compares it with 5 + 5 segmentation). The last table gives the same comparison from this
+run's unit, whose area is already doubled.
 
 Logic
 -----
@@ -296,13 +354,13 @@ every output bit that is not a clean 0 after reset, on the RTL and on the gate n
 
 The stock OpenROAD flow takes the RTL to a routed block at 10 MHz, timed at the slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) corners with a 5 % derate. It reports 0 violations after detailed routing, a worst
-setup slack of «SETUP» ns and a worst hold slack of «HOLD» ns. The flow times with its own extraction, one model
+setup slack of 78.3 ns and a worst hold slack of 0.109 ns. The flow times with its own extraction, one model
 for both corners.
 
 Area
 ----
 
-The drawn unit array with its dummy ring covers «AREA» um2 (run S7). The rest of the core is not drawn yet, so its
+The drawn unit array with its dummy ring covers 152,879 um2 (run S7). The rest of the core is not drawn yet, so its
 area is an estimate from the device areas in its netlists:
 
 .. list-table::
@@ -313,7 +371,7 @@ area is an estimate from the device areas in its netlists:
      - Estimate (um2)
    * - unit_array
      - drawn
-     - «AREA»
+     - 152,879
    * - ref_bias
      - four 75 um by 75 um MIM capacitors (22,500 um2), 20,800 um2 of MOS gate, most of it the 72 pF of MOS
        capacitors, drawn at about 1.3 times its device area
@@ -322,8 +380,8 @@ area is an estimate from the device areas in its netlists:
      - 670 um2 of gate, at about four times that
      - 2,700
    * - dac_logic
-     - «LOGIC_AREA» um2 of cells after placement in the flow, routed in the space around them
-     - 1,500
+     - 934 um2 of cells after placement in the flow of run S7, routed in the space around them
+     - 1,700
    * - wiring between the blocks
      - about a tenth of the above
      - 21,000

@@ -21,6 +21,7 @@ set sources {
     overlap {transistors, schematics}
     rout {transistors, schematic of one unit}
     model {model, with parameters from the extracted array}
+    model_fit {model, with parameters from the extracted array}
     logic {RTL and gate netlist in Icarus}
     flow {OpenROAD flow}
     unit_array {drawn layout}

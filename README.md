@@ -68,67 +68,74 @@ code[9:0], clk, rst_n
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, every row at tt and
 at its worst corner, the main curves, the model, the INL error budget and the area.
 
-Every figure below comes from run S2, a whole `make signoff`: the unit array as extracted from its layout
-(capacitance only), the schematics of ref_bias, unit_sink and ls_driver, the hand-written steer_pair, the synthesised
-logic netlist and the estimated wire loads outside the array. The model rows come from the Verilog-A model of
-dac_core with its parameters from block simulations of those transistors, the logic rows from Icarus and the stock
-OpenROAD flow. signoff's table marks each row "met on the schematic", since ref_bias, steer_pair and ls_driver have
-no layout yet; the array in every bench is the extracted one. The runs are named in the next section.
+Every figure below comes from run S7, a whole `make cpu-minutes` (the sign-off with every simulation clocked): the
+unit array as extracted from its layout (capacitance only), the schematics of ref_bias, unit_sink and ls_driver, the
+hand-written steer_pair, the synthesised logic netlist and the estimated wire loads outside the array. The model rows
+come from the Verilog-A model of dac_core with its parameters from block simulations of those transistors, the logic
+rows from Icarus and the stock OpenROAD flow. signoff's table marks each row "met on the schematic", since ref_bias,
+steer_pair and ls_driver have no layout yet; the array in every bench is the extracted one. The runs are named in a
+section below. The 8-bit rows take the code on code[9:2].
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
-| inl | at most 1 LSB | 0.132 LSB | ss_cold, sample 3 | S2 |
-| dnl | at most 0.5 LSB | 0.106 LSB | ss_cold, sample 4 | S2 |
-| fs_error | -3 % to 3 % | -1.06 % | ss_cold, sample 6 | S2 |
-| compliance | at most 0.5 LSB | 0.034 LSB | ss_hot | S2 |
-| settle_up | at most 500 ns | 136 ns | ss_hot | S2 |
-| settle_down | at most 500 ns | 135 ns | ss_hot | S2 |
-| power | at most 600 uW | 327 uW | tt | S2 |
-| ramp | at least 0.5 LSB | 0.999 LSB | tt, code 237 | S2 |
-| codes | at most 1 LSB | 0.075 LSB | ff_hot | S2 |
-| ref_loop | at least 45 deg | 88.3 deg | ss_hot | S2 |
-| startup | at most 20 us | 7.03 us | ff_hot | S2 |
-| model_inl | at most 0.2 LSB | 7.1e-6 LSB | tt, sample 1 | S2 |
-| sfdr (stretch) | at least 55 dBc | 67.41 dBc | tt, sample 2, model | S2 |
-| logic_bench | 0 | 0 of 6209 checks | Icarus, RTL | S2 |
-| logic_reset | 0 | 0 | Icarus, RTL and gate netlist | S2 |
-| route | 0 | 0 | OpenROAD flow | S2 |
-| setup_slack | at least 0 ns | 78.7 ns | slow corner, 5 % derate | S2 |
-| hold_slack | at least 0 ns | 0.107 ns | fast corner, 5 % derate | S2 |
-| driver_flip (own row) | at most 5 ns | 1.83 ns | ss_cold with avdd 3.6 V | S2 |
-| overlap_charge (own row) | at most 0.1 pC | 0.00088 pC | ff_hot | S2 |
-| fs_tail (own row) | at most 0.1 LSB | 0.030 LSB | ss_hot | S2 |
-| codes_low (own row) | at most 1 LSB | 0.095 LSB | ss_hot | S2 |
-| startup_peak (own row) | at most 1.1 | 1.0002 | ss_hot | S2 |
-| model_linearity (own row) | at most 1 LSB | 0.107 LSB | tt, sample 2, model | S2 |
-| unit_rout (own stretch row) | none | 0.71 to 1.08 Gohm | ss_cold to ff_hot | S2 |
-| mirror_ratio (unit_array) | 14.55 to 15.45 | 15.127 to 15.190 | greatest at tt, sample 8 | S2 |
+| inl | at most 1 LSB | 0.104 LSB | ss_cold, sample 7 | S7 |
+| dnl | at most 0.5 LSB | 0.072 LSB | ss_cold, sample 7 | S7 |
+| fs_error | -3 % to 3 % | -0.72 % | ss_cold, sample 6 | S7 |
+| compliance | at most 0.5 LSB | 0.032 LSB | ss_hot | S7 |
+| settle_up | at most 500 ns | 134 ns | ss_hot | S7 |
+| settle_down | at most 500 ns | 133 ns | ss_hot | S7 |
+| power | at most 600 uW | 325 uW | tt | S7 |
+| ramp | at least 0.5 LSB | 0.999 LSB | tt, code 245 | S7 |
+| codes | at most 1 LSB | 0.099 LSB | ff_hot | S7 |
+| ref_loop | at least 45 deg | 88.9 deg | ss_hot | S7 |
+| startup | at most 20 us | 13.8 us | ss_hot | S7 |
+| model_inl | at most 0.2 LSB | 1.0e-6 LSB | tt, sample 1 | S7 |
+| sfdr (stretch) | at least 55 dBc | 67.38 dBc | tt, sample 2, model | S7 |
+| logic_bench | 0 | 0 of 13,377 checks | Icarus, RTL | S7 |
+| logic_reset | 0 | 0 | Icarus, RTL and gate netlist | S7 |
+| route | 0 | 0 | OpenROAD flow | S7 |
+| setup_slack | at least 0 ns | 78.3 ns | slow corner, 5 % derate | S7 |
+| hold_slack | at least 0 ns | 0.109 ns | fast corner, 5 % derate | S7 |
+| inl10 (own row) | at most 1 LSB of 10 bits | 0.427 LSB | ss_cold, sample 7 | S7 |
+| dnl10 (own row) | at most 0.5 LSB of 10 bits | 0.349 LSB | ss_cold, sample 6 | S7 |
+| driver_flip (own row) | at most 5 ns | 1.83 ns | ss_cold with avdd 3.6 V | S7 |
+| overlap_charge (own row) | at most 0.1 pC | 0.00086 pC | ff_hot | S7 |
+| fs_tail (own row) | at most 0.1 LSB | 0.017 LSB | ss_cold | S7 |
+| codes_low (own row) | at most 1 LSB | 0.075 LSB | ss_cold | S7 |
+| startup_peak (own row) | at most 1.1 | 1.000 | every corner | S7 |
+| model_linearity (own row) | at most 1 LSB | 0.070 LSB | tt, sample 1, model | S7 |
+| startup_charge (own stretch row) | none | 12.2 to 18.5 pC | tt is 16.5 pC | S7 |
+| level_spread (own stretch row) | none | 53.8 to 69.5 mV | tt is 53.9 mV | S7 |
+| unit_rout (own stretch row) | none | 0.91 to 1.37 Gohm | ss_cold to ff_hot | S7 |
+| mirror_ratio (unit_array) | 14.55 to 15.45 | 15.125 to 15.222 | greatest at tt, sample 7 | S7 |
+| fraction_weight (unit_array, own row) | 0.45 to 0.55 | 0.476 to 0.494 | lowest at ss_cold, sample 5 | S7 |
 
-The inl and dnl rows come from 20 codes, each turning one more segment on, with every other code built from the
-segment currents (the note on the cold linearity sweep gives the reason and the comparison with all 256 codes). The
-model bench sweeps all 256 codes on the same transistors, and its curves match to 1e-5 LSB. The stretch row
-array_area reads 104,566 um2. Every planted fault (narrow_triode, crossed_bits and late_segment in the whole design,
-spare_tied_off in the drawn array) failed the row it aims at, and both configurations ended SIGNOFF PASS.
+The inl, dnl, inl10 and dnl10 rows come from one DC sweep of 22 10-bit codes, each turning one more segment on, with
+every other code built from the segment currents (the note on the cold linearity sweep gives the reason and the
+comparison with all 256 codes). The model bench sweeps all 256 8-bit codes on the same transistors, and its curves
+match to 1e-6 LSB. The stretch row array_area reads 152,879 um2. Every planted fault (narrow_triode, crossed_bits and
+late_segment in the whole design, spare_tied_off and fraction_swapped in the drawn array) failed the row it aims at,
+and both configurations ended SIGNOFF PASS.
 
-Operating point at tt, 10 uA into iref, segment nodes at 1.5 V (run P1). M1 and M2 are one unit of the array.
+Operating point at tt, 10 uA into iref, segment nodes at 1.5 V (run P2). M1 and M2 are one unit of the array.
 
 | Device | Vgs (V) | Vds (V) | Id (uA) | VDSat (V) | Vth (V) | gm (uS) | gds (uS) |
 |---|---|---|---|---|---|---|---|
-| M1 | 0.737 | 0.268 | 4.00 | 0.183 | 0.566 | 38.7 | 0.383 |
-| M2 | 0.729 | 1.232 | 4.00 | 0.135 | 0.661 | 62.0 | 0.241 |
-| M1R | 0.737 | 0.265 | 10.0 | 0.183 | 0.566 | 96.6 | 0.988 |
-| M2R | 0.731 | 0.472 | 10.0 | 0.136 | 0.662 | 153 | 0.992 |
-| M5 | 0.732 | 0.732 | 32.2 | 0.136 | 0.661 | 491 | 2.44 |
-| M6 | 0.997 | 0.265 | 32.2 | 0.328 | 0.574 | 146 | 28.5 |
+| M1 | 0.733 | 0.267 | 4.00 | 0.183 | 0.562 | 38.6 | 0.300 |
+| M2 | 0.728 | 1.233 | 4.00 | 0.135 | 0.661 | 62.0 | 0.241 |
+| M1R | 0.733 | 0.264 | 10.0 | 0.183 | 0.562 | 96.6 | 0.775 |
+| M2R | 0.731 | 0.469 | 10.0 | 0.136 | 0.662 | 153 | 0.996 |
+| M5 | 0.731 | 0.731 | 32.0 | 0.136 | 0.661 | 489 | 2.43 |
+| M6 | 0.995 | 0.264 | 32.0 | 0.327 | 0.574 | 145 | 28.4 |
 
-Vds(M1)/VDSat(M1) is 1.46, and vcn sits at 0.997 V.
+Vds(M1)/VDSat(M1) is 1.46, and vcn sits at 0.995 V.
 
-The transfer curve of run S2, with each step taken inside one part-ramp:
+The transfer curve of run S7, with each step taken inside one part-ramp:
 
 ![Transfer curve at tt](doc/transfer.png)
 
 The drawn unit array (`doc/unit_array.png`, written by `layout/plot.py` from the GDS that `layout/unit_array.tcl`
-draws): 104,566 um2 with its dummy ring, DRC and LVS clean in run S2.
+draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, DRC and LVS clean in run S7.
 
 ![Unit array layout](doc/unit_array.png)
 
@@ -136,17 +143,27 @@ draws): 104,566 um2 with its dummy ring, DRC and LVS clean in run S2.
 
 | Run | Command | Commit | What it printed |
 |---|---|---|---|
+| C8 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | «C8COMMIT» | «C8» |
+| S7 | `make cpu-minutes`, the whole sign-off with every simulation clocked | «S7COMMIT» | «S7» |
+| R3 | `make ramp10` | 6c8ffcf | all 1024 10-bit codes clocked through the whole circuit at tt in 32 part-ramps, 8 at a time, none run again by gear: smallest step 0.950 LSB of 10 bits at code 1005, row ramp10 met; about 18 minutes |
+| U4 | `make cpu-minutes` on the 8-bit design with the G2 repair | 7d740b9 | astutesink SIGNOFF PASS with 23 of 23 spec items (1182 s) and 3 of 3 faults caught; unit_array SIGNOFF PASS; 120.1 CPU minutes, 1316 s. codes_low at ss_cold stopped under the trapezoidal rule at 2.9 CPU minutes and ran again by gear |
+| U1 | `make cpu-minutes` on the released design | 4ca1d88 | astutesink SIGNOFF PASS with 23 of 23 spec items (1467 s) and 3 of 3 faults caught; unit_array SIGNOFF PASS; 163.9 CPU minutes, 1565 s, with other runs on the machine for most of that time |
+| E1 | `signoff sim signoff/astutesink.toml codes --corner ss_cold` with the codes decks on gear and a 5 ns step limit | 1e1d18e | codes 0.068, codes_low 0.052 and fs_tail 0.0024 LSB; 14.3 CPU minutes for both sequences |
+| B1 | `signoff run -j 7 signoff/astutesink.toml --only spec` | 1e1d18e | ERROR, 20 of 23 items: codes_low at ss_cold stopped with the time step too small on a logic node under the trapezoidal rule, as in the CI run of the same commit, which failed after 1122 s. Every other run gave its figures; its linearity runs give the unit sigma of the 10-bit error budget in `doc/design_review.rst` |
+| T1 | `signoff sim signoff/astutesink.toml startup_trace --corner tt` | 638979a | segment nodes at 0.23 V before dvdd, out pulse of 102 uA at 6.43 us, 5.3 uA sourced just before it, stu released at 6.64 us, vsw at 2.70 V at 11.5 us against 1.64 V at 29.9 us |
+| P2 | `signoff sim signoff/astutesink.toml op --corner tt --schematic` (the op bench probes device numbers, which the extracted array renumbers) | 6c8ffcf | the operating-point table above |
+| V2 | `make vss-drop` | 9c2f77a | worst vss drop 67.5 uV typical and 90.9 uV at high resistance, -0.056 % and -0.078 % of full scale |
 | C7 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | 7454976 | 218 passed, 0 failed; LOCK PASS; astutesink SIGNOFF PASS with 23 of 23 spec items (1464 s) and 3 of 3 faults caught (105 s); unit_array SIGNOFF PASS; CI wall time 1595 s (26.6 min) on 8 cores. All 155 values in its spec/values.csv equal those of run S2 |
 | C6 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | 64b8ff7 | 218 passed, 0 failed; LOCK PASS; astutesink SIGNOFF PASS with 23 of 23 spec items (1513 s) and 3 of 3 faults caught (125 s); unit_array SIGNOFF PASS; CI wall time 1661 s (27.7 min) on 8 cores. The benches ran as slowly as in C5; the last run to start was startup at ff_hot, which waited for a free slot until the codes runs at tt and ss_cold were done |
 | C5 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | 79f603f | 218 passed, 0 failed; LOCK PASS; astutesink SIGNOFF PASS with 23 of 23 spec items and 3 of 3 faults caught; unit_array SIGNOFF PASS; CI wall time 1801 s, just over the 30 minutes that CI aims at. Every bench ran about a fifth slower than in S2, and the four codes_low runs, queued behind every locked row, ran alone for the last seven minutes. The codes bench then took both sequences side by side |
-| S2 | `make signoff` | 30147ec | astutesink SIGNOFF PASS with 23 of 23 spec items and 3 of 3 faults caught; unit_array SIGNOFF PASS; 1462 s (24.4 min) for the build and both configurations side by side on 8 cores. The datasheet's figures, plots and tables come from this run |
+| S2 | `make signoff` | 30147ec | astutesink SIGNOFF PASS with 23 of 23 spec items and 3 of 3 faults caught; unit_array SIGNOFF PASS; 1462 s (24.4 min) for the build and both configurations side by side on 8 cores. The datasheet of the 8-bit release took its figures, plots and tables from this run |
 | S1 | `make signoff` | 1f0c1eb | the first whole run with the model, logic and flow benches: SIGNOFF PASS on both configurations, 1689 s; the unit_rout stretch row gave no value at ss_cold (the note on the output resistance bench) |
 | C4 | `bash .ci/run` in a fresh clone, with an empty HOME | 30a090d | 155 passed, 0 failed; astutesink SIGNOFF OPEN with 16 of 22 spec items passed and every built row met; unit_array SIGNOFF PASS; CI wall time 1440 s (24.0 min) on 8 cores. The clone sat outside /work, so its lock check read N/A; `signoff lock` in the project at the same commit printed LOCK PASS |
 | C1 | `bash .ci/run` in a fresh clone, with an empty HOME | e0c883f | the first cut on schematics: 63 passed, 0 failed; SIGNOFF OPEN with 13 of 19 spec items passed; CI wall time 1312 s (21.9 min), 160 CPU minutes on 8 cores |
 | L1 | `make signoff` on eab0e0d, with `rshunt=1e12` taken out of the [spice] options and `noopiter` put in, stopped after its linearity runs | eab0e0d | 32 sweeps of all 256 codes, 124 CPU minutes; used in the note on the cold linearity sweep |
 | X1 | `make crossings CROSSING_JOBS=8` | 162e400 | 72 runs at 12 crossings, 0 failed (`doc/crossings.rst`) |
 | V1 | `make vss-drop` | eab0e0d | worst vss drop 61.2 uV typical and 84.2 uV at high resistance, -0.051 % and -0.072 % of full scale |
-| P1 | `signoff sim signoff/astutesink.toml op --corner tt --schematic` (the op bench probes device numbers, which the extracted array renumbers) | 30a090d | the operating-point table above |
+| P1 | `signoff sim signoff/astutesink.toml op --corner tt --schematic` (the op bench probes device numbers, which the extracted array renumbers) | 30a090d | the operating-point table of the 8-bit design (M1 15u/5u) |
 
 ## CPU time
 
