@@ -121,7 +121,7 @@ at tt.
 Electrical characteristics
 --------------------------
 
-The table below is written by ``make characteristics`` from run S7 of the README, a whole ``make cpu-minutes`` (the sign-off with every simulation clocked). "At tt" gives the typical corner's value, or the range over its mismatch samples. "Worst" is the value
+The table below is written by ``make characteristics`` from run S8 of the README, a whole ``make cpu-minutes`` (the sign-off with every simulation clocked). "At tt" gives the typical corner's value, or the range over its mismatch samples. "Worst" is the value
 nearest the limit over every corner and sample that the row names, and "Where" names that corner. The unit array is
 simulated as extracted from its layout (capacitance only). ref_bias, steer_pair, ls_driver and the synthesised logic
 are simulated as schematics or netlists with estimated wire loads, which is why signoff marks the rows "met on the
@@ -134,7 +134,7 @@ Transfer curve and linearity
 
 The ramp bench clocks all 256 8-bit codes through the whole circuit (logic, drivers, switches, array and bias) at tt
 with out held at 1.5 V, and takes each code's current 70 to 95 ns after its clock edge. The smallest step is
-0.999 LSB (code 245 of run S7), so the transfer curve is monotonic. The same ramp through all 1024 10-bit
+0.999 LSB (code 245 of run S8), so the transfer curve is monotonic. The same ramp through all 1024 10-bit
 codes (``make ramp10``, outside CI) gives a smallest step of 0.950 LSB of 10 bits at code 1005 (run R3).
 
 .. image:: transfer.png
@@ -148,19 +148,19 @@ within 1e-6 LSB. The plots show the eight mismatch samples at tt, with the worst
 .. image:: linearity.png
 
 The worst 8-bit INL over the four corners and eight samples at each is 0.104 LSB (ss_cold, sample 7) and the worst 8-bit DNL
-0.072 LSB (ss_cold, sample 7, run S7). The INL has the shape of a random walk over the fifteen thermometer segments, with no
+0.072 LSB (ss_cold, sample 7, run S8). The INL has the shape of a random walk over the fifteen thermometer segments, with no
 bow, as expected of a common-centroid array whose gradients cancel.
 
 .. image:: linearity10.png
 
 At 10 bits the worst INL is 0.427 LSB of 10 bits (ss_cold, sample 7) and the worst DNL 0.349 LSB of 10 bits
-(ss_cold, sample 6, run S7), against the rows inl10 (1.0) and dnl10 (0.5). The largest DNL sits at a major carry, where
+(ss_cold, sample 6, run S8), against the rows inl10 (1.0) and dnl10 (0.5). The largest DNL sits at a major carry, where
 one 16-unit segment replaces 15.75 units, and the 10-bit error budget below predicts it from the unit sigma.
 
-The segment nodes sit at these levels at tt (levels bench, run S7), out at 1.5 V with every segment on it (code
+The segment nodes sit at these levels at tt (levels bench, run S8), out at 1.5 V with every segment on it (code
 1023) and dump at avdd with every segment on dump (code 0):
 
-.. list-table:: Segment node levels at tt, run S7
+.. list-table:: Segment node levels at tt, run S8
    :header-rows: 1
 
    * - Segments
@@ -207,9 +207,9 @@ Output compliance
 -----------------
 
 The full-scale current changes by at most 0.032 LSB as out sweeps from 0.8 V to 2.7 V (row compliance,
-ss_hot, run S7). At tt the slope of the curve below gives an output resistance of 168 Mohm between 1.2 and 1.8 V,
+ss_hot, run S8). At tt the slope of the curve below gives an output resistance of 168 Mohm between 1.2 and 1.8 V,
 falling to 22 Mohm between 0.8 and 0.9 V, where the segment node starts to lose headroom, and to 3.6 Mohm between
-2.5 and 2.7 V, where the current rises by about 0.06 uA (slopes from the compliance file of run S7).
+2.5 and 2.7 V, where the current rises by about 0.06 uA (slopes from the compliance file of run S8).
 
 .. image:: compliance.png
 
@@ -217,10 +217,10 @@ Settling
 --------
 
 With 1 kohm to avdd and 20 pF to ground, the step from code 0 to 255 and back settles to 0.5 LSB in 131 ns at
-tt and 134 ns at worst (run S7). The load's time constant (1 kohm and about 21 pF) sets this figure, because
+tt and 134 ns at worst (run S8). The load's time constant (1 kohm and about 21 pF) sets this figure, because
 ln(510) time constants are about 130 ns. After the rising step, out approaches its final value with a tail that lasts
 a few microseconds while vcn recovers from the kick of the segment nodes (see the note "Bias tail after a change
-of segments"). The fs_tail row holds that tail against the same code held 3 us: 0.016 LSB at tt and 0.017 LSB at ss_cold (run S7).
+of segments"). The fs_tail row holds that tail against the same code held 3 us: 0.016 LSB at tt and 0.017 LSB at ss_cold (run S8).
 
 .. image:: settling.png
 
@@ -229,8 +229,9 @@ Start-up
 
 The start-up bench holds code 255 and out at 1.5 V and brings up avdd, dvdd and the reference in three orders:
 together, the reference 5 us ahead of both supplies, and avdd 5 us ahead of dvdd. The out current reaches full scale
-within 0.5 LSB 6.7 us after both supplies pass 90 % at tt (7.0 us at worst), with a peak of at most
-1.0002 times the final value.
+within 0.5 LSB 12.9 us after both supplies pass 90 % at tt (13.8 us at worst, ss_hot, run S8), with no
+overshoot (a peak of at most 1.0000001 times the final value). The doubled unit doubled the gate line that the
+reference charges, which is why start-up takes about twice as long as in the 8-bit release.
 
 .. image:: startup.png
 
@@ -239,13 +240,13 @@ Until dvdd is present both switches of every pair are off and the segment nodes 
 drivers resolve, the out switches join the nodes to out, which charges them toward their working level. With avdd
 5 us ahead of dvdd at tt the pulse peaks at 102 uA and decays over about 100 ns, and out sources 5.3 uA just before
 it while the switch gates rise (startup_trace bench, run T1). The charge into out before the main rise is at most
-18.5 pC over the three orders and four corners (run S7), 16.5 pC at tt. It comes only at power-up, and a sensor interface that
+18.5 pC over the three orders and four corners (run S8), 16.5 pC at tt. It comes only at power-up, and a sensor interface that
 samples during start-up must wait for the startup row's settling time in any case.
 
 Power
 -----
 
-Both supplies draw 325 uW at tt with the code alternating between 0 and 255 at 10 MHz (run S7). avdd takes 294 uW for
+Both supplies draw 325 uW at tt with the code alternating between 0 and 255 at 10 MHz (run S8). avdd takes 294 uW for
 the bias generator and the drivers, dvdd 32 uW for the logic, the driver inputs and the follower of the switch rail.
 The array's own 1.02 mA enters through out and dump, which the figure leaves out.
 
@@ -266,9 +267,10 @@ simulations of the same dac_core netlist at the same corner and mismatch sample:
 1.5 and 1.9 V, which gives r_k at 1.5 V and g_k by the slope, and the pin voltage at 10 uA, which gives R_in. It then
 sweeps all 1024 codes through the model, and all 256 8-bit codes and the 22-code ladder of the linearity bench through
 the transistors, fits both, and prints the largest difference of the two INL curves at 8 bits (row model_inl) and at
-10 bits, where the transistors' codes are built from the ladder.
+10 bits, where the transistors' codes are built from the ladder. The model_linearity row reads a second bench,
+model_fit, that runs only the block simulations and the model's own sweep.
 
-.. list-table:: Model parameters at tt, run S7
+.. list-table:: Model parameters at tt, run S8
    :header-rows: 1
 
    * - Parameter
@@ -293,7 +295,7 @@ the transistors, fits both, and prints the largest difference of the two INL cur
      - 157.9
      - 159.5
 
-The model agrees with the transistors to 1.0e-6 LSB at 8 bits and 5.3e-6 LSB at 10 bits (run S7), far inside the 0.2 LSB of its row, because in DC with
+The model agrees with the transistors to 1.0e-6 LSB at 8 bits and 5.3e-6 LSB at 10 bits (run S8), far inside the 0.2 LSB of its row, because in DC with
 out held the segments do not interact. What the model leaves out:
 
 - It is static. Settling, glitches, clock feedthrough and start-up are simulated on transistors only.
@@ -303,7 +305,7 @@ out held the segments do not interact. What the model leaves out:
 
 The spectrum below is the model driven by a full-scale sine of 41 cycles in 4096 samples at 100 kS/s (codes
 round(127.5 + 127.5 sin(2 pi 41 n / 4096))) into 1 kohm to avdd and 20 pF, with each code held one sample period and
-its current taken mid-period. SFDR is 67.43 and 67.38 dBc for the two samples of run S7, against the stretch row's
+its current taken mid-period. SFDR is 67.43 and 67.38 dBc for the two samples of run S8, against the stretch row's
 55 dBc. The same codes as ideal levels give 67.40 dBc, so rounding to 8 bits sets the figure and the model's mismatch
 and output resistance add little. Note that with this load out swings from 2.29 V to 3.3 V, above the compliance
 window, where the model extends its straight line and the transistors would lose some of their output resistance.
@@ -314,7 +316,7 @@ Error budget
 ------------
 
 Unit mismatch and finite output resistance are the two ways the core spends its 1 LSB of INL. The tables are written
-by ``make error-budget`` from run S7.
+by ``make error-budget`` from run S8.
 
 - Mismatch. Each linearity sample gives fifteen 16-unit segment currents. Their spread, times four, is the spread of
   one unit, and an endpoint-fitted INL at mid-scale then has a sigma of sqrt(255)/2 unit sigmas. Three of those stand
@@ -345,7 +347,7 @@ Logic
 
 dac_logic is a 10-bit register with an asynchronous active-low reset and a 4-to-15 thermometer decoder
 (t[k] = code[9:6] >= k, b = code[5:2], f = code[1:0]), synthesised by Yosys to sg13g2_stdcell. The figures below
-come from run S7. Its testbench runs in Icarus around a reference model written apart from the RTL: every code up and
+come from run S8. Its testbench runs in Icarus around a reference model written apart from the RTL: every code up and
 down, every code followed by its complement, every 8-bit code on code[9:2] followed by its complement, steps across
 each segment boundary, asynchronous resets in both clock phases, and 2000 codes from a fixed seed. It checks 13,377
 times and found 0 mismatches. The reset test starts with clock, code and reset unknown and counts
@@ -360,7 +362,7 @@ for both corners.
 Area
 ----
 
-The drawn unit array with its dummy ring covers 152,879 um2 (run S7). The rest of the core is not drawn yet, so its
+The drawn unit array with its dummy ring covers 152,879 um2 (run S8). The rest of the core is not drawn yet, so its
 area is an estimate from the device areas in its netlists:
 
 .. list-table::
@@ -380,7 +382,7 @@ area is an estimate from the device areas in its netlists:
      - 670 um2 of gate, at about four times that
      - 2,700
    * - dac_logic
-     - 934 um2 of cells after placement in the flow of run S7, routed in the space around them
+     - 934 um2 of cells after placement in the flow of run S8, routed in the space around them
      - 1,700
    * - wiring between the blocks
      - about a tenth of the above

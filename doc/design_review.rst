@@ -201,15 +201,16 @@ which gave M1 to M5. M1, M2, M3 and M5 concern the low range, so their rows come
        simulation at a time but the ramp, which runs two, and signoff gets the cores that are left. No row and no
        hold that a row needs changed. A whole sign-off took 163.9 CPU minutes before (run U1) and 120.1 after
        (run U4), with every figure within 0.00015 LSB, 1.8 ns and 0.01 us of the one before.
-     - The CPU table of the README (runs U1 and U4) and the CI wall time of run @C8@.
+     - The CPU table of the README (runs U1 and U4) and the CI wall time of run C8.
    * - M1
      - In the low range M3 and M9 fall by four and the keep-alive does not, so the switch-rail follower would have to
        sink 0.1 to 3.5 uA. It cannot, so vsw climbs until M8 runs out of headroom and the segment nodes lose their
        level. No DC row would see it.
      - high
      - M9's share against M8 is to be set for the low range, so that the follower carries a few microamps at every
-       corner, and the op bench is to print the follower current in both ranges. The start-up trace shows the same
-       mechanism today: after the release vsw rises to 2.70 V against 1.64 V final (tt, run T1).
+       corner, and the op bench is to print the follower current in both ranges. The start-up trace shows what is
+       most likely the same mechanism today: after the release vsw rises to 2.70 V against 1.64 V final (tt, run
+       T1), while M9 still follows a low vbn. The follower current is not probed yet.
      - Row follower_low and the codes sequence in the low range (next issue).
    * - M2
      - A range change loaded with a code switches the segments within 10 ns while vbn needs about 1 us to move. After
@@ -230,7 +231,7 @@ which gave M1 to M5. M1, M2, M3 and M5 concern the low range, so their rows come
      - G2 freed the time first. The 10-bit rows come from the 22-code linearity run that the 8-bit rows already use,
        and the 1024-code ramp runs outside CI (`make ramp10`). The range change is to run on dac_core with sources on
        the driver inputs.
-     - The CPU table of the README (run @S7@) and the CI wall time of run @C8@.
+     - The CPU table of the README (run S8) and the CI wall time of run C8.
    * - M5
      - If the 15 extra reference fingers share midr while only five M2R drains stay connected, all 20 share the
        10 uA and full scale falls to a quarter in the high range.
@@ -283,7 +284,12 @@ dnl10. `scripts/error_budget.tcl` printed three ways out from the unit sigma of 
 
 We doubled M1's area (21u/7u, W/L kept at 3). It has the margin that the unchanged unit lacks, keeps the 21
 segments and the drivers of the 8-bit design, and the start-up row had room for the doubled gate line. Segmentation of
-5 + 5 bits would have added 17 pairs and drivers to every whole-circuit bench, which CI could not carry. M1R, M3 and
-M9 in ref_bias follow the unit finger (10.5u/7u), so every ratio of the bias generator stays. The result, run @S7@:
+5 + 5 bits would have added 17 pairs and drivers to every whole-circuit bench and 16 codes to the ladder, with CI
+already close to its 30 minutes. M1R, M3 and
+M9 in ref_bias follow the unit finger (10.5u/7u), so every ratio of the bias generator stays. The result, run S8:
 
-@RESULT10@
+- inl10 0.427 and dnl10 0.349 LSB of 10 bits at worst (ss_cold, samples 7 and 6), against 0.528 and 0.372 that the
+  budget predicts from this run's unit sigma of 0.42 to 0.55 %.
+- The 8-bit inl and dnl fell to 0.104 and 0.072 LSB at worst, and every locked row still holds.
+- The array grew from 104,566 to 152,879 um2, and start-up from 7.0 to 13.8 us at worst (ss_hot), against the
+  20 us of its row.

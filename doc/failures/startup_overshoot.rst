@@ -49,6 +49,7 @@ compare. The startup bench prints the charge into out before the main rise in ea
 startup_charge holds the largest.
 
 The same trace shows vsw rising to 2.70 V at 11.5 us, after the release, against 1.64 V final. While vbn is low, M9
-sinks less than M8 gives to the switch rail, and the follower cannot sink the difference. This is the start-up form of
-case M1 of the design review and is left to its fix. The segment nodes stay below out meanwhile, and the out current
+sinks less than M8 gives to the switch rail, and a follower cannot sink the difference, so this is most likely the
+start-up form of case M1 of the design review. The follower current was not probed, and the case is left to the fix
+of M1. The segment nodes stay below out meanwhile, and the out current
 rises without overshoot (row startup_peak).

@@ -68,7 +68,7 @@ code[9:0], clk, rst_n
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, every row at tt and
 at its worst corner, the main curves, the model, the INL error budget and the area.
 
-Every figure below comes from run S7, a whole `make cpu-minutes` (the sign-off with every simulation clocked): the
+Every figure below comes from run S8, a whole `make cpu-minutes` (the sign-off with every simulation clocked): the
 unit array as extracted from its layout (capacitance only), the schematics of ref_bias, unit_sink and ls_driver, the
 hand-written steer_pair, the synthesised logic netlist and the estimated wire loads outside the array. The model rows
 come from the Verilog-A model of dac_core with its parameters from block simulations of those transistors, the logic
@@ -78,37 +78,37 @@ section below. The 8-bit rows take the code on code[9:2].
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
-| inl | at most 1 LSB | 0.104 LSB | ss_cold, sample 7 | S7 |
-| dnl | at most 0.5 LSB | 0.072 LSB | ss_cold, sample 7 | S7 |
-| fs_error | -3 % to 3 % | -0.72 % | ss_cold, sample 6 | S7 |
-| compliance | at most 0.5 LSB | 0.032 LSB | ss_hot | S7 |
-| settle_up | at most 500 ns | 134 ns | ss_hot | S7 |
-| settle_down | at most 500 ns | 133 ns | ss_hot | S7 |
-| power | at most 600 uW | 325 uW | tt | S7 |
-| ramp | at least 0.5 LSB | 0.999 LSB | tt, code 245 | S7 |
-| codes | at most 1 LSB | 0.099 LSB | ff_hot | S7 |
-| ref_loop | at least 45 deg | 88.9 deg | ss_hot | S7 |
-| startup | at most 20 us | 13.8 us | ss_hot | S7 |
-| model_inl | at most 0.2 LSB | 1.0e-6 LSB | tt, sample 1 | S7 |
-| sfdr (stretch) | at least 55 dBc | 67.38 dBc | tt, sample 2, model | S7 |
-| logic_bench | 0 | 0 of 13,377 checks | Icarus, RTL | S7 |
-| logic_reset | 0 | 0 | Icarus, RTL and gate netlist | S7 |
-| route | 0 | 0 | OpenROAD flow | S7 |
-| setup_slack | at least 0 ns | 78.3 ns | slow corner, 5 % derate | S7 |
-| hold_slack | at least 0 ns | 0.109 ns | fast corner, 5 % derate | S7 |
-| inl10 (own row) | at most 1 LSB of 10 bits | 0.427 LSB | ss_cold, sample 7 | S7 |
-| dnl10 (own row) | at most 0.5 LSB of 10 bits | 0.349 LSB | ss_cold, sample 6 | S7 |
-| driver_flip (own row) | at most 5 ns | 1.83 ns | ss_cold with avdd 3.6 V | S7 |
-| overlap_charge (own row) | at most 0.1 pC | 0.00086 pC | ff_hot | S7 |
-| fs_tail (own row) | at most 0.1 LSB | 0.017 LSB | ss_cold | S7 |
-| codes_low (own row) | at most 1 LSB | 0.075 LSB | ss_cold | S7 |
-| startup_peak (own row) | at most 1.1 | 1.000 | every corner | S7 |
-| model_linearity (own row) | at most 1 LSB | 0.070 LSB | tt, sample 1, model | S7 |
-| startup_charge (own stretch row) | none | 12.2 to 18.5 pC | tt is 16.5 pC | S7 |
-| level_spread (own stretch row) | none | 53.8 to 69.5 mV | tt is 53.9 mV | S7 |
-| unit_rout (own stretch row) | none | 0.91 to 1.37 Gohm | ss_cold to ff_hot | S7 |
-| mirror_ratio (unit_array) | 14.55 to 15.45 | 15.125 to 15.222 | greatest at tt, sample 7 | S7 |
-| fraction_weight (unit_array, own row) | 0.45 to 0.55 | 0.476 to 0.494 | lowest at ss_cold, sample 5 | S7 |
+| inl | at most 1 LSB | 0.104 LSB | ss_cold, sample 7 | S8 |
+| dnl | at most 0.5 LSB | 0.072 LSB | ss_cold, sample 7 | S8 |
+| fs_error | -3 % to 3 % | -0.72 % | ss_cold, sample 6 | S8 |
+| compliance | at most 0.5 LSB | 0.032 LSB | ss_hot | S8 |
+| settle_up | at most 500 ns | 134 ns | ss_hot | S8 |
+| settle_down | at most 500 ns | 133 ns | ss_hot | S8 |
+| power | at most 600 uW | 325 uW | tt | S8 |
+| ramp | at least 0.5 LSB | 0.999 LSB | tt, code 245 | S8 |
+| codes | at most 1 LSB | 0.099 LSB | ff_hot | S8 |
+| ref_loop | at least 45 deg | 88.9 deg | ss_hot | S8 |
+| startup | at most 20 us | 13.8 us | ss_hot | S8 |
+| model_inl | at most 0.2 LSB | 1.0e-6 LSB | tt, sample 1 | S8 |
+| sfdr (stretch) | at least 55 dBc | 67.38 dBc | tt, sample 2, model | S8 |
+| logic_bench | 0 | 0 of 13,377 checks | Icarus, RTL | S8 |
+| logic_reset | 0 | 0 | Icarus, RTL and gate netlist | S8 |
+| route | 0 | 0 | OpenROAD flow | S8 |
+| setup_slack | at least 0 ns | 78.3 ns | slow corner, 5 % derate | S8 |
+| hold_slack | at least 0 ns | 0.109 ns | fast corner, 5 % derate | S8 |
+| inl10 (own row) | at most 1 LSB of 10 bits | 0.427 LSB | ss_cold, sample 7 | S8 |
+| dnl10 (own row) | at most 0.5 LSB of 10 bits | 0.349 LSB | ss_cold, sample 6 | S8 |
+| driver_flip (own row) | at most 5 ns | 1.83 ns | ss_cold with avdd 3.6 V | S8 |
+| overlap_charge (own row) | at most 0.1 pC | 0.00086 pC | ff_hot | S8 |
+| fs_tail (own row) | at most 0.1 LSB | 0.017 LSB | ss_cold | S8 |
+| codes_low (own row) | at most 1 LSB | 0.075 LSB | ss_cold | S8 |
+| startup_peak (own row) | at most 1.1 | 1.000 | every corner | S8 |
+| model_linearity (own row) | at most 1 LSB | 0.070 LSB | tt, sample 1, model | S8 |
+| startup_charge (own stretch row) | none | 12.2 to 18.5 pC | tt is 16.5 pC | S8 |
+| level_spread (own stretch row) | none | 53.8 to 69.5 mV | tt is 53.9 mV | S8 |
+| unit_rout (own stretch row) | none | 0.91 to 1.37 Gohm | ss_cold to ff_hot | S8 |
+| mirror_ratio (unit_array) | 14.55 to 15.45 | 15.125 to 15.222 | greatest at tt, sample 7 | S8 |
+| fraction_weight (unit_array, own row) | 0.45 to 0.55 | 0.476 to 0.494 | lowest at ss_cold, sample 5 | S8 |
 
 The inl, dnl, inl10 and dnl10 rows come from one DC sweep of 22 10-bit codes, each turning one more segment on, with
 every other code built from the segment currents (the note on the cold linearity sweep gives the reason and the
@@ -116,6 +116,21 @@ comparison with all 256 codes). The model bench sweeps all 256 8-bit codes on th
 match to 1e-6 LSB. The stretch row array_area reads 152,879 um2. Every planted fault (narrow_triode, crossed_bits and
 late_segment in the whole design, spare_tied_off and fraction_swapped in the drawn array) failed the row it aims at,
 and both configurations ended SIGNOFF PASS.
+
+INL and DNL of all 1024 codes at tt, eight mismatch samples, built from the ladder of run S8:
+
+![INL and DNL at 10 bits](doc/linearity10.png)
+
+The 10-bit error budget (`doc/error_budget.rst`, from run S8): a major carry, where one 16-unit segment replaces
+15.75 units, has a sigma of sigma_u sqrt(31.75) units of 4 LSB, and the worst of 15 carries over 8 draws lies near
+3 sigma. The unit is the doubled one that the design review's section on the 10-bit DNL chose.
+
+| Corner | Unit sigma (%) | Predicted worst DNL (LSB of 10 bits) | Measured worst DNL | Predicted INL | Measured worst INL |
+|---|---|---|---|---|---|
+| tt | 0.51 | 0.343 | 0.322 | 0.487 | 0.392 |
+| ss_cold | 0.55 | 0.372 | 0.349 | 0.528 | 0.427 |
+| ss_hot | 0.42 | 0.281 | 0.264 | 0.398 | 0.318 |
+| ff_hot | 0.43 | 0.294 | 0.277 | 0.417 | 0.333 |
 
 Operating point at tt, 10 uA into iref, segment nodes at 1.5 V (run P2). M1 and M2 are one unit of the array.
 
@@ -130,12 +145,12 @@ Operating point at tt, 10 uA into iref, segment nodes at 1.5 V (run P2). M1 and 
 
 Vds(M1)/VDSat(M1) is 1.46, and vcn sits at 0.995 V.
 
-The transfer curve of run S7, with each step taken inside one part-ramp:
+The transfer curve of run S8, with each step taken inside one part-ramp:
 
 ![Transfer curve at tt](doc/transfer.png)
 
 The drawn unit array (`doc/unit_array.png`, written by `layout/plot.py` from the GDS that `layout/unit_array.tcl`
-draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, DRC and LVS clean in run S7.
+draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, DRC and LVS clean in run S8.
 
 ![Unit array layout](doc/unit_array.png)
 
@@ -144,7 +159,10 @@ draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, D
 | Run | Command | Commit | What it printed |
 |---|---|---|---|
 | C8 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | «C8COMMIT» | «C8» |
-| S7 | `make cpu-minutes`, the whole sign-off with every simulation clocked | «S7COMMIT» | «S7» |
+| S8 | `make cpu-minutes`, the whole sign-off with every simulation clocked | d81da4d | astutesink SIGNOFF PASS with 25 of 25 spec items (1421 s) and 3 of 3 faults caught (59 s), unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; 140.6 CPU minutes, 1481 s on 8 cores. Every value in its spec/values.csv equals that of run S7. The README's and the datasheet's figures, plots and tables come from this run |
+| S7 | `make cpu-minutes` | e175370 | the first whole run of the 10-bit design: astutesink SIGNOFF PASS with 25 of 25 spec items (1360 s) and 3 of 3 faults caught (499 s), unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; 142.8 CPU minutes, 1860 s. The model bench's sample 2 and the crossed_bits fault spent 8.4 and 7.4 CPU minutes in gmin stepping (the note on the model bench slowed by gmin stepping) |
+| M1 | `signoff sim signoff/astutesink.toml model --corner tt -j 1` with the 8-bit sweep split into two halves side by side, not kept | e175370 and that change | the figures of run S7; sample 2's halves took 269 and 272 s against 557 s in one deck |
+| I1, I2, I3 | ngspice alone on sample 2's sweep deck of run S7: itl2 at 400, itl2 at 150, and codes in an order that flips one driver at a time | e175370 | stopped early after 8, 16 and 10 gmin steppings, at about the rate of run S7 |
 | R3 | `make ramp10` | 6c8ffcf | all 1024 10-bit codes clocked through the whole circuit at tt in 32 part-ramps, 8 at a time, none run again by gear: smallest step 0.950 LSB of 10 bits at code 1005, row ramp10 met; about 18 minutes |
 | U4 | `make cpu-minutes` on the 8-bit design with the G2 repair | 7d740b9 | astutesink SIGNOFF PASS with 23 of 23 spec items (1182 s) and 3 of 3 faults caught; unit_array SIGNOFF PASS; 120.1 CPU minutes, 1316 s. codes_low at ss_cold stopped under the trapezoidal rule at 2.9 CPU minutes and ran again by gear |
 | U1 | `make cpu-minutes` on the released design | 4ca1d88 | astutesink SIGNOFF PASS with 23 of 23 spec items (1467 s) and 3 of 3 faults caught; unit_array SIGNOFF PASS; 163.9 CPU minutes, 1565 s, with other runs on the machine for most of that time |
@@ -169,25 +187,26 @@ draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, D
 
 CPU minutes of each bench of a whole `make cpu-minutes` run, all corners, samples and faults together, on one 8-core
 machine. The before (run U1) is the released design with its decks as they were, the after (run U4) the same 8-bit
-design with the G2 repair of the design review, and run S7 the 10-bit design as signed off. Each figure is the user
+design with the G2 repair of the design review, and run S8 the 10-bit design as signed off. Each figure is the user
 and system time of the bench's ngspice and Icarus runs and the flow's step logs; signoff's own DRC, LVS and
 extraction are not clocked.
 
-| Bench | Runs | U1 | U4 | S7 |
+| Bench | Runs | U1 | U4 | S8 |
 |---|---|---|---|---|
-| codes | 8 (U4: 9) | 63.2 | 49.0 | «S7codes» |
-| ramp | 8 part-ramps at tt | 43.9 | 30.7 | «S7ramp» |
-| startup | 4, three supply orders each | 17.6 | 5.5 | «S7startup» |
-| settling | 4 | 17.4 | 12.6 | «S7settling» |
-| linearity | 32 (8 samples at 4 corners) | 5.9 | 7.0 | «S7linearity» |
-| fault crossed_bits | 8 | 4.2 | 3.9 | «S7crossed» |
-| model | 2 samples at tt | 3.7 | 3.5 | «S7model» |
-| power | 1 | 3.0 | 2.6 | «S7power» |
-| array (unit_array) | 32 | 1.9 | 2.1 | «S7array» |
-| «S7extra» |
-| compliance, refloop, overlap, driver, rout, flow, logic, faults narrow_triode and late_segment | 57 | 2.2 | 2.4 | «S7rest» |
-| total | | 163.9 | 120.1 | «S7total» |
-| wall time of the whole run | | 1565 s | 1316 s | «S7wall» s |
+| codes | 4 corners, two sequences each | 63.2 | 49.0 | 49.8 |
+| ramp | 8 part-ramps at tt | 43.9 | 30.7 | 34.0 |
+| settling | 4 | 17.4 | 12.6 | 15.1 |
+| startup | 4, three supply orders each | 17.6 | 5.5 | 6.2 |
+| model | 2 samples at tt | 3.7 | 3.5 | 11.0 |
+| linearity | 32 (8 samples at 4 corners) | 5.9 | 7.0 | 7.8 |
+| fault crossed_bits | 2 samples at tt | 4.2 | 3.9 | 1.2 |
+| power | 1 | 3.0 | 2.6 | 3.1 |
+| array (unit_array) | 32 | 1.9 | 2.1 | 2.3 |
+| fraction and fault fraction_swapped (unit_array) | 32 each | | | 4.0 |
+| levels, model_fit | 4 and 2 | | | 2.3 |
+| compliance, refloop, overlap, driver, rout, flow, logic, faults narrow_triode and late_segment | | 2.9 | 3.1 | 3.8 |
+| total | | 163.9 | 120.1 | 140.6 |
+| wall time of the whole run | | 1565 s | 1316 s | 1481 s |
 
 The repair cut the CPU time by 27 % and the four longest benches (codes, ramp, startup, settling) from 142.1 to 97.8
 minutes, with every row and every hold that a row needs unchanged:
@@ -201,9 +220,14 @@ minutes, with every row and every hold that a row needs unchanged:
 - Every command bench runs one simulation at a time, but the ramp, which runs two, and signoff gets the cores that are
   left (six for astutesink beside one for unit_array), so the load stays at the core count.
 
+The 10-bit design of run S8 adds 20 CPU minutes to U4. Most of it is the model bench, whose transistor sweep of
+the 8-bit codes needs gmin stepping at many codes with mismatch sample 2 (8.8 CPU minutes of its 11.0, the note on
+the model bench slowed by gmin stepping), and the rest the fraction_weight row and its fault, the levels and
+model_fit benches, two more codes in every linearity run and the doubled unit in every simulation.
+
 Every figure of run U4 is within 0.00015 LSB of run U1 in the LSB rows, within 1.8 ns in settle_up and settle_down
 (the 5 ns step limit against 2 ns, both by gear) and within 0.01 us in startup. Run U1 shared the machine with other runs for most of its time
-and U4 did not, so their wall times are not a fair pair; the CI wall time of run «C8» is the one to compare with the
+and U4 did not, so their wall times are not a fair pair; the CI wall time of run C8 is the one to compare with the
 earlier CI runs.
 
 ## Use
