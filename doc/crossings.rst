@@ -42,8 +42,8 @@ The verdicts are signoff's own. A run that misses a row, stops on an ngspice err
 Findings
 --------
 
-Run X1 (``make crossings CROSSING_JOBS=8`` at commit 162e400, 72 runs at 12 crossings) passed every row at every
-crossing. The worst figure of each bench over the crossings was:
+Run X2 (``make crossings CROSSING_JOBS=8`` at commit eb60bc6, the 10-bit design with the doubled unit, 72 runs at
+12 crossings) passed every row at every crossing. The worst figure of each bench over the crossings was:
 
 .. list-table::
    :header-rows: 1
@@ -54,11 +54,11 @@ crossing. The worst figure of each bench over the crossings was:
      - Limit
    * - refloop
      - phase margin
-     - 88.3 to 88.8 deg
+     - 88.9 to 89.3 deg
      - at least 45 deg
    * - driver
      - flip time
-     - 1.55 to 2.72 ns
+     - 1.54 to 2.72 ns
      - at most 5 ns
    * - overlap
      - error charge
@@ -66,16 +66,20 @@ crossing. The worst figure of each bench over the crossings was:
      - at most 0.1 pC
    * - compliance
      - full-scale change
-     - 0.018 to 0.032 LSB
+     - 0.017 to 0.030 LSB
      - at most 0.5 LSB
    * - startup
      - settling, and peak against final
-     - 6.4 to 7.4 us, 1.0000 to 1.0001
+     - 12.3 to 16.4 us, 1.0000 to 1.0000
      - at most 20 us, at most 1.1
    * - settling
      - step up, step down
-     - 132.5 to 134.7 ns, 132.8 to 133.8 ns
+     - 130.2 to 132.3 ns, 131.0 to 132.1 ns
      - at most 500 ns
+
+Start-up has the least margin. The doubled unit doubled the gate line that the reference charges, and the slowest
+crossing, sf at -40 C with avdd 3.6 V and dvdd 1.08 V, settles in 16.4 us against 13.8 us at the slowest locked
+corner (ss_hot, run S8). Run X1 of the 8-bit design, at commit 162e400, gave 6.4 to 7.4 us there.
 
 Two earlier runs of the same set, on the way to commit 162e400, stopped the settling bench at sf, -40 C on a node of the
 logic at a clock edge ("Timestep too small"), once at avdd 3.0 V and once at 3.6 V. The logic netlist had no wire

@@ -231,7 +231,8 @@ The start-up bench holds code 255 and out at 1.5 V and brings up avdd, dvdd and 
 together, the reference 5 us ahead of both supplies, and avdd 5 us ahead of dvdd. The out current reaches full scale
 within 0.5 LSB 12.9 us after both supplies pass 90 % at tt (13.8 us at worst, ss_hot, run S8), with no
 overshoot (a peak of at most 1.0000001 times the final value). The doubled unit doubled the gate line that the
-reference charges, which is why start-up takes about twice as long as in the 8-bit release.
+reference charges, which is why start-up takes about twice as long as in the 8-bit release. At the crossings of process, supply
+and temperature that the corners do not hold, the slowest start-up is 16.4 us (sf, -40 C, avdd 3.6 V, run X2).
 
 .. image:: startup.png
 

@@ -158,7 +158,7 @@ draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, D
 
 | Run | Command | Commit | What it printed |
 |---|---|---|---|
-| C8 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | «C8COMMIT» | «C8» |
+| C8 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | eb60bc6 | 268 passed, 0 failed; lock check passed; astutesink SIGNOFF PASS with 25 of 25 spec items (1374 s) and 3 of 3 faults caught (55 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; LU.b and wide-line space checks with 0 violations; CI wall time 1451 s (24.2 min) on 8 cores. All 227 values in its spec/values.csv equal those of run S8 |
 | S8 | `make cpu-minutes`, the whole sign-off with every simulation clocked | d81da4d | astutesink SIGNOFF PASS with 25 of 25 spec items (1421 s) and 3 of 3 faults caught (59 s), unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; 140.6 CPU minutes, 1481 s on 8 cores. Every value in its spec/values.csv equals that of run S7. The README's and the datasheet's figures, plots and tables come from this run |
 | S7 | `make cpu-minutes` | e175370 | the first whole run of the 10-bit design: astutesink SIGNOFF PASS with 25 of 25 spec items (1360 s) and 3 of 3 faults caught (499 s), unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; 142.8 CPU minutes, 1860 s. The model bench's sample 2 and the crossed_bits fault spent 8.4 and 7.4 CPU minutes in gmin stepping (the note on the model bench slowed by gmin stepping) |
 | M1 | `signoff sim signoff/astutesink.toml model --corner tt -j 1` with the 8-bit sweep split into two halves side by side, not kept | e175370 and that change | the figures of run S7; sample 2's halves took 269 and 272 s against 557 s in one deck |
@@ -179,7 +179,8 @@ draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, D
 | C4 | `bash .ci/run` in a fresh clone, with an empty HOME | 30a090d | 155 passed, 0 failed; astutesink SIGNOFF OPEN with 16 of 22 spec items passed and every built row met; unit_array SIGNOFF PASS; CI wall time 1440 s (24.0 min) on 8 cores. The clone sat outside /work, so its lock check read N/A; `signoff lock` in the project at the same commit printed LOCK PASS |
 | C1 | `bash .ci/run` in a fresh clone, with an empty HOME | e0c883f | the first cut on schematics: 63 passed, 0 failed; SIGNOFF OPEN with 13 of 19 spec items passed; CI wall time 1312 s (21.9 min), 160 CPU minutes on 8 cores |
 | L1 | `make signoff` on eab0e0d, with `rshunt=1e12` taken out of the [spice] options and `noopiter` put in, stopped after its linearity runs | eab0e0d | 32 sweeps of all 256 codes, 124 CPU minutes; used in the note on the cold linearity sweep |
-| X1 | `make crossings CROSSING_JOBS=8` | 162e400 | 72 runs at 12 crossings, 0 failed (`doc/crossings.rst`) |
+| X2 | `make crossings CROSSING_JOBS=8` | eb60bc6 | 72 runs at 12 crossings, 0 failed; start-up 12.3 to 16.4 us, the slowest at sf, -40 C, avdd 3.6 V (`doc/crossings.rst`) |
+| X1 | `make crossings CROSSING_JOBS=8` | 162e400 | 72 runs at 12 crossings, 0 failed, on the 8-bit design |
 | V1 | `make vss-drop` | eab0e0d | worst vss drop 61.2 uV typical and 84.2 uV at high resistance, -0.051 % and -0.072 % of full scale |
 | P1 | `signoff sim signoff/astutesink.toml op --corner tt --schematic` (the op bench probes device numbers, which the extracted array renumbers) | 30a090d | the operating-point table of the 8-bit design (M1 15u/5u) |
 
@@ -226,9 +227,9 @@ the model bench slowed by gmin stepping), and the rest the fraction_weight row a
 model_fit benches, two more codes in every linearity run and the doubled unit in every simulation.
 
 Every figure of run U4 is within 0.00015 LSB of run U1 in the LSB rows, within 1.8 ns in settle_up and settle_down
-(the 5 ns step limit against 2 ns, both by gear) and within 0.01 us in startup. Run U1 shared the machine with other runs for most of its time
-and U4 did not, so their wall times are not a fair pair; the CI wall time of run C8 is the one to compare with the
-earlier CI runs.
+(the 5 ns step limit against 2 ns, both by gear) and within 0.01 us in startup. Run U1 shared the machine with other
+runs for most of its time and U4 did not, so their wall times are not a fair pair; the CI wall times are the ones to
+compare. Run C8 of the 10-bit design took 1451 s on 8 cores, against 1595 s for run C7 of the 8-bit release.
 
 ## Use
 
@@ -254,16 +255,16 @@ make setup check
 ```
 
 `make bench-NAME CORNER=ss_cold` runs one bench at one corner while working. `make crossings` runs each block's
-shortest bench at the crossings of process, supply, temperature and passives that the locked corners do not hold,
-and writes `doc/crossings_table.rst` (see `doc/crossings.rst`). `make vss-drop` solves the drawn vss mesh.
-`make linearity-full` sweeps all 256 codes one after another at the linearity row's corners and samples, where the
-row's own bench measures a ladder of 22 10-bit codes and builds the rest from the segment currents. `make ramp10`
-clocks all 1024 10-bit codes through the whole circuit at tt as 32 part-ramps, `RAMP_JOBS` (8) at a time, into
-`build/ramp10`, and judges its smallest step against the ramp10 row of `full/astutesink.toml`. `make flow` takes
-dac_logic through the stock OpenROAD flow into `build/flow`. `make cpu-minutes` runs the whole sign-off with every
-ngspice and Icarus run clocked and writes the CPU minutes of each bench to `build/cpu_minutes.txt`. After `make signoff`, `make plots RUN_NAME=NAME` draws the datasheet's
-curves and writes its characteristics and error budget tables from `build/signoff/astutesink`. CI runs
-`.ci/run`, which installs make and then calls `make setup check`.
+shortest bench at the crossings of process, supply, temperature and passives that the locked corners do not hold, and
+writes `doc/crossings_table.rst` (see `doc/crossings.rst`). `make vss-drop` solves the drawn vss mesh. `make
+linearity-full` sweeps all 256 codes one after another at the linearity row's corners and samples, where the row's own
+bench measures a ladder of 22 10-bit codes and builds the rest from the segment currents. `make ramp10` clocks all
+1024 10-bit codes through the whole circuit at tt as 32 part-ramps, `RAMP_JOBS` (8) at a time, into `build/ramp10`,
+and judges its smallest step against the ramp10 row of `full/astutesink.toml`. `make flow` takes dac_logic through the
+stock OpenROAD flow into `build/flow`. `make cpu-minutes` runs the whole sign-off with every ngspice and Icarus run
+clocked and writes the CPU minutes of each bench to `build/cpu_minutes.txt`. After `make signoff`, `make plots
+RUN_NAME=NAME` draws the datasheet's curves and writes its characteristics and error budget tables from
+`build/signoff/astutesink`. CI runs `.ci/run`, which installs make and then calls `make setup check`.
 
 ## Files
 
