@@ -43,3 +43,6 @@ samples 1 and 2, took 1 minute for the four runs, with one gmin stepping each, a
 the same samples to within 1e-5 LSB (its currents sit about 0.01 LSB from run L1's, which ran without the
 shunt). `make linearity-full` still sweeps all 256 codes at every corner and sample; the options, shunt included, are
 as before.
+
+The 10-bit design extends the same sweep to 22 codes, with f0 and f1 turned on first, and builds both the 8-bit and
+the 10-bit codes from it.

@@ -8,7 +8,8 @@ of sample 2 shows 79 dynamic gmin steppings against 2 for sample 1.
 
 Cause, as far as these runs show: each code of the sweep flips one or more level-shifting drivers, and a latch cannot follow a DC sweep
 smoothly, so Newton has to jump from the old state to the new one. With the mismatch of sample 2 that jump failed
-often enough that ngspice fell back to gmin stepping of the whole circuit, about 6 s each.
+often enough that ngspice fell back to gmin stepping of the whole circuit, about 6 s each. The linearity bench met the
+same at ss_cold once (the note on the cold linearity sweep).
 
 Tried on the decks of sample 2 from run S7, by ngspice alone:
 
