@@ -1,6 +1,7 @@
 set table array/assignment.txt
 set folder build/layout
 source [file join [file dirname [info script]] geometry.tcl]
+source [file join [file dirname [info script]] .. tcl assignment.tcl]
 
 set segments {t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 dump}
 set part_names {f1 f0 dump}
@@ -64,46 +65,15 @@ proc tie_row {x1 x2 y columns} {
 }
 
 # READ TABLE
-# The grid comes first, then a line for each part of the fractional cell: part NAME m1 WIDTH m2 WIDTH.
+# Each part comes back with its M1 and M2 finger widths in um.
 proc read_table {table size segments part_names} {
-    if {[catch {open $table r} channel]} {
-        fail "cannot read $table: $channel"
+    if {[catch {assignment::load $table $part_names} result]} {
+        fail $result
     }
-    set grid {}
+    lassign $result grid table_parts
     set parts {}
-    set number 0
-    while {[gets $channel line] >= 0} {
-        incr number
-        set tokens [regexp -all -inline {\S+} $line]
-        if {[llength $tokens] == 0} {
-            continue
-        }
-        if {[lindex $tokens 0] ne "part"} {
-            if {[llength $parts] > 0} {
-                fail "$table line $number: a grid row after the part lines"
-            }
-            lappend grid $tokens
-            continue
-        }
-        if {[llength $tokens] != 6 || [lindex $tokens 2] ne "m1" || [lindex $tokens 4] ne "m2"} {
-            fail "$table line $number: expected part NAME m1 WIDTH m2 WIDTH"
-        }
-        set name [lindex $tokens 1]
-        if {$name ni $part_names || [dict exists $parts $name]} {
-            fail "$table line $number: part $name is unknown or given twice"
-        }
-        set widths {}
-        foreach width [list [lindex $tokens 3] [lindex $tokens 5]] {
-            if {![regexp {^(\d+(\.\d+)?)u$} $width -> value] || $value <= 0} {
-                fail "$table line $number: width $width is no positive number of um with the suffix u"
-            }
-            lappend widths $value
-        }
-        dict set parts $name $widths
-    }
-    close $channel
-    if {[dict size $parts] != [llength $part_names]} {
-        fail "$table has [dict size $parts] part lines, expected [llength $part_names]"
+    dict for {name widths} $table_parts {
+        dict set parts $name [list [assignment::microns [dict get $widths m1]] [assignment::microns [dict get $widths m2]]]
     }
     if {[llength $grid] != $size} {
         fail "$table has [llength $grid] rows, expected $size"

@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] .. tcl assignment.tcl]
+
 proc fail {message} {
     puts stderr "unit_array: $message"
     exit 1
@@ -27,53 +29,16 @@ for {set k 15} {$k >= 1} {incr k -1} {
 lappend ports b3 b2 b1 b0 f1 f0 dump vbn vcn vss
 
 # READ TABLE
-# The grid of tokens comes first, then one line for each part of fr: part NAME m1 WIDTH m2 WIDTH, finger widths in
-# um with the suffix u.
-if {[catch {open $table r} channel]} {
-    fail "cannot read $table: $channel"
+if {[catch {assignment::load $table $part_names} result]} {
+    fail $result
 }
-set grid {}
-set parts [dict create]
-set number 0
-while {[gets $channel line] >= 0} {
-    incr number
-    set tokens [regexp -all -inline {\S+} $line]
-    if {[llength $tokens] == 0} {
-        continue
-    }
-    if {[lindex $tokens 0] ne "part"} {
-        if {[dict size $parts] > 0} {
-            fail "$table line $number: a grid row after the part lines"
-        }
-        lappend grid $tokens
-        continue
-    }
-    if {[llength $tokens] != 6 || [lindex $tokens 2] ne "m1" || [lindex $tokens 4] ne "m2"} {
-        fail "$table line $number: expected part NAME m1 WIDTH m2 WIDTH, found \"[string trim $line]\""
-    }
-    set name [lindex $tokens 1]
-    if {$name ni $part_names} {
-        fail "$table line $number: unknown part $name, expected one of $part_names"
-    }
-    if {[dict exists $parts $name]} {
-        fail "$table line $number: part $name given twice"
-    }
-    set widths {}
-    foreach device {m1 m2} width [list [lindex $tokens 3] [lindex $tokens 5]] {
-        if {![regexp {^(\d+(\.\d+)?)u$} $width -> value] || $value <= 0} {
-            fail "$table line $number: $device width $width of part $name is no positive number of um with the suffix u"
-        }
+lassign $result grid parts
+dict for {name widths} $parts {
+    dict for {device width} $widths {
+        set value [assignment::microns $width]
         if {abs($value * 200 - round($value * 200)) > 1e-6} {
-            fail "$table line $number: $device width $width of part $name is off the 5 nm grid"
+            fail "$table: $device width $width of part $name is off the 5 nm grid"
         }
-        dict set widths $device $width
-    }
-    dict set parts $name $widths
-}
-close $channel
-foreach name $part_names {
-    if {![dict exists $parts $name]} {
-        fail "$table has no part line for $name"
     }
 }
 

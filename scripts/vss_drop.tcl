@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file normalize [info script]]] .. tcl assignment.tcl]
+
 namespace eval vss {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable unit_current 4e-6
@@ -47,45 +49,13 @@ proc vss::cuts {type length} {
 }
 
 # READ TABLE
-# The grid comes first, then a line for each part of the fractional cell: part NAME m1 WIDTH m2 WIDTH. The parts
-# are returned in the table's order, which is the order of the cell's columns, each with its M1 finger width in um.
+# The parts come back in the table's order, which is the order of the cell's columns, each with its M1 finger width
+# in um.
 proc vss::read_table {table size} {
-    if {[catch {open $table r} channel]} {
-        error "cannot read $table: $channel"
-    }
-    set grid {}
+    lassign [assignment::load $table {f1 f0 dump}] grid table_parts
     set parts [dict create]
-    set number 0
-    while {[gets $channel line] >= 0} {
-        incr number
-        set tokens [regexp -all -inline {\S+} $line]
-        if {[llength $tokens] == 0} {
-            continue
-        }
-        if {[lindex $tokens 0] ne "part"} {
-            if {[dict size $parts] > 0} {
-                close $channel
-                error "$table line $number: a grid row after the part lines"
-            }
-            lappend grid $tokens
-            continue
-        }
-        if {[llength $tokens] != 6 || [lindex $tokens 2] ne "m1" || [lindex $tokens 4] ne "m2"
-                || ![regexp {^(\d+(\.\d+)?)u$} [lindex $tokens 3] -> width] || $width <= 0
-                || ![regexp {^\d+(\.\d+)?u$} [lindex $tokens 5]]} {
-            close $channel
-            error "$table line $number: expected part NAME m1 WIDTH m2 WIDTH, widths in um with the suffix u"
-        }
-        set name [lindex $tokens 1]
-        if {$name ni {f1 f0 dump} || [dict exists $parts $name]} {
-            close $channel
-            error "$table line $number: part $name is unknown or given twice"
-        }
-        dict set parts $name $width
-    }
-    close $channel
-    if {[dict size $parts] != 3} {
-        error "$table has [dict size $parts] part lines, expected 3"
+    dict for {name widths} $table_parts {
+        dict set parts $name [assignment::microns [dict get $widths m1]]
     }
     if {[llength $grid] != $size} {
         error "$table has [llength $grid] rows, expected $size"

@@ -96,11 +96,11 @@ test table-1.3 {the project's table gives the fractional cell's parts in order w
 
 test table-1.4 {a part width without its unit fails} -body {
     vss::read_table [file join $cases assignment_part_no_unit.txt] 18
-} -returnCodes error -match glob -result {*line 20: expected part NAME m1 WIDTH m2 WIDTH*}
+} -returnCodes error -match glob -result {*line 20: m1 width 10.5 of part f1 is no positive number of um with the suffix u}
 
 test table-1.5 {a missing part line fails} -body {
     vss::read_table [file join $cases assignment_missing_part.txt] 18
-} -returnCodes error -match glob -result {*has 2 part lines, expected 3}
+} -returnCodes error -match glob -result {*has no part line for *}
 
 # FRACTIONAL CELL
 # f1 alone in the left column carries half a unit, f0 and the spare in the right column a quarter each. The left

@@ -278,7 +278,7 @@ RUN_NAME=NAME` draws the datasheet's curves and writes its characteristics and e
 | `model/` | the Verilog-A model of dac_core, compiled by `make model` |
 | `flow/` | the OpenROAD flow configuration of dac_logic, its constraints and hooks |
 | `benches/` | ngspice decks, their Tcl post scripts, the ramp, model, logic and flow commands, and the logic testbench and reset test; `scripts/decks.tcl` types out the clocked decks |
-| `tcl/` | measurement library (with the spectrum), model parameters, the side-by-side ngspice runner, bench stimulus, logic and flow report readers, plot helpers, GDS reader and writer, and the LU.b and wide-line space measurements |
+| `tcl/` | measurement library (with the spectrum), model parameters, the reader of the array table, the side-by-side ngspice runner, bench stimulus, logic and flow report readers, plot helpers, GDS reader and writer, and the LU.b and wide-line space measurements |
 | `scripts/plot_*.tcl`, `scripts/characteristics.tcl`, `scripts/error_budget.tcl` | the datasheet's curves and tables |
 | `scripts/check_rules.tcl`, `scripts/vss_drop.tcl` | the rule check that `make rules` runs on the drawn array, and the vss drop of its mesh |
 | `crossings/`, `scripts/crossings.tcl`, `scripts/crossings_table.tcl` | the crossings configuration, its runner and the script that writes its table |
