@@ -201,7 +201,7 @@ which gave M1 to M5. M1, M2, M3 and M5 concern the low range, so their rows come
        simulation at a time but the ramp, which runs two, and signoff gets the cores that are left. No row and no
        hold that a row needs changed. A whole sign-off took 163.9 CPU minutes before (run U1) and 120.1 after
        (run U4), with every figure within 0.00015 LSB, 1.8 ns and 0.01 us of the one before.
-     - The CPU table of the README (runs U1 and U4) and the CI wall time of run C8.
+     - The CPU table of the README (runs U1 and U4) and the CI wall time of run C9.
    * - M1
      - In the low range M3 and M9 fall by four and the keep-alive does not, so the switch-rail follower would have to
        sink 0.1 to 3.5 uA. It cannot, so vsw climbs until M8 runs out of headroom and the segment nodes lose their
@@ -231,7 +231,7 @@ which gave M1 to M5. M1, M2, M3 and M5 concern the low range, so their rows come
      - G2 freed the time first. The 10-bit rows come from the 22-code linearity run that the 8-bit rows already use,
        and the 1024-code ramp runs outside CI (`make ramp10`). The range change is to run on dac_core with sources on
        the driver inputs.
-     - The CPU table of the README (run S8) and the CI wall time of run C8.
+     - The CPU table of the README (run S8) and the CI wall time of run C9.
    * - M5
      - If the 15 extra reference fingers share midr while only five M2R drains stay connected, all 20 share the
        10 uA and full scale falls to a quarter in the high range.

@@ -158,6 +158,7 @@ draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, D
 
 | Run | Command | Commit | What it printed |
 |---|---|---|---|
+| C9 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | ca1fef3 | the finished issue: 268 passed, 0 failed; lock check passed; astutesink SIGNOFF PASS with 25 of 25 spec items (1396 s) and 3 of 3 faults caught (51 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; LU.b and wide-line space checks with 0 violations; CI wall time 1467 s (24.5 min) on 8 cores. Every value in the spec/values.csv of both configurations equals that of run S8 |
 | C8 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | eb60bc6 | 268 passed, 0 failed; lock check passed; astutesink SIGNOFF PASS with 25 of 25 spec items (1374 s) and 3 of 3 faults caught (55 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; LU.b and wide-line space checks with 0 violations; CI wall time 1451 s (24.2 min) on 8 cores. All 227 values in its spec/values.csv equal those of run S8 |
 | S8 | `make cpu-minutes`, the whole sign-off with every simulation clocked | d81da4d | astutesink SIGNOFF PASS with 25 of 25 spec items (1421 s) and 3 of 3 faults caught (59 s), unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; 140.6 CPU minutes, 1481 s on 8 cores. Every value in its spec/values.csv equals that of run S7. The README's and the datasheet's figures, plots and tables come from this run |
 | S7 | `make cpu-minutes` | e175370 | the first whole run of the 10-bit design: astutesink SIGNOFF PASS with 25 of 25 spec items (1360 s) and 3 of 3 faults caught (499 s), unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; 142.8 CPU minutes, 1860 s. The model bench's sample 2 and the crossed_bits fault spent 8.4 and 7.4 CPU minutes in gmin stepping (the note on the model bench slowed by gmin stepping) |
@@ -229,7 +230,8 @@ model_fit benches, two more codes in every linearity run and the doubled unit in
 Every figure of run U4 is within 0.00015 LSB of run U1 in the LSB rows, within 1.8 ns in settle_up and settle_down
 (the 5 ns step limit against 2 ns, both by gear) and within 0.01 us in startup. Run U1 shared the machine with other
 runs for most of its time and U4 did not, so their wall times are not a fair pair; the CI wall times are the ones to
-compare. Run C8 of the 10-bit design took 1451 s on 8 cores, against 1595 s for run C7 of the 8-bit release.
+compare. Runs C8 and C9 of the 10-bit design took 1451 and 1467 s on 8 cores, against 1595 s for run C7 of the
+8-bit release.
 
 ## Use
 
