@@ -15,10 +15,10 @@ namespace eval stimulus {
     variable settle_down_edge 42
     variable codes_sequence {0 1 2 4 8 16 32 64 128 254 253 251 247 239 223 191 127 48 80 96 112 144 160 176 192 208 224 240 15 255}
 
-    # The codes and ramp decks integrate by the trapezoidal rule, damped with xmu 0.4 (0.5 is none), which takes far
-    # less CPU than gear. It can stop on a logic node at a clock edge with the time step too small, so their runner
-    # runs such a deck again by gear. signoff runs the settling and power decks itself, with no second try, so they
-    # keep gear. Every clocked deck has a 5 ns step limit.
+    # The codes and ramp decks integrate by the trapezoidal rule, damped with xmu 0.4 (0.5 is none), which took 5.2 to
+    # 5.9 CPU minutes a codes sequence against 6.9 by gear (run U4 of the README). It can stop on a logic node at a
+    # clock edge with the time step too small, so their runner runs such a deck again by gear. signoff runs the settling
+    # and power decks itself, with no second try, so they keep gear. Every clocked deck has a 5 ns step limit.
     variable step_limit 5n
     variable integration ".option method=trap xmu=0.4"
 }
