@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORNER ?= tt
 CONFIG := signoff/astutesink.toml
 
-LEAVES := unit_sink ref_bias ls_driver
+LEAVES := unit_sink ref_bias ls_driver range_hold
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LOGIC := build/logic/dac_logic.spice
 LAYOUT := build/layout/unit_array.gds

@@ -13,7 +13,7 @@ rsrc src d 50
 xdrv d on onb vsw dvdd avdd 0 ls_driver
 
 * SWITCH RAIL FROM THE BIAS GENERATOR AT 10 uA
-xbias iref iref vcn vsw avdd dvdd 0 ref_bias
+xbias iref iref vcn vsw avdd dvdd 0 0 ref_bias
 iref 0 iref_src 10u
 rref iref_src 0 10meg
 cref iref_src 0 1p

@@ -55,6 +55,8 @@ foreach segment $model::segments {
         "r$segment ${segment}_src $segment 50"
 }
 set dut_ports "iref_pin out dump [join $model::segments { }] avdd dvdd 0"
+# The transistors' core also takes the range line, held at 0 (the 1.02 mA range), and gives ack.
+set core_ports "iref_pin out dump [join $model::segments { }] 0 ack avdd dvdd 0"
 set bench_lines [list \
     "vavdd avdd 0 {vdd}" \
     "vdvdd dvdd 0 {vddl}" \
@@ -76,7 +78,7 @@ set netlist [list \
     ".include \"$env(SIGNOFF_HEADER)\"" \
     ".include \"$env(SIGNOFF_NETLIST)\"" \
     ".include \"$root/spice/dac_core.spice\"" \
-    "xdut $dut_ports dac_core" \
+    "xdut $core_ports dac_core" \
     {*}$bench_lines]
 write_deck [file join $folder blocks.sp] [list \
     "model bench, dac_core transistors, segments alone" \

@@ -2,13 +2,18 @@
 .include ../spice/unit_array.spice
 
 * DEVICE UNDER TEST
-xref vbn vbn vcn vsw avdd dvdd 0 ref_bias
+xref vbn vbn vcn vsw avdd dvdd 0 rng ref_bias
 xarray t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 dump vbn vcn 0 unit_array
 
 * SUPPLY, REFERENCE AND SEGMENT NODES
 va avdd 0 {vdd}
 vd dvdd 0 {vddl}
 iref 0 vbn 10u
+
+* RANGE LINE
+* vsel selects the range: 0 the 1.02 mA range, 1 the 0.255 mA range.
+vsel sel 0 0
+brng rng 0 v = v(sel) * {vddl}
 vdump dump 0 {vdd}
 vt15 t15 0 1.5
 vt14 t14 0 1.5
@@ -33,33 +38,37 @@ vf1 f1 0 1.5
 vf0 f0 0 1.5
 
 .control
-op
-
-* one unit of t8 near the array centre
+* The array is extracted, which renumbers its devices, so M1R and M1RL stand for the unit's M1: the same finger at
+* the same current density under the same cascode. Names of the low range end in _low.
 set suffix = ".nsg13_hv_nmos["
 set close = "]"
 set joint = "_"
 set quantities = ( vgs vds ids vdss vth gm gds )
-set prefix = "@n.xarray.x_r04_c05.x"
-foreach device m1 m2
-  foreach quantity $quantities
-    let value = $prefix$device$suffix$quantity$close
-    echo "$device$joint$quantity = $&value"
+foreach range 0 1
+  alter vsel dc = $range
+  op
+  set tail = ""
+  if $range = 1
+    set tail = "_low"
   end
-end
-set prefix = "@n.xref.x"
-foreach device m1r m2r m5 m6
-  foreach quantity $quantities
-    let value = $prefix$device$suffix$quantity$close
-    echo "$device$joint$quantity = $&value"
+  set prefix = "@n.xref.x"
+  foreach device m1r m2r m1rl m2rl m5 m6 m9 m9l
+    foreach quantity $quantities
+      let value = $prefix$device$suffix$quantity$close
+      echo "$device$joint$quantity$tail = $&value"
+    end
   end
+  let ratio = @n.xref.xm1r.nsg13_hv_nmos[vds] / @n.xref.xm1r.nsg13_hv_nmos[vdss]
+  echo "m1_vds_over_vdsat$tail = $&ratio"
+  let unit_ua = -i(vt8) / 16 * 1e6
+  echo "unit_current_ua$tail = $&unit_ua"
+  let follower_ua = @n.xref.xmf.nsg13_lv_nmos[ids] * 1e6
+  echo "follower_ua$tail = $&follower_ua"
+  echo "vbn$tail = $&v(vbn)"
+  echo "vcn$tail = $&v(vcn)"
+  echo "vsw$tail = $&v(vsw)"
+  echo "stu$tail = $&v(xref.stu)"
+  echo "stu2$tail = $&v(xref.stu2)"
 end
-
-let ratio = @n.xarray.x_r04_c05.xm1.nsg13_hv_nmos[vds] / @n.xarray.x_r04_c05.xm1.nsg13_hv_nmos[vdss]
-echo "m1_vds_over_vdsat = $&ratio"
-let unit_ua = -i(vt8) / 16 * 1e6
-echo "unit_current_ua = $&unit_ua"
-echo "vbn = $&v(vbn)"
-echo "vcn = $&v(vcn)"
 .endc
 .end

@@ -12,7 +12,7 @@ cref iref 0 1p
 
 * BIAS AND ONE UNIT AS THE SEGMENT
 * iref and vbn are joined here, as one level up in the core.
-xbias iref iref vcn vsw avdd dvdd 0 ref_bias
+xbias iref iref vcn vsw avdd dvdd 0 0 ref_bias
 xunit seg iref vcn 0 unit_sink
 xpair seg out dump on onb 0 steer_pair units=1
 xdrv d on onb vsw dvdd avdd 0 ls_driver

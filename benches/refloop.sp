@@ -2,7 +2,7 @@
 .include ../spice/unit_array.spice
 
 * DEVICE UNDER TEST
-xref iref vbn vcn vsw avdd dvdd 0 ref_bias
+xref iref vbn vcn vsw avdd dvdd 0 0 ref_bias
 xarray seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg seg dump vbn vcn 0 unit_array
 
 * WIRE LOADS

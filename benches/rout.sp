@@ -2,7 +2,7 @@ rout: output resistance of one unit, from its operating point by the cascode for
 .include ../spice/dac_core.spice
 
 * ONE UNIT ON THE REFERENCE STACK
-xbias iref_pin iref_pin vcn vsw avdd dvdd 0 ref_bias
+xbias iref_pin iref_pin vcn vsw avdd dvdd 0 0 ref_bias
 xunit d iref_pin vcn 0 unit_sink
 
 * SUPPLIES AND DRAIN

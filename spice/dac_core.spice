@@ -1,8 +1,12 @@
-.subckt dac_core iref out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 avdd dvdd vss
+.subckt dac_core iref out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 rng ack avdd dvdd vss
 
 * REFERENCE AND BIAS
 * iref and vbn are one net here; the loop bench breaks it between the two ports.
-xbias iref iref vcn vsw avdd dvdd vss ref_bias
+xbias iref iref vcn vsw avdd dvdd vss rng ref_bias
+
+* RANGE HOLD
+* ack follows the range line rng a few microseconds late; the logic holds every segment at dump while they differ.
+xhold rng ack dvdd vss range_hold
 
 * UNIT ARRAY
 xarray seg_t15 seg_t14 seg_t13 seg_t12 seg_t11 seg_t10 seg_t9 seg_t8 seg_t7 seg_t6 seg_t5 seg_t4 seg_t3 seg_t2 seg_t1
@@ -63,6 +67,7 @@ xc_vcn vcn vss cparasitic c=150f
 xc_vsw vsw vss cparasitic c=1p
 xc_out out vss cparasitic c=1p
 xc_dump dump vss cparasitic c=1p
+xc_ack ack vss cparasitic c=10f
 xc_t15 seg_t15 vss cparasitic c=20f
 xc_t14 seg_t14 vss cparasitic c=20f
 xc_t13 seg_t13 vss cparasitic c=20f

@@ -178,3 +178,96 @@ C {iopin.sym} -300 -40 0 0 {name=p120 lab=vsw}
 C {iopin.sym} -300 -20 0 0 {name=p121 lab=avdd}
 C {iopin.sym} -300 0 0 0 {name=p122 lab=dvdd}
 C {iopin.sym} -300 20 0 0 {name=p123 lab=vss}
+T {range switch, on in the low range; at most 7.5 uA, so its drop of millivolts sits outside the matched stack} 470 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MRS l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 1 {name=p124 lab=iref}
+C {lab_pin.sym} 380 1500 0 0 {name=p125 lab=rngh}
+C {lab_pin.sym} 420 1530 0 1 {name=p126 lab=dl}
+C {lab_pin.sym} 420 1500 0 1 {name=p127 lab=vss}
+T {15 more fingers of the unit cascode finger, on a midpoint of their own (M5)} 870 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1500 0 0 {name=M2RL l=2u w=150u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 1 {name=p128 lab=dl}
+C {lab_pin.sym} 780 1500 0 0 {name=p129 lab=vcn}
+C {lab_pin.sym} 820 1530 0 1 {name=p130 lab=midrl}
+C {lab_pin.sym} 820 1500 0 1 {name=p131 lab=vss}
+T {15 more fingers of the unit finger: with M1R, 20 fingers take 10 uA, 1 uA per unit in the low range} 1270 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1500 0 0 {name=M1RL l=7u w=157.5u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 1 {name=p132 lab=midrl}
+C {lab_pin.sym} 1180 1500 0 0 {name=p133 lab=vbn}
+C {lab_pin.sym} 1220 1530 0 1 {name=p134 lab=vss}
+C {lab_pin.sym} 1220 1500 0 1 {name=p135 lab=vss}
+T {keeps midrl defined while the gate line is held} 1670 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1500 0 0 {name=MPML l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1470 0 1 {name=p136 lab=midrl}
+C {lab_pin.sym} 1580 1500 0 0 {name=p137 lab=stu}
+C {lab_pin.sym} 1620 1530 0 1 {name=p138 lab=vss}
+C {lab_pin.sym} 1620 1500 0 1 {name=p139 lab=vss}
+T {ten more units under the replica in the low range, so MF still sources 6 to 10 uA there (M1)} 2070 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1500 0 0 {name=M9L l=7u w=210u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1470 0 1 {name=p140 lab=d9l}
+C {lab_pin.sym} 1980 1500 0 0 {name=p141 lab=vbn}
+C {lab_pin.sym} 2020 1530 0 1 {name=p142 lab=vss}
+C {lab_pin.sym} 2020 1500 0 1 {name=p143 lab=vss}
+T {joins M9L in the low range} 70 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MFS l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=p144 lab=sref}
+C {lab_pin.sym} -20 1800 0 0 {name=p145 lab=rngh}
+C {lab_pin.sym} 20 1830 0 1 {name=p146 lab=d9l}
+C {lab_pin.sym} 20 1800 0 1 {name=p147 lab=vss}
+T {complement of the range line at dvdd} 470 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=MRI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 1 {name=p148 lab=dvdd}
+C {lab_pin.sym} 380 1800 0 0 {name=p149 lab=rng}
+C {lab_pin.sym} 420 1830 0 1 {name=p150 lab=rngb}
+C {lab_pin.sym} 420 1800 0 1 {name=p151 lab=dvdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MRI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1770 0 1 {name=p152 lab=rngb}
+C {lab_pin.sym} 780 1800 0 0 {name=p153 lab=rng}
+C {lab_pin.sym} 820 1830 0 1 {name=p154 lab=vss}
+C {lab_pin.sym} 820 1800 0 1 {name=p155 lab=vss}
+T {level shifter to avdd: gates see only dvdd, 40 times the latch PMOS in W/L, to win at ss, -40 C, dvdd 1.08 V} 1270 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MRN1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 1 {name=p156 lab=rngx}
+C {lab_pin.sym} 1180 1800 0 0 {name=p157 lab=rng}
+C {lab_pin.sym} 1220 1830 0 1 {name=p158 lab=vss}
+C {lab_pin.sym} 1220 1800 0 1 {name=p159 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1800 0 0 {name=MRN2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 1 {name=p160 lab=rngh}
+C {lab_pin.sym} 1580 1800 0 0 {name=p161 lab=rngb}
+C {lab_pin.sym} 1620 1830 0 1 {name=p162 lab=vss}
+C {lab_pin.sym} 1620 1800 0 1 {name=p163 lab=vss}
+T {long and weak latch PMOS} 2070 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1800 0 0 {name=MRP1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1770 0 1 {name=p164 lab=avdd}
+C {lab_pin.sym} 1980 1800 0 0 {name=p165 lab=rngh}
+C {lab_pin.sym} 2020 1830 0 1 {name=p166 lab=rngx}
+C {lab_pin.sym} 2020 1800 0 1 {name=p167 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=MRP2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 1 {name=p168 lab=avdd}
+C {lab_pin.sym} -20 2100 0 0 {name=p169 lab=rngx}
+C {lab_pin.sym} 20 2130 0 1 {name=p170 lab=rngh}
+C {lab_pin.sym} 20 2100 0 1 {name=p171 lab=avdd}
+T {holds stu2 low once it has fallen (M3), so a lower vcn in the low range or a kick cannot bring the start current back} 470 2090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2100 0 0 {name=MU6 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 1 {name=p172 lab=stu2}
+C {lab_pin.sym} 380 2100 0 0 {name=p173 lab=stl}
+C {lab_pin.sym} 420 2130 0 1 {name=p174 lab=vss}
+C {lab_pin.sym} 420 2100 0 1 {name=p175 lab=vss}
+T {inverter of stu2 into the latch; long, so MU9 overrides it with a few uA} 870 2090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2100 0 0 {name=MU7 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2070 0 1 {name=p176 lab=avdd}
+C {lab_pin.sym} 780 2100 0 0 {name=p177 lab=stu2}
+C {lab_pin.sym} 820 2130 0 1 {name=p178 lab=stl}
+C {lab_pin.sym} 820 2100 0 1 {name=p179 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2100 0 0 {name=MU8 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 1 {name=p180 lab=stl}
+C {lab_pin.sym} 1180 2100 0 0 {name=p181 lab=stu2}
+C {lab_pin.sym} 1220 2130 0 1 {name=p182 lab=vss}
+C {lab_pin.sym} 1220 2100 0 1 {name=p183 lab=vss}
+T {only stu clears the latch, so it opens again at each start} 1670 2090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2100 0 0 {name=MU9 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2070 0 1 {name=p184 lab=stl}
+C {lab_pin.sym} 1580 2100 0 0 {name=p185 lab=stu}
+C {lab_pin.sym} 1620 2130 0 1 {name=p186 lab=vss}
+C {lab_pin.sym} 1620 2100 0 1 {name=p187 lab=vss}
+C {iopin.sym} -300 40 0 0 {name=p200 lab=rng}
