@@ -62,6 +62,7 @@ foreach range 0 1
   echo "m1_vds_over_vdsat$tail = $&ratio"
   let unit_ua = -i(vt8) / 16 * 1e6
   echo "unit_current_ua$tail = $&unit_ua"
+  set unit_ua$tail = "$&unit_ua"
   let follower_ua = @n.xref.xmf.nsg13_lv_nmos[ids] * 1e6
   echo "follower_ua$tail = $&follower_ua"
   echo "vbn$tail = $&v(vbn)"
@@ -70,5 +71,7 @@ foreach range 0 1
   echo "stu$tail = $&v(xref.stu)"
   echo "stu2$tail = $&v(xref.stu2)"
 end
+let range_ratio = $unit_ua / $unit_ua_low
+echo "range_ratio = $&range_ratio"
 .endc
 .end

@@ -1,5 +1,11 @@
 .subckt dac_core iref out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 rng ack avdd dvdd vss
 
+* UNIT ARRAY
+* Placed first, so its mismatch draws, which ngspice takes in netlist order, stay the same when a device is added
+* to or removed from another block.
+xarray seg_t15 seg_t14 seg_t13 seg_t12 seg_t11 seg_t10 seg_t9 seg_t8 seg_t7 seg_t6 seg_t5 seg_t4 seg_t3 seg_t2 seg_t1
++ seg_b3 seg_b2 seg_b1 seg_b0 seg_f1 seg_f0 dump iref vcn vss unit_array
+
 * REFERENCE AND BIAS
 * iref and vbn are one net here; the loop bench breaks it between the two ports.
 xbias iref iref vcn vsw avdd dvdd vss rng ref_bias
@@ -7,10 +13,6 @@ xbias iref iref vcn vsw avdd dvdd vss rng ref_bias
 * RANGE HOLD
 * ack follows the range line rng a few microseconds late; the logic holds every segment at dump while they differ.
 xhold rng ack dvdd vss range_hold
-
-* UNIT ARRAY
-xarray seg_t15 seg_t14 seg_t13 seg_t12 seg_t11 seg_t10 seg_t9 seg_t8 seg_t7 seg_t6 seg_t5 seg_t4 seg_t3 seg_t2 seg_t1
-+ seg_b3 seg_b2 seg_b1 seg_b0 seg_f1 seg_f0 dump iref vcn vss unit_array
 
 * STEERING PAIRS
 xsw_t15 seg_t15 out dump on_t15 onb_t15 vss steer_pair
