@@ -1,8 +1,8 @@
-compliance: full-scale current as out sweeps from 0.8 V to 2.7 V
+compliance: full-scale current as out sweeps from 0.8 V to 2.7 V, in each range
 .include ../spice/unit_array.spice
 .include ../spice/dac_core.spice
 
-xdut iref_pin out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 0 ack avdd dvdd 0 dac_core
+xdut iref_pin out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 rng ack avdd dvdd 0 dac_core
 
 * SUPPLIES
 vavdd avdd 0 {vdd}
@@ -15,6 +15,11 @@ iref 0 iref_src 10u
 rref iref_src 0 10meg
 cref iref_src 0 1p
 vref_meter iref_src iref_pin 0
+
+* RANGE LINE
+* vsel selects the range: 0 the 1.02 mA range, 1 the 0.255 mA range.
+vsel sel 0 0
+brng rng 0 v = v(sel) * {vddl}
 
 * CODE 255 (1020 AT 10 BITS), EACH LINE THROUGH 50 OHM
 vcode_high high 0 {vddl}
@@ -42,10 +47,17 @@ rf0 0 f0 50
 
 .control
 save i(vout) i(vref_meter)
-dc vout 0.8 2.7 0.01
-let sink = -i(vout)
-let reference = i(vref_meter)
 set wr_singlescale
 set wr_vecnames
-wrdata compliance.txt sink reference
+foreach range 0 1
+  alter vsel dc = $range
+  dc vout 0.8 2.7 0.01
+  let sink = -i(vout)
+  let reference = i(vref_meter)
+  set table = compliance.txt
+  if $range = 1
+    set table = compliance_low.txt
+  end
+  wrdata $table sink reference
+end
 .endc

@@ -1,13 +1,14 @@
-linearity: 22 codes in one DC sweep through the drivers, each steering one more segment to out, out held at 1.5 V
+linearity: 22 codes in one DC sweep through the drivers in each range, each steering one more segment, out at 1.5 V
 * The sweep runs the 10-bit codes 0, 1, 3, 7, 15, 31, 63, then 127 to 1023 in steps of 64, so each step turns on one
 * more segment (f0, f1, b0 to b3, t1 to t15) and none off. In DC, with out and dump held by sources and the array
 * extracted without resistance, a segment's current into out does not depend on the other segments, and the post
 * script builds all 1024 codes from these 22, and the 8-bit code c as the 10-bit code 4c
-* (benches/linearity_full.sp sweeps all 256 8-bit codes; `make linearity-full`).
+* (benches/linearity_full.sp sweeps all 256 8-bit codes; `make linearity-full`). The ladder runs in the 1.02 mA
+* range into linearity.txt, then in the 0.255 mA range into linearity_low.txt, on the same mismatch sample.
 .include ../spice/unit_array.spice
 .include ../spice/dac_core.spice
 
-xdut iref_pin out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 0 ack avdd dvdd 0 dac_core
+xdut iref_pin out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 rng ack avdd dvdd 0 dac_core
 
 * SUPPLIES
 vavdd avdd 0 {vdd}
@@ -20,6 +21,11 @@ iref 0 iref_src 10u
 rref iref_src 0 10meg
 cref iref_src 0 1p
 vref_meter iref_src iref_pin 0
+
+* RANGE LINE
+* vsel selects the range: 0 the 1.02 mA range, 1 the 0.255 mA range.
+vsel sel 0 0
+brng rng 0 v = v(sel) * {vddl}
 
 * CODE LINES
 * The swept step number sets the 10-bit code, and the code sets all 21 driver inputs, each through 50 ohm.
@@ -70,11 +76,18 @@ rf0 f0_src f0 50
 
 .control
 save i(vout) i(vref_meter) v(code)
-dc vstep 0 21 1
-let code10 = v(code)
-let sink = -i(vout)
-let reference = i(vref_meter)
 set wr_singlescale
 set wr_vecnames
-wrdata linearity.txt code10 sink reference
+foreach range 0 1
+  alter vsel dc = $range
+  dc vstep 0 21 1
+  let code10 = v(code)
+  let sink = -i(vout)
+  let reference = i(vref_meter)
+  set table = linearity.txt
+  if $range = 1
+    set table = linearity_low.txt
+  end
+  wrdata $table code10 sink reference
+end
 .endc

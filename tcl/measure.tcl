@@ -335,6 +335,41 @@ proc measure::rout_slope {volts amps from to} {
     return [expr {1.0 / $slope}]
 }
 
+# COMPLIANCE
+# Change of the full-scale current over a sweep of out, in LSB of the current at the given voltage over the number of
+# steps to full scale. The sweep's point nearest that voltage gives the LSB.
+proc measure::fs_change {volts amps at steps} {
+    CheckNumbers fs_change volts $volts 2
+    CheckNumbers fs_change amps $amps 2
+    CheckNumber fs_change at $at
+    if {![string is integer -strict $steps] || $steps < 1} {
+        Fail fs_change "steps '$steps' is not a positive integer"
+    }
+    if {[llength $volts] != [llength $amps]} {
+        Fail fs_change "volts has [llength $volts] values and amps has [llength $amps]"
+    }
+    set first [tcl::mathfunc::min {*}$volts]
+    set last [tcl::mathfunc::max {*}$volts]
+    if {$at < $first || $at > $last} {
+        Fail fs_change "sweep from $first to $last V does not reach $at V"
+    }
+
+    set nearest 0
+    for {set index 0} {$index < [llength $volts]} {incr index} {
+        if {abs([lindex $volts $index] - $at) < abs([lindex $volts $nearest] - $at)} {
+            set nearest $index
+        }
+    }
+    set full_scale [lindex $amps $nearest]
+    if {$full_scale <= 0} {
+        Fail fs_change "current at [lindex $volts $nearest] V is $full_scale, no full-scale current"
+    }
+    set lsb [expr {$full_scale / double($steps)}]
+    set low [tcl::mathfunc::min {*}$amps]
+    set high [tcl::mathfunc::max {*}$amps]
+    return [dict create full_scale $full_scale lsb $lsb change_lsb [expr {($high - $low) / $lsb}]]
+}
+
 # SETTLING
 proc measure::settle_time {times values final tolerance start} {
     CheckNumbers settle_time times $times 2

@@ -19,6 +19,11 @@ proc close_to {expected actual} {
 }
 customMatch close close_to
 
+# Values of a dictionary in the order named.
+proc pick {figures names} {
+    lmap name $names {dict get $figures $name}
+}
+
 # Ramp of 16 codes, 4 uA LSB on a 2 uA offset. Code 5 is pulled down by 0.2 LSB
 # and code 6 by 0.45 LSB, so INL peaks at code 6 and DNL at code 7.
 proc dict_get_default {dictionary key default} {
@@ -203,6 +208,49 @@ test rout_slope-2.2 {flat current} -body {
 test rout_slope-2.3 {lists of different length} -body {
     measure::rout_slope {1 2 3} {1e-3 2e-3} 1 3
 } -returnCodes error -result {measure::rout_slope: volts has 3 values and amps has 2}
+
+# FS_CHANGE
+test fs_change-1.1 {lowest current first} -body {
+    set change [measure::fs_change {0.8 1.5 2.7} {1.019e-3 1.02e-3 1.0204e-3} 1.5 255]
+    pick $change {full_scale lsb change_lsb}
+} -match close -result {1.02e-3 4e-6 0.35}
+
+test fs_change-1.2 {highest current first} -body {
+    dict get [measure::fs_change {0.8 1.5 2.7} {1.0204e-3 1.02e-3 1.019e-3} 1.5 255] change_lsb
+} -match close -result 0.35
+
+test fs_change-1.3 {both extremes inside the sweep} -body {
+    dict get [measure::fs_change {0.8 1.0 1.5 2.0 2.7} {1.0201e-3 1.0192e-3 1.02e-3 1.0206e-3 1.0203e-3} 1.5 255] \
+        change_lsb
+} -match close -result 0.35
+
+test fs_change-1.4 {LSB from the point nearest 1.5 V, low range} -body {
+    pick [measure::fs_change {0.8 1.45 1.62 2.7} {254e-6 255e-6 256e-6 257e-6} 1.5 255] {full_scale lsb change_lsb}
+} -match close -result {255e-6 1e-6 3.0}
+
+test fs_change-1.5 {sweep from the top down} -body {
+    dict get [measure::fs_change {2.7 1.5 0.8} {1.0204e-3 1.02e-3 1.019e-3} 1.5 255] lsb
+} -match close -result 4e-6
+
+test fs_change-2.1 {lists of different length} -body {
+    measure::fs_change {0.8 1.5 2.7} {1e-3 1e-3} 1.5 255
+} -returnCodes error -result {measure::fs_change: volts has 3 values and amps has 2}
+
+test fs_change-2.2 {sweep that stops short of 1.5 V} -body {
+    measure::fs_change {0.8 1.0 1.2} {1e-3 1e-3 1e-3} 1.5 255
+} -returnCodes error -result {measure::fs_change: sweep from 0.8 to 1.2 V does not reach 1.5 V}
+
+test fs_change-2.3 {no current at 1.5 V} -body {
+    measure::fs_change {0.8 1.5 2.7} {1e-3 0.0 1e-3} 1.5 255
+} -returnCodes error -result {measure::fs_change: current at 1.5 V is 0.0, no full-scale current}
+
+test fs_change-2.4 {garbled current} -body {
+    measure::fs_change {0.8 1.5 2.7} {1e-3 1e-3 l.02e-3} 1.5 255
+} -returnCodes error -result {measure::fs_change: amps entry 2 is 'l.02e-3', not a finite number}
+
+test fs_change-2.5 {zero steps} -body {
+    measure::fs_change {0.8 1.5 2.7} {1e-3 1e-3 1e-3} 1.5 0
+} -returnCodes error -result {measure::fs_change: steps '0' is not a positive integer}
 
 # SETTLE_TIME
 # Overshoot that leaves the 0.05 band last at 3 ns, going from 1.06 to 0.97.
@@ -578,22 +626,22 @@ test sweep_codes-3.3 {a 10-bit ladder short of t15} -body {
     measure::sweep_codes [dict create code10 $codes sink [ladder10_currents $codes]]
 } -returnCodes error -result {measure::segment_codes: no code measures segment t15}
 
-# LINEARITY POST SCRIPT
-# tests/cases/linearity_ladder10.txt holds the 22 ladder codes of a DAC of 1 uA a step, 10 uA into the reference,
-# whose segments are off by (uA) t3 +0.5, t4 -0.4, t9 -0.1, b3 +0.1, b2 -0.1, b1 +0.04, b0 -0.04, f1 +0.02 and f0 -0.02.
-# The errors of t and b add up to zero, so the full scale of 8 bits is exactly 102 times the reference. INL peaks with
-# t3, b3, b1 and f1 on and the others off (10-bit code 234, 8-bit code 58 without f1), and DNL at the carry into t3.
-proc post_figures {table} {
-    set folder [makeDirectory linearity_post]
-    file copy -force $table [file join $folder linearity.txt]
+# POST SCRIPTS
+# A bench's post script runs on tables from tests/cases, each copied under the name its deck writes, and its figures
+# come back as a dictionary. A script that fails returns its error, after anything it printed.
+proc post_figures {script tables args} {
+    set folder [makeDirectory post_run]
+    foreach {table name} $tables {
+        file copy -force $table [file join $folder $name]
+    }
     set saved [array get ::env SIGNOFF_DIR]
     set ::env(SIGNOFF_DIR) $folder
     try {
-        set output [exec [info nameofexecutable] [file join $::here .. benches linearity_post.tcl]]
+        set output [exec [info nameofexecutable] [file join $::here .. benches $script] {*}$args]
     } finally {
         unset ::env(SIGNOFF_DIR)
         array set ::env $saved
-        removeDirectory linearity_post
+        removeDirectory post_run
     }
     set figures {}
     foreach line [split $output \n] {
@@ -603,19 +651,36 @@ proc post_figures {table} {
     }
     return $figures
 }
+proc linearity_figures {high low args} {
+    set tables {}
+    if {$high ne ""} {
+        lappend tables [file join $::cases $high] linearity.txt
+    }
+    if {$low ne ""} {
+        lappend tables [file join $::cases $low] linearity_low.txt
+    }
+    post_figures linearity_post.tcl $tables {*}$args
+}
+
+# LINEARITY POST SCRIPT
+# tests/cases/linearity_ladder10.txt holds the 22 ladder codes of a DAC of 1 uA a step, 10 uA into the reference,
+# whose segments are off by (uA) t3 +0.5, t4 -0.4, t9 -0.1, b3 +0.1, b2 -0.1, b1 +0.04, b0 -0.04, f1 +0.02 and f0 -0.02.
+# The errors of t and b add up to zero, so the full scale of 8 bits is exactly 102 times the reference. INL peaks with
+# t3, b3, b1 and f1 on and the others off (10-bit code 234, 8-bit code 58 without f1), and DNL at the carry into t3.
+set ladder_high linearity_ladder10.txt
+set ladder_low linearity_low_ladder10.txt
 
 test linearity_post-1.1 {8-bit figures of a 10-bit ladder} -body {
-    set figures [post_figures [file join $cases linearity_ladder10.txt]]
-    lmap name {codes_measured inl_max_lsb inl_code dnl_max_lsb dnl_code lsb_ua iref_ua} {dict get $figures $name}
+    pick [linearity_figures $ladder_high $ladder_low] \
+        {codes_measured inl_max_lsb inl_code dnl_max_lsb dnl_code lsb_ua iref_ua}
 } -match close -result {22 0.16 58 0.125 48 4.0 10.0}
 
 test linearity_post-1.2 {full-scale error of a 10-bit ladder} -body {
-    expr {abs([dict get [post_figures [file join $cases linearity_ladder10.txt]] fs_error_pct]) < 1e-9}
+    expr {abs([dict get [linearity_figures $ladder_high $ladder_low] fs_error_pct]) < 1e-9}
 } -result 1
 
 test linearity_post-1.3 {10-bit figures} -body {
-    set figures [post_figures [file join $cases linearity_ladder10.txt]]
-    lmap name {inl10_max_lsb inl10_code dnl10_max_lsb dnl10_code lsb10_ua} {dict get $figures $name}
+    pick [linearity_figures $ladder_high $ladder_low] {inl10_max_lsb inl10_code dnl10_max_lsb dnl10_code lsb10_ua}
 } -match close -result {0.66 234 0.5 192 1.0}
 
 test linearity_post-1.4 {no 10-bit figures from 8-bit codes} -body {
@@ -626,10 +691,127 @@ test linearity_post-1.4 {no 10-bit figures from 8-bit codes} -body {
         puts $channel "$code $current 1e-05"
     }
     close $channel
-    set figures [post_figures $table]
+    set figures [post_figures linearity_post.tcl [list $table linearity.txt] high]
     removeFile linearity_ladder8.txt
     list [dict exists $figures inl_max_lsb] [dict exists $figures inl10_max_lsb]
 } -result {1 0}
+
+test linearity_post-1.5 {the high range alone, as linearity_full runs it} -body {
+    set figures [linearity_figures $ladder_high "" high]
+    list [dict size $figures] [dict exists $figures inl_low_max_lsb] [dict get $figures dnl10_code]
+} -result {13 0 192}
+
+test linearity_post-1.6 {high-range figures are the same with the low range beside them} -body {
+    set both [linearity_figures $ladder_high $ladder_low]
+    set alone [linearity_figures $ladder_high "" high]
+    expr {[dict filter $both script {name value} {expr {![string match *_low* $name]}}] eq $alone}
+} -result 1
+
+# LOW RANGE
+# tests/cases/linearity_low_ladder10.txt holds the 22 ladder codes of a DAC of 0.25 uA a 10-bit step with a gain of
+# 1.01 and 10 uA into the reference, whose segments are off by (10-bit steps) t4 +0.3, t12 -0.5, b1 +0.1 and f0 -0.05.
+# The 8-bit full scale is 1.01 (255 - 0.025) uA, 0.990098 % above 25.5 times the reference. The 8-bit DNL is +0.075
+# at the carry into t4 and -0.125 at the carry into t12 before the endpoint fit, so the negative one is the worst;
+# INL peaks just below that carry. linearity_low_reversed.txt swaps the errors of t4 and t12, so the worst of each
+# comes first, at the carry into t4, and INL is negative there. The expected values come from the same DAC worked out
+# code by code in exact decimal arithmetic.
+set reversed_low linearity_low_reversed.txt
+
+test linearity_post-2.1 {8-bit figures of the low range} -body {
+    pick [linearity_figures $ladder_high $ladder_low] \
+        {codes_low_measured inl_low_max_lsb inl_low_code dnl_low_max_lsb dnl_low_code lsb_low_ua iref_low_ua}
+} -match close -result {22 0.118737131091283 191 0.149916658495931 192 1.00990098039216 10.0}
+
+test linearity_post-2.2 {full-scale error of the low range against 25.5 times the reference} -body {
+    dict get [linearity_figures $ladder_high $ladder_low] fs_error_low_pct
+} -match close -result 0.990098039215686
+
+test linearity_post-2.3 {10-bit figures of the low range} -body {
+    pick [linearity_figures $ladder_high $ladder_low] \
+        {inl10_low_max_lsb inl10_low_code dnl10_low_max_lsb dnl10_low_code lsb10_low_ua}
+} -match close -result {0.512391846311776 766 0.549934007919050 768 0.252462976539589}
+
+test linearity_post-2.4 {worst INL and DNL of the low range before the smaller ones} -body {
+    pick [linearity_figures $ladder_high $reversed_low] \
+        {inl_low_max_lsb inl_low_code dnl_low_max_lsb dnl_low_code fs_error_low_pct}
+} -match close -result {0.118737131091283 64 0.149916658495931 64 0.990098039215686}
+
+test linearity_post-2.5 {10-bit worst of the low range before the smaller ones} -body {
+    pick [linearity_figures $ladder_high $reversed_low] \
+        {inl10_low_max_lsb inl10_low_code dnl10_low_max_lsb dnl10_low_code}
+} -match close -result {0.512391846311776 257 0.549934007919050 256}
+
+test linearity_post-2.6 {the low range alone} -body {
+    set figures [linearity_figures "" $ladder_low low]
+    list [dict size $figures] [dict exists $figures inl_max_lsb] [dict get $figures dnl_low_code]
+} -result {13 0 192}
+
+test linearity_post-3.1 {low-range table missing} -body {
+    linearity_figures $ladder_high ""
+} -returnCodes error -match glob -result {measure::read_columns: cannot read *linearity_low.txt'*}
+
+test linearity_post-3.2 {high-range table missing} -body {
+    linearity_figures "" $ladder_low
+} -returnCodes error -match glob -result {measure::read_columns: cannot read *linearity.txt'*}
+
+test linearity_post-3.3 {letter O in a current of the low range} -body {
+    linearity_figures $ladder_high linearity_low_garbled.txt
+} -returnCodes error -match glob \
+    -result {measure::read_columns: *linearity_low.txt' line 14 field 2 is '1.12955875e-O4', not a finite number*}
+
+test linearity_post-3.4 {low-range table without the reference} -body {
+    linearity_figures $ladder_high linearity_low_no_reference.txt
+} -returnCodes error -match glob -result {linearity_low.txt has no column reference*}
+
+test linearity_post-3.5 {a range that the deck does not sweep} -body {
+    linearity_figures $ladder_high $ladder_low high medium
+} -returnCodes error -match glob -result {range 'medium' is not one of high, low*}
+
+# COMPLIANCE POST SCRIPT
+# tests/cases/compliance_high.txt sweeps out from 0.8 to 2.7 V in 0.1 V steps: 1.02 mA at 1.5 V on 100 Mohm, pulled
+# down by 20 nA at 0.8 V and 5 nA at 0.9 V, so the lowest current comes first and the highest last, 39 nA apart, or
+# 0.00975 LSB of 4 uA. compliance_low.txt holds 255 uA at 1.5 V on 400 Mohm, pulled down by 30 nA at 2.6 V and 60 nA
+# at 2.7 V, so the highest current (2.5 V) comes before the lowest (2.7 V), 59.5 nA apart, or 0.0595 LSB of 1 uA.
+proc compliance_figures {high low} {
+    set tables {}
+    if {$high ne ""} {
+        lappend tables [file join $::cases $high] compliance.txt
+    }
+    if {$low ne ""} {
+        lappend tables [file join $::cases $low] compliance_low.txt
+    }
+    post_figures compliance_post.tcl $tables
+}
+
+test compliance_post-1.1 {figures of both ranges} -body {
+    pick [compliance_figures compliance_high.txt compliance_low.txt] \
+        {fs_change_lsb rout_mohm fs_ua compliance_low_lsb rout_low_mohm fs_low_ua}
+} -match close -result {0.00975 100.0 1020.0 0.0595 400.0 255.0}
+
+test compliance_post-1.2 {figure names, the high range's first} -body {
+    dict keys [compliance_figures compliance_high.txt compliance_low.txt]
+} -result {fs_change_lsb rout_mohm fs_ua compliance_low_lsb rout_low_mohm fs_low_ua}
+
+test compliance_post-1.3 {the ranges swapped, highest current first in the high range} -body {
+    pick [compliance_figures compliance_low.txt compliance_high.txt] {fs_change_lsb compliance_low_lsb}
+} -match close -result {0.0595 0.00975}
+
+test compliance_post-2.1 {low-range table missing} -body {
+    compliance_figures compliance_high.txt ""
+} -returnCodes error -match glob -result {measure::read_columns: cannot read *compliance_low.txt'*}
+
+test compliance_post-2.2 {high-range table missing} -body {
+    compliance_figures "" compliance_low.txt
+} -returnCodes error -match glob -result {measure::read_columns: cannot read *compliance.txt'*}
+
+test compliance_post-2.3 {row of the low range with a field missing} -body {
+    compliance_figures compliance_high.txt compliance_low_short_row.txt
+} -returnCodes error -match glob \
+    -result {measure::read_columns: *compliance_low.txt' line 6 has 2 fields, the header has 3*}
+
+test compliance_post-2.4 {low-range table without the sink current} -body {
+    compliance_figures compliance_high.txt compliance_low_no_sink.txt
+} -returnCodes error -match glob -result {compliance_low.txt has no column sink*}
 
 # SFDR
 # Coherent records of 4096 samples: a tone of amplitude 1 at a bin, 41 cycles unless given, and harmonics given as
