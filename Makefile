@@ -60,7 +60,7 @@ $(LOGIC): rtl/dac_logic.sv rtl/synth.tcl scripts/verilog_spice.tcl
 	TMPDIR=/tmp TERM=xterm yosys -q -l build/logic/yosys.log -c rtl/synth.tcl
 	tclsh scripts/verilog_spice.tcl build/logic/dac_logic.v \
 	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@ \
-	  dvdd vss clk rst_n 'code[9:0]' 't[15:1]' 'b[3:0]' 'f[1:0]'
+	  dvdd vss clk rst_n 'code[9:0]' range ack 't[15:1]' 'b[3:0]' 'f[1:0]' rng
 
 # VERILOG-A MODEL OF DAC_CORE
 model: $(MODEL)

@@ -1,8 +1,26 @@
 # The code sequence of benches/codes.sp (out at 1.5 V) and benches/codes_low.sp (out at 0.8 V), one after the other
-# in one bench, so that both start with the locked codes row. Figures of the low run carry the prefix low_.
+# in one bench, so that both start with the locked codes row. Figures of the low run carry the prefix low_. With the
+# argument range_low it runs benches/codes_range_low.sp alone, the sequence in the 0.255 mA range.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl spice_run.tcl]
+source [file join $root tcl stimulus.tcl]
+
+switch -- $argv {
+    "" {
+        set parts {high codes.sp low codes_low.sp}
+        set prefixes {high "" low low_}
+        set pause {}
+    }
+    range_low {
+        set parts {range_low codes_range_low.sp}
+        set prefixes {range_low ""}
+        set pause $stimulus::range_pause
+    }
+    default {
+        error "usage: tclsh benches/codes.tcl ?range_low?"
+    }
+}
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
     if {![info exists env($name)]} {
@@ -22,7 +40,6 @@ set includes [dict create \
     ".include ../spice/dac_core.spice" [list ".include \"$root/spice/dac_core.spice\""] \
     ".include ../build/logic/dac_logic.spice" [list ".include \"$root/build/logic/dac_logic.spice\""] \
     ".include ../spice/astutesink.spice" [list ".include \"$root/spice/astutesink.spice\""]]
-set parts {high codes.sp low codes_low.sp}
 foreach {part deck} $parts {
     set channel [open [file join $root benches $deck]]
     set lines [split [read $channel] \n]
@@ -48,15 +65,15 @@ foreach {part deck} $parts {
     close $channel
 }
 
-# BOTH RUNS
+# RUNS
 set rerun [spice_run::run $folder [lmap part [dict keys $parts] {file join $part codes.sp}] \
     {^(Error|ERROR|Fatal).*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*}]
 puts "gear_reruns = [llength $rerun]"
 
 # FIGURES
-foreach {part prefix} {high "" low low_} {
+foreach {part prefix} $prefixes {
     set ::env(SIGNOFF_DIR) [file join $folder $part]
-    set output [exec tclsh [file join $root benches codes_post.tcl]]
+    set output [exec tclsh [file join $root benches codes_post.tcl] {*}$pause]
     foreach line [split $output \n] {
         if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
             error "codes_post.tcl printed '$line'"

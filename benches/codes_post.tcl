@@ -1,6 +1,12 @@
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 source [file join [file dirname [info script]] .. tcl stimulus.tcl]
 
+# A deck whose clock stops gives the stop as EDGE SECONDS.
+if {[llength $argv] ni {0 2}} {
+    error "usage: tclsh benches/codes_post.tcl ?EDGE SECONDS?"
+}
+set stimulus::pause $argv
+
 set columns [measure::read_columns [file join $env(SIGNOFF_DIR) codes.txt]]
 set times [dict get $columns time]
 set sink [dict get $columns sink]
@@ -41,3 +47,4 @@ lassign [measure::worst $errors] worst position
 puts "worst_error_lsb = [expr {abs($worst)}]"
 puts "worst_code = [lindex $codes $position]"
 puts "lsb_ua = [expr {$lsb * 1e6}]"
+puts "full_scale_ua = [expr {$full * 1e6}]"

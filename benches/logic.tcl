@@ -71,8 +71,8 @@ set reset_test [file join $root benches logic_reset.sv]
 set rtl [file join $root rtl dac_logic.sv]
 
 set runs {}
-lappend runs [list "logic_tb on the RTL" logic_tb mismatches \
-    [simulate logic_tb logic_tb [list $testbench $rtl]]]
+set testbench_log [simulate logic_tb logic_tb [list $testbench $rtl]]
+lappend runs [list "logic_tb on the RTL" logic_tb mismatches $testbench_log]
 lappend runs [list "logic_reset on the RTL" logic_reset "unknown outputs" \
     [simulate reset_rtl logic_reset [list $reset_test $rtl]]]
 lappend runs [list "logic_reset on the netlist" logic_reset "unknown outputs" \
@@ -89,5 +89,12 @@ foreach run $runs {
     lappend counts [dict get $summary count]
 }
 lassign $counts failures rtl_unknown gates_unknown
+
+# The testbench counts its checks during a range hold apart, and those mismatches are among its own. A run that
+# never held the lines is refused.
+if {[catch {logic::read_summary $testbench_log logic_hold mismatches} summary]} {
+    stop $summary
+}
+puts "range hold on the RTL: [dict get $summary checks] checks, [dict get $summary count] mismatches"
 puts "failures = $failures"
 puts "unknown_outputs = [expr {$rtl_unknown + $gates_unknown}]"

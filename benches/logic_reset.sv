@@ -7,9 +7,12 @@ module logic_reset;
     logic        clk = 1'bx;
     logic        rst_n = 1'bx;
     logic [9:0]  code = 10'bx;
+    logic        range = 1'bx;
+    logic        ack = 1'bx;        // unknown throughout, as before range_hold settles
     wire  [15:1] t;
     wire  [3:0]  b;
     wire  [1:0]  f;
+    wire         rng;
 
     int checks = 0;
     int unknown = 0;
@@ -23,19 +26,19 @@ module logic_reset;
         .clk(clk), .rst_n(rst_n),
         .\code[0] (code[0]), .\code[1] (code[1]), .\code[2] (code[2]), .\code[3] (code[3]),
         .\code[4] (code[4]), .\code[5] (code[5]), .\code[6] (code[6]), .\code[7] (code[7]),
-        .\code[8] (code[8]), .\code[9] (code[9]),
+        .\code[8] (code[8]), .\code[9] (code[9]), .range(range), .ack(ack),
         .\t[1] (t[1]), .\t[2] (t[2]), .\t[3] (t[3]), .\t[4] (t[4]), .\t[5] (t[5]),
         .\t[6] (t[6]), .\t[7] (t[7]), .\t[8] (t[8]), .\t[9] (t[9]), .\t[10] (t[10]),
         .\t[11] (t[11]), .\t[12] (t[12]), .\t[13] (t[13]), .\t[14] (t[14]), .\t[15] (t[15]),
         .\b[0] (b[0]), .\b[1] (b[1]), .\b[2] (b[2]), .\b[3] (b[3]),
-        .\f[0] (f[0]), .\f[1] (f[1])
+        .\f[0] (f[0]), .\f[1] (f[1]), .rng(rng)
     );
 `else
-    dac_logic dut (.clk, .rst_n, .code, .t, .b, .f);
+    dac_logic dut (.clk, .rst_n, .code, .range, .ack, .t, .b, .f, .rng);
 `endif
 
     // COUNT
-    // Every output bit that is not a clean 0 counts, X and Z among them.
+    // Every output bit that is not a clean 0 counts, X and Z among them, rng too.
     task automatic check(input string step);
         int bad;
         bad = 0;
@@ -48,20 +51,23 @@ module logic_reset;
         for (int k = 0; k < 2; k++)
             if (f[k] !== 1'b0)
                 bad++;
+        if (rng !== 1'b0)
+            bad++;
         checks++;
         unknown += bad;
         if (bad > 0)
-            $display("unknown at %0d ns (%s): t %b b %b f %b", $time, step, t, b, f);
+            $display("unknown at %0d ns (%s): t %b b %b f %b rng %b", $time, step, t, b, f, rng);
     endtask
 
     // ONE CLOCK IN RESET
-    task automatic clock_in_reset(input logic [9:0] value);
+    task automatic clock_in_reset(input logic [9:0] value, input logic range_value = 1'bx);
         clk = 1'b1;
         #1.0;
         check("rising edge in reset");
         #(PERIOD / 2 - 1.0);
         clk = 1'b0;
         code = value;
+        range = range_value;
         #1.0;
         check("falling edge in reset");
         #(PERIOD / 2 - 1.0);
@@ -74,6 +80,7 @@ module logic_reset;
         #(PERIOD / 2);
         clk = 1'b0;
         code = value;
+        range = 1'bx;
         #(PERIOD / 2);
     endtask
 
@@ -98,8 +105,8 @@ module logic_reset;
         clk = 1'b0;
         #(PERIOD / 2);
         clock_in_reset(10'bx);
-        clock_in_reset(10'bz);
-        clock_in_reset(10'h3FF);
+        clock_in_reset(10'bz, 1'bz);
+        clock_in_reset(10'h3FF, 1'b1);
         clock_in_reset(10'b0000_xxxxxx);
         clock_in_reset(10'bxxxx_000000);
         clock_in_reset(10'bx);

@@ -7,21 +7,39 @@ module logic_tb;
     localparam int CYCLE_LIMIT = 20000;   // well above the cycles the sequences take
     localparam int REPORTED = 20;         // mismatches printed in full
 
+    // range_hold takes about 4 us; a shorter delay keeps the run short. It lies off the 25 ns grid of the checks,
+    // so that ack never changes at the instant of a check.
+    localparam real ACK_DELAY = 1013.0;
+
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic [9:0]  code = 10'd0;
+    logic        range = 1'b0;
+    logic        ack = 1'b0;
     logic [15:1] t;
     logic [3:0]  b;
     logic [1:0]  f;
+    logic        rng;
 
     logic [9:0] held = 10'd0;             // input register of the model
+    logic       held_range = 1'b0;
+    bit clock_on = 1'b1;
     int checks = 0;
     int mismatches = 0;
+    int hold_checks = 0;
+    int hold_mismatches = 0;
     integer seed = 1917;
 
-    dac_logic dut (.clk, .rst_n, .code, .t, .b, .f);
+    dac_logic dut (.clk, .rst_n, .code, .range, .ack, .t, .b, .f, .rng);
 
-    always #(PERIOD / 2) clk = ~clk;
+    // CLOCK AND RANGE HOLD
+    // clk keeps its level while clock_on is low. ack follows rng after ACK_DELAY, every change kept.
+    always #(PERIOD / 2)
+        if (clock_on)
+            clk = ~clk;
+
+    always @(rng)
+        ack <= #(ACK_DELAY) rng;
 
     // REFERENCE MODEL
     // Segment count n turns on t[1] to t[n], the ones below bit n of a mask.
@@ -32,35 +50,76 @@ module logic_tb;
     endfunction
 
     // COMPARE
-    // An X or Z on any output bit fails the case inequality, so it counts as a mismatch.
+    // An X or Z on any output bit fails the case inequality, so it counts as a mismatch. While the model's range
+    // and ack differ, every line is expected at 0.
     task automatic check(input string step);
+        logic [9:0]  shown;
+        logic        holding;
         logic [15:1] t_expected;
         logic [3:0]  b_expected;
         logic [1:0]  f_expected;
-        t_expected = thermometer(held);
-        b_expected = held[5:2];
-        f_expected = held[1:0];
+        holding = (held_range !== ack);
+        shown = holding ? 10'd0 : held;
+        t_expected = thermometer(shown);
+        b_expected = shown[5:2];
+        f_expected = shown[1:0];
         checks++;
-        if (t !== t_expected || b !== b_expected || f !== f_expected) begin
+        if (holding)
+            hold_checks++;
+        if (t !== t_expected || b !== b_expected || f !== f_expected || rng !== held_range) begin
             mismatches++;
+            if (holding)
+                hold_mismatches++;
             if (mismatches <= REPORTED)
-                $display("mismatch at %0d ns (%s): code_q %h, t %b b %b f %b, expected t %b b %b f %b",
-                         $time, step, held, t, b, f, t_expected, b_expected, f_expected);
+                $display("mismatch at %0d ns (%s): code_q %h range %b ack %b, t %b b %b f %b rng %b, expected t %b b %b f %b rng %b",
+                         $time, step, held, held_range, ack, t, b, f, rng, t_expected, b_expected, f_expected, held_range);
         end
     endtask
 
     // ONE CLOCK
     // Code moves at the falling edge, half a period from the sampling edge. The outputs are checked just
     // before the rising edge, where they must still show the previous code, and just after it.
-    task automatic step(input logic [9:0] value);
+    // The range input moves with the code.
+    task automatic step_range(input logic [9:0] value, input logic range_value);
         @(negedge clk);
         code = value;
+        range = range_value;
         #(PERIOD / 2 - 1.0);
         check("before edge");
         @(posedge clk);
         held = rst_n ? code : 10'd0;
+        held_range = rst_n ? range : 1'b0;
         #1.0;
         check("after edge");
+    endtask
+
+    task automatic step(input logic [9:0] value);
+        step_range(value, range);
+    endtask
+
+    // Clocks until ack has followed the range, with a check before and after every edge.
+    task automatic clock_through_hold(input logic [9:0] value);
+        while (ack !== held_range)
+            step(value);
+        step(value);
+    endtask
+
+    // WRITE, THEN NO CLOCK
+    // The clock stops low after the write. The lines must stay at 0 until ack follows, then show the code with no
+    // further edge.
+    task automatic write_then_stop(input logic [9:0] value, input logic range_value);
+        step_range(value, range_value);
+        @(negedge clk);
+        clock_on = 1'b0;
+        while (ack !== held_range) begin
+            #(PERIOD / 4);
+            check("clock stopped");
+        end
+        #1.0;
+        check("released, clock stopped");
+        #(2 * PERIOD);
+        check("released, clock stopped");
+        clock_on = 1'b1;
     endtask
 
     // RESET IN A SEQUENCE
@@ -77,6 +136,7 @@ module logic_tb;
         end
         rst_n = 1'b0;
         held = 10'd0;
+        held_range = 1'b0;
         #1.0;
         check("reset asserted");
 
@@ -131,10 +191,66 @@ module logic_tb;
         reset_within(10'h001, 10'h03F, 1'b0);
         reset_within(10'h200, 10'h1FF, 1'b1);
 
+        // low range loaded with full scale, writes during the hold, then codes in the low range
+        step_range(10'h3FF, 1'b1);
+        clock_through_hold(10'h2A5);
+        for (int segment = 1; segment < 16; segment++) begin
+            step(10'(segment * 64 - 1));
+            step(10'(segment * 64));
+        end
+
+        // back to the high range, a write during the hold
+        step_range(10'h3FF, 1'b0);
+        step(10'h15A);
+        clock_through_hold(10'h3C0);
+
+        // range written back before ack has followed
+        step_range(10'h3FF, 1'b1);
+        step_range(10'h3FF, 1'b0);
+        clock_through_hold(10'h3FF);
+
+        // release with the clock stopped, both ways, and the same range written again with the clock stopped
+        write_then_stop(10'h3FC, 1'b1);
+        write_then_stop(10'h001, 1'b1);
+        write_then_stop(10'h3FC, 1'b0);
+        write_then_stop(10'h040, 1'b0);
+
+        // reset in the low range, with ack still high at release
+        step_range(10'h3FF, 1'b1);
+        clock_through_hold(10'h3FF);
+        @(negedge clk);
+        #(PERIOD / 4);
+        rst_n = 1'b0;
+        held = 10'd0;
+        held_range = 1'b0;
+        #1.0;
+        check("reset asserted in the low range");
+        repeat (2) step_range(10'h2A5, 1'b0);
+        #(PERIOD / 4);
+        rst_n = 1'b1;
+        #1.0;
+        check("reset released, ack high");
+        clock_through_hold(10'h2A5);
+
+        // first write after reset, code 255 with the low range
+        @(negedge clk);
+        rst_n = 1'b0;
+        held = 10'd0;
+        held_range = 1'b0;
+        repeat (2) step(10'h3FC);
+        #(PERIOD / 4);
+        rst_n = 1'b1;
+        #1.0;
+        check("reset released");
+        write_then_stop(10'h3FC, 1'b1);
+        step_range(10'd0, 1'b0);
+        clock_through_hold(10'd0);
+
         // fixed-seed random codes
         repeat (RANDOM_CODES)
             step(10'($urandom(seed)));
 
+        $display("logic_hold: %0d checks, %0d mismatches", hold_checks, hold_mismatches);
         $display("logic_tb: %0d checks, %0d mismatches", checks, mismatches);
         $finish;
     end

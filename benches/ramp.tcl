@@ -47,6 +47,7 @@ foreach range $parts {
         "vout out 0 1.5" \
         {*}[stimulus::reference_lines] \
         {*}[stimulus::control_lines] \
+        {*}[stimulus::range_lines] \
         {*}[stimulus::code_lines $codes $bits] \
         ".control" \
         "save i(vout)" \

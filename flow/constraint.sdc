@@ -2,7 +2,7 @@ current_design dac_logic
 
 set clk_period 100
 set io_share 0.2
-set inputs [list {*}[get_ports code*] [get_ports rst_n]]
+set inputs [list {*}[get_ports code*] [get_ports range] [get_ports rst_n]]
 set outputs [all_outputs]
 
 # CLOCK
@@ -18,6 +18,7 @@ set_timing_derate -late 1.05
 # DRIVERS AND LOADS
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports ack]
 set_load 0.01 $outputs
 
 # PORT DELAYS
@@ -29,3 +30,8 @@ set_input_delay {*}$outside -max [expr {$clk_period * $io_share}] $inputs
 set_input_delay {*}$outside -min 0 $inputs
 set_output_delay {*}$outside -max [expr {$clk_period * $io_share}] $outputs
 set_output_delay {*}$outside -min 0 $outputs
+
+# RANGE ACKNOWLEDGE
+# ack is not timed. It is rng delayed by the RC of range_hold, so it bears no relation to clk, reaches no flip-flop
+# and only gates the segment lines, whose few nanoseconds of delay are nothing against the microseconds of the hold.
+set_false_path -from [get_ports ack]

@@ -1,13 +1,14 @@
-.subckt astutesink avdd dvdd vss iref out dump clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+.subckt astutesink avdd dvdd vss iref out dump clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 range
 
-xlogic clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+ t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 dvdd vss dac_logic
+xlogic clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 range ack
++ t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 rng dvdd vss dac_logic
 
-xcore iref out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 vss ack avdd dvdd vss dac_core
+xcore iref out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 rng ack avdd dvdd vss dac_core
 
 
 * WIRE LOADS
-* The decoder lines run from the logic to the 21 drivers, about 100 um each.
+* The decoder lines run from the logic to the 21 drivers, and rng and ack between the logic and ref_bias, about 100 um
+* each.
 xw_t15 t15 vss cparasitic c=10f
 xw_t14 t14 vss cparasitic c=10f
 xw_t13 t13 vss cparasitic c=10f
@@ -29,5 +30,7 @@ xw_b1 b1 vss cparasitic c=10f
 xw_b0 b0 vss cparasitic c=10f
 xw_f1 f1 vss cparasitic c=10f
 xw_f0 f0 vss cparasitic c=10f
+xw_rng rng vss cparasitic c=10f
+xw_ack ack vss cparasitic c=10f
 
 .ends astutesink

@@ -21,31 +21,68 @@ namespace eval stimulus {
     # and power decks itself, with no second try, so they keep gear. Every clocked deck has a 5 ns step limit.
     variable step_limit 5n
     variable integration ".option method=trap xmu=0.4"
+
+    # A stop of the clock after rising edge EDGE for SECONDS, as {EDGE SECONDS}; empty while the clock runs throughout.
+    variable pause {}
+
+    # A deck that changes the range at edge 0 stops the clock after that edge for 15 us, so that ack (3.9 us at tt,
+    # 5.7 us at ss_cold) and the gate line (about 4 us) have come well before the next edge.
+    variable range_pause {0 15e-6}
 }
 
 # Rising clock edge k, which loads code k of a sequence; the code is set up half a period earlier.
 proc stimulus::edge {index} {
     variable period
     variable first_edge
-    return [expr {$first_edge + $index * $period}]
+    variable pause
+    set time [expr {$first_edge + $index * $period}]
+    if {[llength $pause] > 0 && $index > [lindex $pause 0]} {
+        set time [expr {$time + [lindex $pause 1]}]
+    }
+    return $time
 }
 
 proc stimulus::format_time {seconds} {
-    return [format %.4gn [expr {$seconds * 1e9}]]
+    return [format %.6gn [expr {$seconds * 1e9}]]
 }
 
 # CLOCK AND RESET
+# A clock that stops is two pulse trains in series, the first cut off after the edge before the stop.
 proc stimulus::control_lines {} {
     variable period
     variable first_edge
     variable edge_time
     variable reset_release
+    variable pause
     set high [expr {$period / 2 - $edge_time}]
-    return [list \
-        "vclk clk_src 0 pulse(0 {vddl} [format_time [expr {$first_edge - $edge_time / 2}]] 1n 1n [format_time $high] [format_time $period])" \
+    set shape "1n 1n [format_time $high] [format_time $period]"
+    if {[llength $pause] == 0} {
+        set clock [list "vclk clk_src 0 pulse(0 {vddl} [format_time [expr {$first_edge - $edge_time / 2}]] $shape)"]
+    } else {
+        set last [lindex $pause 0]
+        set restart [format_time [expr {[edge [expr {$last + 1}]] - $edge_time / 2}]]
+        set clock [list \
+            "vclk clk_first 0 pulse(0 {vddl} [format_time [expr {$first_edge - $edge_time / 2}]] $shape [expr {$last + 1}])" \
+            "vclk_restart clk_src clk_first pulse(0 {vddl} $restart $shape)"]
+    }
+    return [list {*}$clock \
         "rclk clk_src clk 50" \
         "vrst rst_src 0 pwl(0 0 [format_time $reset_release] 0 [format_time [expr {$reset_release + $edge_time}]] {vddl})" \
         "rrst rst_src rst_n 50"]
+}
+
+# RANGE LINE
+# Held at 0 (the 1.02 mA range), or set to 1 with the code of edge high_from and held there.
+proc stimulus::range_lines {{high_from ""}} {
+    variable period
+    variable edge_time
+    if {$high_from eq ""} {
+        set source "vrange range_src 0 0"
+    } else {
+        set start [expr {[edge $high_from] - $period / 2}]
+        set source "vrange range_src 0 pwl(0 0 [format_time $start] 0 [format_time [expr {$start + $edge_time}]] {vddl})"
+    }
+    return [list $source "rrange range_src range 50"]
 }
 
 # CODE LINES
@@ -92,5 +129,5 @@ proc stimulus::reference_lines {} {
 }
 
 proc stimulus::dut_line {} {
-    return "xdut avdd dvdd 0 iref out dump clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 astutesink"
+    return "xdut avdd dvdd 0 iref out dump clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 range astutesink"
 }

@@ -26,4 +26,13 @@ test read_summary-1.5 {a missing log is refused} -body {
     logic::read_summary [file join $cases logic_summary_none.txt] logic_tb mismatches
 } -returnCodes error -match glob -result {*cannot read*}
 
+test read_summary-2.1 {the hold count and the whole count are read apart} -body {
+    set path [file join $cases logic_summary_hold.txt]
+    list [logic::read_summary $path logic_hold mismatches] [logic::read_summary $path logic_tb mismatches]
+} -result {{checks 212 count 1} {checks 13701 count 1}}
+
+test read_summary-2.2 {a run that never held the lines is refused} -body {
+    logic::read_summary [file join $cases logic_summary_no_hold.txt] logic_hold mismatches
+} -returnCodes error -match glob -result {*logic_hold made no checks}
+
 cleanupTests
