@@ -104,12 +104,22 @@ proc model::parameters {columns vout0} {
     return $result
 }
 
-proc model::card {name parameters} {
+# MODEL CARD
+# high and low are the parameters of the 1.02 mA and the 0.255 mA range, taken at the same out voltage.
+proc model::card {name high low} {
     variable segments
-    set line ".model $name dac_core_model rin=[dict get $parameters rin] vout0=[dict get $parameters vout0]"
+    if {[dict get $high vout0] != [dict get $low vout0]} {
+        Fail card "the ranges are taken at [dict get $high vout0] V and [dict get $low vout0] V"
+    }
+    set line ".model $name dac_core_model rin=[dict get $high rin] vout0=[dict get $high vout0]"
     foreach segment $segments {
-        append line "\n+ ratio_$segment=[dict get $parameters ratio_$segment]\
-            gout_$segment=[dict get $parameters gout_$segment]"
+        append line "\n+ ratio_$segment=[dict get $high ratio_$segment]\
+            gout_$segment=[dict get $high gout_$segment]"
+    }
+    append line "\n+ rin_low=[dict get $low rin]"
+    foreach segment $segments {
+        append line "\n+ ratio_${segment}_low=[dict get $low ratio_$segment]\
+            gout_${segment}_low=[dict get $low gout_$segment]"
     }
     return $line
 }
@@ -133,6 +143,16 @@ proc model::agreement {first second} {
         incr code
     }
     return [list $largest $largest_code]
+}
+
+# 8-BIT INL OF THE MODEL AGAINST THE TRANSISTORS
+# Both are sweeps as measure::sweep_codes returns them, so either may be a ladder built up from its segment currents.
+proc model::compare_inl {model transistors} {
+    set model_fit [measure::endpoint_fit [dict get $model sink8]]
+    set transistor_fit [measure::endpoint_fit [dict get $transistors sink8]]
+    lassign [agreement [dict get $model_fit inl] [dict get $transistor_fit inl]] difference code
+    return [dict create model [expr {abs([dict get $model_fit inl_max])}] \
+        transistors [expr {abs([dict get $transistor_fit inl_max])}] agreement $difference code $code]
 }
 
 # FULL-SCALE SINE

@@ -2,6 +2,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
 source [file join $here .. tcl measure.tcl]
 source [file join $here .. tcl model.tcl]
 
@@ -12,8 +13,9 @@ customMatch near near
 
 # Block table with known answers: segment k sinks its units times 4 uA at 1.5 V plus (V - 1.5) / rout, with
 # rout of 2 Gohm for a 16-unit segment and 1/units of 32 Gohm otherwise (128 Gohm for the quarter unit f0). 10 uA
-# enters the pin at 0.75 V, and code 0 leaks 1 nA that the segment currents must not keep.
-proc block_table {{skip {}}} {
+# enters the pin at 0.75 V, and code 0 leaks 1 nA that the segment currents must not keep. The 0.255 mA range has
+# 1 uA units, and its pin sits at 0.6 V.
+proc block_table {{skip {}} {unit 4e-6} {pin 0.75}} {
     set columns [dict create state {} volts {} sink {} reference {} pin {}]
     foreach volts {1.1 1.3 1.5 1.7 1.9} {
         for {set state 0} {$state <= [llength $model::segments]} {incr state} {
@@ -23,13 +25,13 @@ proc block_table {{skip {}}} {
             set sink [expr {1e-9 + 1e-12 * $volts}]
             if {$state > 0} {
                 set units [model::Units [lindex $model::segments $state-1]]
-                set sink [expr {$sink + $units * 4e-6 + ($volts - 1.5) * $units / 32e9}]
+                set sink [expr {$sink + $units * $unit + ($volts - 1.5) * $units / 32e9}]
             }
             dict lappend columns state $state
             dict lappend columns volts $volts
             dict lappend columns sink $sink
             dict lappend columns reference 10e-6
-            dict lappend columns pin 0.75
+            dict lappend columns pin $pin
         }
     }
     return $columns
@@ -95,16 +97,41 @@ test parameters-2.5 {a segment that sinks nothing is refused} -body {
     model::parameters $columns 1.5
 } -returnCodes error -match glob -result {*segment t15 sinks 0.0 A*}
 
+test parameters-3.1 {ratio, unit and input resistance in the 0.255 mA range} -body {
+    set parameters [model::parameters [block_table {} 1e-6 0.6] 1.5]
+    lmap name {ratio_t8 ratio_b0 ratio_f0 unit rin} {format %.9g [dict get $parameters $name]}
+} -result {1.6 0.1 0.025 1e-06 60000}
+
 # MODEL CARD
+proc both_ranges {} {
+    list [model::parameters [block_table] 1.5] [model::parameters [block_table {} 1e-6 0.6] 1.5]
+}
+
 test card-1.1 {every segment on the card} -body {
-    set card [model::card dac_model [model::parameters [block_table] 1.5]]
+    set card [model::card dac_model {*}[both_ranges]]
     list [regexp -all {ratio_[tbf][0-9]+=} $card] [regexp -all {gout_[tbf][0-9]+=} $card] [string range $card 0 30]
 } -result {21 21 {.model dac_model dac_core_model}}
 
-test card-1.2 {the fractional segments come last, f1 before f0} -body {
-    set card [model::card dac_model [model::parameters [block_table] 1.5]]
-    lrange [regexp -all -inline {ratio_[tbf][0-9]+} $card] end-2 end
-} -result {ratio_b0 ratio_f1 ratio_f0}
+test card-1.2 {the fractional segments come last in each range, f1 before f0} -body {
+    set card [model::card dac_model {*}[both_ranges]]
+    list [lrange [regexp -all -inline {ratio_[tbf][0-9]+=} $card] end-2 end] \
+        [lrange [regexp -all -inline {ratio_[tbf][0-9]+_low=} $card] end-2 end]
+} -result {{ratio_b0= ratio_f1= ratio_f0=} {ratio_b0_low= ratio_f1_low= ratio_f0_low=}}
+
+test card-1.3 {every segment of the 0.255 mA range, with its own values} -body {
+    set card [model::card dac_model {*}[both_ranges]]
+    set values [lmap name {rin_low ratio_t8_low ratio_t8} {
+        regexp "$name=(\\S+)" $card -> value
+        format %.9g $value
+    }]
+    list [regexp -all {ratio_[tbf][0-9]+_low=} $card] [regexp -all {gout_[tbf][0-9]+_low=} $card] {*}$values
+} -result {21 21 60000 1.6 6.4}
+
+test card-2.1 {ranges taken at different out voltages are refused} -body {
+    lassign [both_ranges] high low
+    dict set low vout0 1.3
+    model::card dac_model $high $low
+} -returnCodes error -match glob -result {*ranges are taken at 1.5 V and 1.3 V*}
 
 # AGREEMENT
 test agreement-1.1 {largest difference and its code} -body {
@@ -118,6 +145,43 @@ test agreement-1.2 {the same curves in the other order} -body {
 test agreement-2.1 {curves of different length are refused} -body {
     model::agreement {0 1 2} {0 1}
 } -returnCodes error -match glob -result {*3 codes against 2*}
+
+# INL IN THE LOW RANGE
+# tests/cases/model_ladder_low.txt holds the 22 ladder codes of the 0.255 mA range, 1 uA units, whose segments are
+# off by (uA) t2 +0.2, t3 -0.02, t5 -0.18, b3 +0.05, b2 -0.05, b1 +0.01 and b0 -0.01. Full scale is then exactly
+# 255 uA at 8 bits, and INL peaks at 0.26 LSB with t2, b3 and b1 on and the others off (8-bit code 42).
+proc low_model {{errors {t2 0.2e-6 t3 -0.02e-6 t5 -0.18e-6 b3 0.05e-6 b2 -0.05e-6 b1 0.01e-6 b0 -0.01e-6}}} {
+    set codes {}
+    set sink {}
+    for {set code 0} {$code < 1024} {incr code} {
+        set total 0.0
+        foreach segment [measure::Segments $code 10] {
+            set total [expr {$total + [model::Units $segment] * 1e-6}]
+            if {[dict exists $errors $segment]} {
+                set total [expr {$total + [dict get $errors $segment]}]
+            }
+        }
+        lappend sink $total
+        lappend codes $code
+    }
+    measure::sweep_codes [dict create code10 $codes sink $sink]
+}
+
+proc low_ladder {} {
+    measure::sweep_codes [measure::read_columns [file join $::cases model_ladder_low.txt]]
+}
+
+test compare_inl-1.1 {a model with the ladder's segments agrees with it} -body {
+    set result [model::compare_inl [low_model] [low_ladder]]
+    list [format %.9f [dict get $result model]] [format %.9f [dict get $result transistors]] \
+        [expr {[dict get $result agreement] < 1e-9}]
+} -result {0.260000000 0.260000000 1}
+
+test compare_inl-1.2 {t2 of the model at its nominal 16 uA, largest difference where t2 comes on} -body {
+    set result [model::compare_inl [low_model {t3 -0.02e-6 t5 -0.18e-6 b3 0.05e-6 b2 -0.05e-6 b1 0.01e-6 b0 -0.01e-6}] \
+        [low_ladder]]
+    list [format %.9f [dict get $result agreement]] [dict get $result code]
+} -result {0.174882261 32}
 
 # SINE CODES
 test sine_codes-1.1 {full scale, first quarter cycle at the top} -body {
