@@ -254,8 +254,10 @@ The array's own 1.02 mA enters through out and dump, which the figure leaves out
 Model of the analog core
 ------------------------
 
-``model/dac_core.va`` is a Verilog-A model of dac_core with the same pins. Its equations are:
+``model/dac_core.va`` is a Verilog-A model of dac_core with the same pins but ack. Its equations are:
 
+- The range line selects one of two parameter sets. With L = (1 + tanh((V(rng) - V(dvdd)/2) / 20 mV)) / 2, each of
+  R_in, r_k and g_k below is (1 - L) times its value in the 1.02 mA range plus L times its value in the 0.255 mA range.
 - The reference pin is a resistor, I_in = V(iref) / R_in.
 - Segment k steers a fraction s_k = (1 + tanh((V(line_k) - V(dvdd)/2) / 20 mV)) / 2 of its current to out, and the
   rest to dump.
@@ -265,11 +267,13 @@ Model of the analog core
 
 It is continuous-time only, so it holds no event, timer or delay. The model bench takes its parameters from block
 simulations of the same dac_core netlist at the same corner and mismatch sample: each segment alone at out = 1.1,
-1.5 and 1.9 V, which gives r_k at 1.5 V and g_k by the slope, and the pin voltage at 10 uA, which gives R_in. It then
-sweeps all 1024 codes through the model, and all 256 8-bit codes and the 22-code ladder of the linearity bench through
-the transistors, fits both, and prints the largest difference of the two INL curves at 8 bits (row model_inl) and at
-10 bits, where the transistors' codes are built from the ladder. The model_linearity row reads a second bench,
-model_fit, that runs only the block simulations and the model's own sweep.
+1.5 and 1.9 V, which gives r_k at 1.5 V and g_k by the slope, and the pin voltage at 10 uA, which gives R_in. It runs
+them once in each range, with rng tied to 0 and then to dvdd. It then sweeps all 1024 codes through the model, and
+all 256 8-bit codes and the 22-code ladder of the linearity bench through the transistors, fits both, and prints the
+largest difference of the two INL curves at 8 bits (row model_inl) and at 10 bits, where the transistors' codes are
+built from the ladder. In the 0.255 mA range the transistors run the ladder alone, and the largest difference of the
+8-bit INL curves there is the stretch row model_inl_low. The model_linearity row reads a second bench, model_fit,
+that runs only the block simulations and the model's own sweeps.
 
 .. list-table:: Model parameters at tt, run S8
    :header-rows: 1
@@ -303,6 +307,8 @@ out held the segments do not interact. What the model leaves out:
 - Its output conductance is a straight line through 1.1 to 1.9 V. The compliance sweep shows the output resistance
   falling near the ends of the window, which the model does not follow.
 - It holds the tt parameters of one mismatch sample. Runs at other corners would need the block simulations there.
+- It changes range as soon as rng crosses dvdd/2, where the gate line of the transistors takes microseconds, and it
+  has no ack. The range change is simulated on transistors only.
 
 The spectrum below is the model driven by a full-scale sine of 41 cycles in 4096 samples at 100 kS/s (codes
 round(127.5 + 127.5 sin(2 pi 41 n / 4096))) into 1 kohm to avdd and 20 pF, with each code held one sample period and

@@ -24,3 +24,17 @@ Tried on the decks of sample 2 from run S7, by ngspice alone:
 Fix: the model_linearity row, which reads only the model's own sweep, now comes from a bench model_fit that runs the
 block simulations and the model and no transistor sweep. Its fault then takes about a minute. The model bench keeps
 the 256-code transistor sweep for the model_inl row.
+
+Operating point in the 0.255 mA range
+-------------------------------------
+
+With rng tied to dvdd, the operating point of the low range's block simulations and ladder failed dynamic gmin, true
+gmin and source stepping for mismatch sample 2 (`signoff sim signoff/astutesink.toml model --corner tt`), and ngspice
+went on from a transient operating point. Every segment current of the block simulations then came out 3.2e-5 of its
+value low until the bias settled at the eleventh segment of the second out voltage, which put 0.0019 LSB into the
+agreement of the low range against 3.2e-6 LSB otherwise.
+
+Fix: the decks of the low range drive rng from a source, find their operating point with it at 0 and then switch it to
+dvdd. Both samples then converged with dynamic gmin stepping alone. A log line with "source stepping failed" now stops
+the model bench. The decks of the 1.02 mA range keep rng tied to 0, because a source on the line moved their figures
+by up to 3 ppm.
