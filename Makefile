@@ -139,8 +139,8 @@ check: all test rules signoff
 PLOT_RUN ?= build/signoff/astutesink
 SINE_TABLE ?= $(or $(firstword $(wildcard $(PLOT_RUN)/spec/model/$(CORNER)_sample_*/sine.txt)),$(PLOT_RUN)/spec/model/$(CORNER)/sine.txt)
 RUN_NAME ?= S1
-.PHONY: plots plot-transfer plot-linearity plot-compliance plot-settling plot-startup plot-spectrum error-budget characteristics
-plots: plot-transfer plot-linearity plot-compliance plot-settling plot-startup plot-spectrum error-budget characteristics
+.PHONY: plots plot-transfer plot-linearity plot-compliance plot-settling plot-startup plot-spectrum plot-range-switch error-budget characteristics
+plots: plot-transfer plot-linearity plot-compliance plot-settling plot-startup plot-spectrum plot-range-switch error-budget characteristics
 
 plot-transfer:
 	tclsh scripts/plot_transfer.tcl $(PLOT_RUN)/spec/ramp/tt/ramp.txt doc/transfer.png
@@ -149,15 +149,20 @@ LINEARITY_TABLES = $(or $(wildcard $(PLOT_RUN)/spec/linearity/$(CORNER)_sample_*
 plot-linearity:
 	tclsh scripts/plot_linearity.tcl $(LINEARITY_TABLES) doc/linearity.png
 	tclsh scripts/plot_linearity.tcl -bits 10 $(LINEARITY_TABLES) doc/linearity10.png
+	tclsh scripts/plot_linearity.tcl $(subst linearity.txt,linearity_low.txt,$(LINEARITY_TABLES)) doc/linearity_low.png
 
 plot-compliance:
 	tclsh scripts/plot_compliance.tcl $(PLOT_RUN)/spec/compliance/$(CORNER)/compliance.txt doc/compliance.png
+	tclsh scripts/plot_compliance.tcl $(PLOT_RUN)/spec/compliance/$(CORNER)/compliance_low.txt doc/compliance_low.png
 
 plot-settling:
 	tclsh scripts/plot_settling.tcl $(PLOT_RUN)/spec/settling/$(CORNER)/settling.txt doc/settling.png
 
 plot-startup:
 	tclsh scripts/plot_startup.tcl $(addprefix $(PLOT_RUN)/spec/startup/$(CORNER)/startup_,together.txt reference_first.txt avdd_first.txt) doc/startup.png
+
+plot-range-switch:
+	tclsh scripts/plot_range_switch.tcl $(PLOT_RUN)/spec/range_switch/$(CORNER)/range_switch.txt doc/range_switch.png
 
 plot-spectrum:
 	tclsh scripts/plot_spectrum.tcl $(SINE_TABLE) doc/spectrum.png

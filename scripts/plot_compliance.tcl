@@ -30,9 +30,15 @@ plot::main "usage: tclsh scripts/plot_compliance.tcl COMPLIANCE_TXT PNG (the com
     set change [expr {([tcl::mathfunc::max {*}$sink] - [tcl::mathfunc::min {*}$sink]) / $lsb}]
     set step [plot::tic_step $change]
 
+    # The compliance bench writes the 0.255 mA range into compliance_low.txt.
+    set heading [plot::run_label $table]
+    if {[string match *_low.txt $table]} {
+        set heading "0.255 mA range, $heading"
+    }
+
     set rows [lmap volt $volts current $sink {list $volt [expr {$current * 1e6}]}]
     set script [plot::datablock data $rows]
-    append script [string map [list @CORNER@ [plot::run_label $table] @MIDDLE@ [expr {$middle * 1e6}] \
+    append script [string map [list @CORNER@ $heading @MIDDLE@ [expr {$middle * 1e6}] \
         @LSB@ [expr {$lsb * 1e6}] @CHANGE@ [format %.3f $change] @STEP@ $step] {
 set title "Full-scale current against out voltage, code 255, @CORNER@\nchange over the sweep @CHANGE@ LSB"
 set grid

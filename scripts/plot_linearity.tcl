@@ -90,6 +90,10 @@ plot::main "usage: tclsh scripts/plot_linearity.tcl ?-bits 10? LINEARITY_TXT... 
 
     set corners [lsort -unique $corners]
     set heading [join $corners ", "]
+    # The linearity bench writes the 0.255 mA range into linearity_low.txt.
+    if {[string match *_low.txt [lindex $tables 0]]} {
+        set heading "0.255 mA range, $heading"
+    }
     if {[llength $tables] > 1} {
         append heading ", [llength $tables] mismatch samples"
     }

@@ -202,8 +202,8 @@ C {lab_pin.sym} 1620 1470 0 1 {name=p136 lab=midrl}
 C {lab_pin.sym} 1580 1500 0 0 {name=p137 lab=stu}
 C {lab_pin.sym} 1620 1530 0 1 {name=p138 lab=vss}
 C {lab_pin.sym} 1620 1500 0 1 {name=p139 lab=vss}
-T {ten more units under the replica in the low range, so MF still sources 6 to 10 uA there (M1)} 2070 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1500 0 0 {name=M9L l=7u w=210u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {ten more units of current under the replica in the low range, so MF still sources current there (M1); W/L of M9 at 4 um, a third of its gate area on vbn} 2070 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1500 0 0 {name=M9L l=4u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1470 0 1 {name=p140 lab=d9l}
 C {lab_pin.sym} 1980 1500 0 0 {name=p141 lab=vbn}
 C {lab_pin.sym} 2020 1530 0 1 {name=p142 lab=vss}
