@@ -10,12 +10,12 @@ switch -- $argv {
     "" {
         set parts {high codes.sp low codes_low.sp}
         set prefixes {high "" low low_}
-        set pause {}
+        set pause [stimulus::codes_pause]
     }
     range_low {
         set parts {range_low codes_range_low.sp}
         set prefixes {range_low ""}
-        set pause $stimulus::range_pause
+        set pause [stimulus::codes_pause 1]
     }
     default {
         error "usage: tclsh benches/codes.tcl ?range_low?"

@@ -1,9 +1,9 @@
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 source [file join [file dirname [info script]] .. tcl stimulus.tcl]
 
-# A deck whose clock stops gives the stop as EDGE SECONDS.
-if {[llength $argv] ni {0 2}} {
-    error "usage: tclsh benches/codes_post.tcl ?EDGE SECONDS?"
+# A deck whose clock stops gives each stop as EDGE SECONDS.
+if {[llength $argv] % 2} {
+    error "usage: tclsh benches/codes_post.tcl ?EDGE SECONDS ...?"
 }
 set stimulus::pause $argv
 

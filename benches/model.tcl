@@ -136,46 +136,48 @@ foreach {deck range title} {
         ".endc" \
         ".end"]
 }
-write_deck [file join $folder sweep.sp] [list \
-    "model bench, dac_core transistors, every 8-bit code and the ladder" \
-    {*}[dict get $netlist high] \
-    ".control" \
-    "save i(vout) i(vref_meter) v(step) v(code)" \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "alter vmode dc = 1" \
-    "dc vstep 0 1020 4" \
-    "let dac_code = v(step) / 4" \
-    "let sink = -i(vout)" \
-    "let reference = i(vref_meter)" \
-    "wrdata sweep.txt dac_code sink reference" \
-    "alter vmode dc = 2" \
-    "dc vstep 0 21 1" \
-    "let code10 = v(code)" \
-    "let sink = -i(vout)" \
-    "let reference = i(vref_meter)" \
-    "wrdata ladder.txt code10 sink reference" \
-    ".endc" \
-    ".end"]
-write_deck [file join $folder ladder_low.sp] [list \
-    "model bench, dac_core transistors, the ladder in the 0.255 mA range" \
-    {*}[dict get $netlist low] \
-    ".control" \
-    {*}[dict get $range_start low] \
-    "save i(vout) i(vref_meter) v(step) v(code)" \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "alter vmode dc = 2" \
-    "dc vstep 0 21 1" \
-    "let code10 = v(code)" \
-    "let sink = -i(vout)" \
-    "let reference = i(vref_meter)" \
-    "wrdata ladder_low.txt code10 sink reference" \
-    ".endc" \
-    ".end"]
+
+# The transistor sweeps are not needed to fit the model, so model_fit writes and runs only the block decks.
 if {$fit} {
     run_ngspice $folder blocks blocks_low
 } else {
+    write_deck [file join $folder sweep.sp] [list \
+        "model bench, dac_core transistors, every 8-bit code and the ladder" \
+        {*}[dict get $netlist high] \
+        ".control" \
+        "save i(vout) i(vref_meter) v(step) v(code)" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "alter vmode dc = 1" \
+        "dc vstep 0 1020 4" \
+        "let dac_code = v(step) / 4" \
+        "let sink = -i(vout)" \
+        "let reference = i(vref_meter)" \
+        "wrdata sweep.txt dac_code sink reference" \
+        "alter vmode dc = 2" \
+        "dc vstep 0 21 1" \
+        "let code10 = v(code)" \
+        "let sink = -i(vout)" \
+        "let reference = i(vref_meter)" \
+        "wrdata ladder.txt code10 sink reference" \
+        ".endc" \
+        ".end"]
+    write_deck [file join $folder ladder_low.sp] [list \
+        "model bench, dac_core transistors, the ladder in the 0.255 mA range" \
+        {*}[dict get $netlist low] \
+        ".control" \
+        {*}[dict get $range_start low] \
+        "save i(vout) i(vref_meter) v(step) v(code)" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "alter vmode dc = 2" \
+        "dc vstep 0 21 1" \
+        "let code10 = v(code)" \
+        "let sink = -i(vout)" \
+        "let reference = i(vref_meter)" \
+        "wrdata ladder_low.txt code10 sink reference" \
+        ".endc" \
+        ".end"]
     run_ngspice $folder blocks blocks_low sweep ladder_low
 }
 

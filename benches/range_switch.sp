@@ -19,21 +19,24 @@ vref_meter iref_src iref_pin 0
 
 * REGISTER
 * After reset the register holds code 0 in the 1.02 mA range. At 1 us it takes code 255 with the 0.255 mA range, at
-* 31 us the 1.02 mA range and at 61 us the 0.255 mA range again. The force sources set the final states for the
+* 22 us the 1.02 mA range and at 43 us the 0.255 mA range again. The force sources set the final states for the
 * operating points after the transient.
 vfull full_step 0 pwl(0 0 1u 0 1.002u 1)
 vfull_force full full_step dc 0
-vrange range_step 0 pwl(0 0 1u 0 1.002u 1 31u 1 31.002u 0 61u 0 61.002u 1)
+vrange range_step 0 pwl(0 0 1u 0 1.002u 1 22u 1 22.002u 0 43u 0 43.002u 1)
 vrange_force range range_step dc 0
 
 * REGISTER OUTPUTS AS THE LOGIC DRIVES THEM
-* Every segment line is held at 0 while the range line and ack differ. The register's edge is given 100 ps through
-* 50 ohm and 2 pF, and each line has its own 50 ohm.
+* Every segment line is held at 0 while the range line and ack differ. Each logic level is a steep tanh of its node,
+* so the lines stay continuous in ack, and the register's edge is given 100 ps through 50 ohm and 2 pF. Each line has
+* its own 50 ohm.
 brng rng_src 0 v = {vddl} * v(range)
 rrng rng_src rng 50
-bseg seg_ideal 0 v = {vddl} * ((v(full) > 0.5) && ((v(range) > 0.5) == (v(ack) > {vddl} / 2)) ? 1 : 0)
+bseg seg_ideal 0 v = {vddl} * level(v(full), 0.5) * (level(v(range), 0.5) * level(v(ack), {vddl} / 2)
++ + (1 - level(v(range), 0.5)) * (1 - level(v(ack), {vddl} / 2)))
 rseg seg_ideal seg_src 50
 cseg seg_src 0 2p
+.func level(x, threshold) {0.5 * (1 + tanh((x - threshold) / 0.02))}
 rt15 seg_src t15 50
 rt14 seg_src t14 50
 rt13 seg_src t13 50
@@ -58,7 +61,7 @@ rf0 seg_src f0 50
 
 .control
 save i(vout) i(vdvdd) v(ack) v(iref_pin) v(xdut.vcn) v(xdut.vsw) v(xdut.xbias.stu2)
-tran 20n 91u
+tran 20n 64u
 let sink = -i(vout)
 set wr_singlescale
 set wr_vecnames

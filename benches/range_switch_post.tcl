@@ -18,13 +18,13 @@ puts "final_high_ua = [expr {$final_high * 1e6}]"
 # name, edge time, current before, current after
 set cases [list \
     first 1e-6 0.0 $final_low \
-    up 31e-6 $final_low $final_high \
-    down 61e-6 $final_high $final_low]
+    up 22e-6 $final_low $final_high \
+    down 43e-6 $final_high $final_low]
 set half [expr {[tcl::mathfunc::max {*}$ack] / 2}]
 set errors {}
 set ratios {}
 foreach {name edge before after} $cases {
-    set end [expr {$edge + 30e-6}]
+    set end [expr {$edge + 21e-6}]
     set index [lsearch -sorted -real -bisect $times $edge]
     set window_times [lrange $times $index end]
     set window_ack [lrange $ack $index end]

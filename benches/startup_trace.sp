@@ -22,13 +22,15 @@ rhigh dvdd high 50
 
 .control
 save i(vout) v(dvdd) v(iref_pin) v(xdut.vsw) v(xdut.xbias.stu) v(xdut.seg_t1) v(xdut.seg_t8) v(xdut.seg_t15)
-+ v(xdut.seg_b0) v(xdut.seg_b3) v(xdut.on_t8) v(xdut.onb_t8)
++ v(xdut.seg_b0) v(xdut.seg_b3) v(xdut.on_t8) v(xdut.onb_t8) i(vdvdd)
 tran 1n 30u 0 1n
 let sink = -i(vout)
+* Once the drivers have settled, the dvdd pin's current is the switch-rail follower's.
+let dvdd_current = -i(vdvdd)
 set wr_singlescale
 set wr_vecnames
 wrdata trace.txt sink v(dvdd) v(iref_pin) v(xdut.vsw) v(xdut.xbias.stu) v(xdut.seg_t1) v(xdut.seg_t8) v(xdut.seg_t15)
-+ v(xdut.seg_b0) v(xdut.seg_b3) v(xdut.on_t8) v(xdut.onb_t8)
++ v(xdut.seg_b0) v(xdut.seg_b3) v(xdut.on_t8) v(xdut.onb_t8) dvdd_current
 
 * BEFORE DVDD, AT THE GATE LINE'S RELEASE AND AT THE END OF THE TRACE
 meas tran seg_t8_before_v find v(xdut.seg_t8) at=5.9u
@@ -42,6 +44,9 @@ meas tran vsw_end_v find v(xdut.vsw) at=29.9u
 * SWITCH RAIL AFTER THE RELEASE
 meas tran vsw_peak_v max v(xdut.vsw) from=7u to=30u
 meas tran vsw_peak_s when v(xdut.vsw)=vsw_peak_v
+meas tran follower_at_peak find dvdd_current at=$&vsw_peak_s
+meas tran follower_min min dvdd_current from=8u to=30u
+meas tran follower_end find dvdd_current at=29.9u
 
 * OUT CURRENT WHILE DVDD RISES
 meas tran early_peak max sink from=6u to=7u
@@ -54,5 +59,11 @@ echo "early_source_ua = $&early_source_ua"
 echo "release_us = $&release_us"
 let vsw_peak_us = vsw_peak_s * 1e6
 echo "vsw_peak_us = $&vsw_peak_us"
+let follower_at_peak_ua = follower_at_peak * 1e6
+let follower_min_ua = follower_min * 1e6
+let follower_end_ua = follower_end * 1e6
+echo "follower_at_peak_ua = $&follower_at_peak_ua"
+echo "follower_min_ua = $&follower_min_ua"
+echo "follower_end_ua = $&follower_end_ua"
 .endc
 .end

@@ -169,7 +169,8 @@ Release and modes plan
 
 The release was reviewed by a clean-clone CI run and by reading its netlists, layout script, start-up waveforms and
 pending list, which gave G1 and G2. The plan for 10-bit codes and a second full-scale range was reviewed by reading,
-which gave M1 to M5. M1, M2, M3 and M5 concern the low range, so their rows come with it.
+which gave M1 to M5. M1, M2, M3 and M5 concern the low range and are closed by its rows. The table below gives the
+figures of the runs that closed them, and run S9 of the README gives every row at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -207,37 +208,49 @@ which gave M1 to M5. M1, M2, M3 and M5 concern the low range, so their rows come
        sink 0.1 to 3.5 uA. It cannot, so vsw climbs until M8 runs out of headroom and the segment nodes lose their
        level. No DC row would see it.
      - high
-     - M9's share against M8 is to be set for the low range, so that the follower carries a few microamps at every
-       corner, and the op bench is to print the follower current in both ranges. The start-up trace shows what is
-       most likely the same mechanism today: after the release vsw rises to 2.70 V against 1.64 V final (tt, run
-       T1), while M9 still follows a low vbn. The follower current is not probed yet.
-     - Row follower_low and the codes sequence in the low range (next issue).
+     - M9L, ten units of current at a third of M9's gate area (120u/4u), joins sref through an HV switch in the low
+       range. The follower then sources 5.6 to 9.0 uA in the low range and 8.5 to 12.1 uA in the 1.02 mA range, which
+       is unchanged (op bench, run O1). During start-up in the 1.02 mA range the follower still falls to 0.14 uA
+       while the gate line charges, and vsw reaches 2.76 V at 11.6 us against 1.64 V final (startup_trace, run T3).
+       That is the form which T1 showed. It ends before the out current settles and the startup rows hold, so it is
+       left as it is.
+     - Rows follower_low (every corner) and codes_range_low (the codes sequence in the low range at ss_hot).
    * - M2
      - A range change loaded with a code switches the segments within 10 ns while vbn needs about 1 us to move. After
        reset, code 255 written with the low range would sink nearly 1 mA against a final 255 uA.
      - high
-     - The peak is to be bounded at 1.1 times the larger of the old and new final currents, for example by holding
-       every segment at dump for a count of clocks after a change.
-     - Row range_switch, with the first write after reset (next issue).
+     - The logic holds every segment at dump while the range line rng and ack differ. ack is rng delayed by an RC in
+       range_hold, so the hold ends with the clock stopped. The first RC gave ack 2.2 us after the edge at ff_hot, when
+       the out current would have been 1.085 times final (run H1). The RC was doubled, to 3.2 to 5.7 us from the 1.02
+       mA to the 0.255 mA range and 1.9 to 2.5 us back (range_switch bench). The hold gates the decoder's input, and
+       at the edge the decoder's lines can lead the hold: on the whole circuit at ff_hot, code 255 written with the
+       low range after reset lifted t1 to 0.95 V and b3 to 1.11 V for about half a nanosecond and out to 57.5 uA for
+       about 1 ns (run W1), a fifth of the new final current.
+     - Rows range_switch and range_switch_peak (the first write after reset and both changes, every corner), and the
+       hold checks of the logic testbench.
    * - M3
      - In the low range vcn falls by 0.14 to 0.19 V, into the band where stu2 adds its start current.
      - medium
-     - stu2 is to trip below the low range's vcn at every corner, or latch until stu clears it. The op bench is to
-       print vcn and stu2 in both ranges.
-     - The op bench in both ranges and row startup (next issue).
+     - stu2 latches once it has fallen, and only stu clears the latch (MU6 to MU9). Without MU6, stu2 rose to 1.13 V in
+       the low range at ff_hot and the start current came back (run N1). With it stu2 stays below 20 mV through every
+       range change. The op bench prints vcn and stu2 in both ranges. Its operating point does not know the latch's
+       history, which is why it can show the comparator alone.
+     - Row start_flag_low (every corner), the op bench in both ranges and row startup.
    * - M4
      - Runs of the same rows took 20.8 to 30.0 minutes, and the modes add rows at every corner, so CI had no margin.
      - medium
      - G2 freed the time first. The 10-bit rows come from the 22-code linearity run that the 8-bit rows already use,
-       and the 1024-code ramp runs outside CI (`make ramp10`). The range change is to run on dac_core with sources on
-       the driver inputs.
-     - The CPU table of the README (run S8) and the CI wall time of run C9.
+       and the 1024-code ramp runs outside CI (`make ramp10`). The range change runs on dac_core with sources on
+       the driver inputs, and the codes sequence in the low range stops the clock while the gate line moves.
+     - The CPU table of the README and the CI wall time of the last run recorded there.
    * - M5
      - If the 15 extra reference fingers share midr while only five M2R drains stay connected, all 20 share the
        10 uA and full scale falls to a quarter in the high range.
      - low
-     - The extra fingers are to be a stack of their own with their own midr and a switch in its drain.
-     - Row fs_error_low and the locked fs_error row (next issue).
+     - M1RL and M2RL are a stack of their own on midrl, joined to iref by the switch MRS in the low range. The ratio
+       of the two ranges is 3.9998 to 4.0007 (run O1).
+     - Rows range_ratio, fs_error_low and the locked fs_error, and the fault stack_on_midr, which joins M1RL to midr
+       and fails range_ratio.
 
 10-bit DNL
 ----------

@@ -36,6 +36,21 @@ set fraction_space 0.6     ;# shield to the cell's metal3, for runs over 10 um
 set fraction_drain_y {21.25 20.25 22.25} ;# drain stub of each part, metal5
 set fraction_riser 7.6     ;# the first part's drain riser, clear of the tracks
 
+# Rows of the fractional cell's M1s from their finger widths: each origin, the right column's upper device bottom
+# and lower device top, and the top of each column's source strap down to the tie. The layout script draws them and
+# the vss drop reads the straps.
+proc fraction_rows {left upper lower} {
+    global m1_y m1_size fraction_stack
+    set unit [dict get $m1_size w]
+    set y_left [expr {$m1_y + ($unit - $left) / 2.0}]
+    set y_upper [expr {$m1_y + ($unit - $upper) / 2.0}]
+    set upper_bottom [expr {$y_upper - $upper / 2.0 - 0.095}]
+    set lower_top [expr {$upper_bottom - $fraction_stack}]
+    set y_lower [expr {$lower_top - $lower / 2.0}]
+    dict create y_left $y_left y_upper $y_upper y_lower $y_lower upper_bottom $upper_bottom lower_top $lower_top \
+        left_top [expr {$y_left - $left / 2.0 + 0.08}] right_top [expr {$y_lower - $lower / 2.0 + 0.07 + 0.105}]
+}
+
 # VSS MESH, UM
 set tie_metal {0.2 0.8}    ;# metal1 over the substrate tie
 set row_metal {0.1 0.9}    ;# metal5 row

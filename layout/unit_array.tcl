@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] geometry.tcl]
 source [file join [file dirname [info script]] .. tcl assignment.tcl]
 
 set segments {t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 dump}
-set part_names {f1 f0 dump}
+set part_names $assignment::part_names
 set device_cells {}
 
 proc fail {message} {
@@ -213,7 +213,7 @@ proc draw_unit {} {
 # Returns each part's drain riser and stub height, for the hookup to its track.
 proc draw_fraction {parts} {
     global pitch_x pitch_y centre m1_y m2_y source_offset vbn_line vcn_line track_first topmetal row_metal
-    global m1_size m2_size fraction_gap fraction_stack fraction_space fraction_drain_y fraction_riser
+    global m1_size m2_size fraction_gap fraction_space fraction_drain_y fraction_riser
     load unit_fraction -silent
     set c $centre
     set l1 [dict get $m1_size l]
@@ -236,11 +236,12 @@ proc draw_fraction {parts} {
     }
     set x1(left) [expr {$c - $fraction_gap - $half1}]
     set x1(right) [expr {$c + $fraction_gap + $half1}]
-    set y1($left) [expr {$m1_y + ($unit_w1 - $w1($left)) / 2.0}]
-    set y1($upper) [expr {$m1_y + ($unit_w1 - $w1($upper)) / 2.0}]
-    set upper_bottom [expr {$y1($upper) - $w1($upper) / 2.0 - 0.095}]
-    set lower_top [expr {$upper_bottom - $fraction_stack}]
-    set y1($lower) [expr {$lower_top - $w1($lower) / 2.0}]
+    set rows [fraction_rows $w1($left) $w1($upper) $w1($lower)]
+    set y1($left) [dict get $rows y_left]
+    set y1($upper) [dict get $rows y_upper]
+    set y1($lower) [dict get $rows y_lower]
+    set upper_bottom [dict get $rows upper_bottom]
+    set lower_top [dict get $rows lower_top]
     if {$y1($lower) - $w1($lower) / 2.0 - 0.18 < [lindex $row_metal 1] + 0.25} {
         fail "parts $upper and $lower do not fit one above the other in the unit's height"
     }
@@ -272,9 +273,8 @@ proc draw_fraction {parts} {
     rect m6 [lindex $topmetal 0] 0 [lindex $topmetal 1] $pitch_y
 
     # Sources down to the tie, the right column's two joined on metal1
-    rect m1 [expr {$outer(left) - 0.15}] 0.5 [expr {$outer(left) + 0.15}] [expr {$y1($left) - $w1($left) / 2.0 + 0.08}]
-    set lower_strip [expr {$y1($lower) - $w1($lower) / 2.0 + 0.07}]
-    rect m1 [expr {$outer(right) - 0.15}] 0.5 [expr {$outer(right) + 0.15}] [expr {$lower_strip + 0.105}]
+    rect m1 [expr {$outer(left) - 0.15}] 0.5 [expr {$outer(left) + 0.15}] [dict get $rows left_top]
+    rect m1 [expr {$outer(right) - 0.15}] 0.5 [expr {$outer(right) + 0.15}] [dict get $rows right_top]
     rect m1 [expr {$outer(right) - 0.15}] [expr {$lower_top - 0.17}] [expr {$outer(right) + 0.15}] \
         [expr {$upper_bottom + 0.17}]
 

@@ -77,6 +77,7 @@ write_deck [file join $folder power.sp] "power: codes alternating 0 and 255 at 1
 # Full scale is held after code 0, then every input bit and every segment is set and cleared. The same sequence runs
 # with out at 1.5 V and at the low end of the compliance window.
 set codes [concat [lrepeat $stimulus::lead 0] [lrepeat $stimulus::hold 255] $stimulus::codes_sequence]
+set stimulus::pause [stimulus::codes_pause]
 foreach {name volts title} {
     codes 1.5 "codes: held full scale, then 30 codes at 10 MHz that set and clear every bit and segment, out held at 1.5 V"
     codes_low 0.8 "codes_low: the codes sequence with out held at 0.8 V"
@@ -97,8 +98,8 @@ foreach {name volts title} {
 # CODES IN THE LOW RANGE
 # Edge 0 loads code 0 with the low range, and the clock stops until ack and the gate line have followed. The deck
 # notes the analysis time at the restart, so its log shows what the stop costs. At ss_hot the 15 us without a clock
-# took 100 CPU seconds, held to 5 ns steps by the step limit, and the 6.15 us of clocked codes after it 330 seconds.
-set stimulus::pause $stimulus::range_pause
+# took 100 CPU seconds, held to 5 ns steps by the step limit.
+set stimulus::pause [stimulus::codes_pause 1]
 set restart [stimulus::edge [expr {[lindex $stimulus::pause 0] + 1}]]
 write_deck [file join $folder codes_range_low.sp] \
     "codes_range_low: the codes sequence in the 0.255 mA range after a stop of the clock, out held at 0.8 V" $codes [list \

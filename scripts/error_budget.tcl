@@ -61,9 +61,9 @@ proc rms {values} {
 
 # UNIT MISMATCH
 # Each sample's fifteen 16-unit segments give the spread of a segment, and a unit's is four times that when its
-# units are independent.
-set rows {}
-foreach corner $corners {
+# units are independent. The linearity bench writes the 1.02 mA range into linearity.txt and the 0.255 mA range into
+# linearity_low.txt.
+proc unit_mismatch {run corner table} {
     set folders [lsort -dictionary [glob -nocomplain -type d [file join $run spec linearity ${corner}_sample_*]]]
     if {[llength $folders] == 0} {
         error "no linearity samples at $corner under $run"
@@ -73,7 +73,7 @@ foreach corner $corners {
     set worst_dnl10 {}
     set worst_inl10 {}
     foreach folder $folders {
-        set sweep [measure::sweep_codes [measure::read_columns [file join $folder linearity.txt]]]
+        set sweep [measure::sweep_codes [measure::read_columns [file join $folder $table]]]
         set currents [dict get $sweep sink8]
         set segments {}
         for {set k 1} {$k <= 15} {incr k} {
@@ -91,11 +91,25 @@ foreach corner $corners {
             set worst_inl10 [tcl::mathfunc::max {*}$worst_inl10 [expr {abs([dict get $fit10 inl_max])}]]
         }
     }
-    dict set measured10 $corner [list $worst_dnl10 $worst_inl10]
-    set unit_sigma [expr {4.0 * [rms $spreads]}]
+    dict create samples [llength $folders] unit_sigma [expr {4.0 * [rms $spreads]}] inl $worst \
+        dnl10 $worst_dnl10 inl10 $worst_inl10
+}
+
+set rows {}
+set low_rows {}
+foreach corner $corners {
+    set high [unit_mismatch $run $corner linearity.txt]
+    set unit_sigma [dict get $high unit_sigma]
     set inl_sigma [expr {0.5 * sqrt($units) * $unit_sigma}]
-    lappend rows [list $corner [llength $folders] [expr {100.0 * $unit_sigma}] [expr {3.0 * $inl_sigma}] $worst]
+    lappend rows [list $corner [dict get $high samples] [expr {100.0 * $unit_sigma}] [expr {3.0 * $inl_sigma}] \
+        [dict get $high inl]]
+    dict set measured10 $corner [list [dict get $high dnl10] [dict get $high inl10]]
     dict set unit_sigmas $corner $unit_sigma
+
+    set low [unit_mismatch $run $corner linearity_low.txt]
+    set low_sigma [dict get $low unit_sigma]
+    lappend low_rows [list $corner [expr {100.0 * $low_sigma}] [expr {$low_sigma / $unit_sigma}] \
+        [expr {3.0 * 0.5 * sqrt($units) * $low_sigma}] [dict get $low inl] [dict get $low dnl10]]
 }
 
 # 10 BITS
@@ -173,6 +187,21 @@ foreach row $rows {
     lassign $row corner count sigma predicted worst
     lappend lines "   * - $corner" "     - $count" "     - [format %.2f $sigma]" "     - [format %.3f $predicted]" \
         "     - [format %.3f $worst]"
+}
+lappend lines "" \
+    ".. list-table:: Unit mismatch in the 0.255 mA range, 1 uA a unit" \
+    "   :header-rows: 1" \
+    "" \
+    "   * - Corner" \
+    "     - Unit sigma (%)" \
+    "     - Against 4 uA a unit" \
+    "     - Predicted INL, 3 sigma (LSB of 1 uA)" \
+    "     - Measured worst INL (LSB of 1 uA)" \
+    "     - Measured worst DNL (LSB of 10 bits)"
+foreach row $low_rows {
+    lassign $row corner sigma ratio predicted worst dnl10
+    lappend lines "   * - $corner" "     - [format %.2f $sigma]" "     - [format %.2f $ratio]" \
+        "     - [format %.3f $predicted]" "     - [format %.3f $worst]" "     - [format %.3f $dnl10]"
 }
 lappend lines "" \
     ".. list-table:: Output resistance" \

@@ -9,7 +9,7 @@ plot::main "usage: tclsh scripts/plot_range_switch.tcl RANGE_SWITCH_TXT PNG (the
     set sink [plot::column $columns sink $table]
     set ack [plot::column $columns v(ack) $table]
     set gate [plot::column $columns v(iref_pin) $table]
-    if {[lindex $times end] < 91e-6} {
+    if {[lindex $times end] < 64e-6} {
         error "'$table' ends at [expr {[lindex $times end] * 1e6}] us, before the last range change has settled"
     }
 
@@ -17,8 +17,8 @@ plot::main "usage: tclsh scripts/plot_range_switch.tcl RANGE_SWITCH_TXT PNG (the
     # The edges of the range_switch deck: code 255 with the low range after reset, then each range change.
     set edges {
         1 "code 255 with the 0.255 mA range, first write after reset"
-        31 "0.255 mA to 1.02 mA range at code 255"
-        61 "1.02 mA to 0.255 mA range at code 255"
+        22 "0.255 mA to 1.02 mA range at code 255"
+        43 "1.02 mA to 0.255 mA range at code 255"
     }
     set script ""
     set panels {}
@@ -28,7 +28,7 @@ plot::main "usage: tclsh scripts/plot_range_switch.tcl RANGE_SWITCH_TXT PNG (the
         set rows {}
         foreach time $times current $sink ack_volts $ack gate_volts $gate {
             set shifted [expr {$time * 1e6 - $edge}]
-            if {$shifted >= -1 && $shifted <= 25} {
+            if {$shifted >= -1 && $shifted <= 21} {
                 lappend rows [list $shifted [expr {$current * 1e6}] $ack_volts $gate_volts]
             }
         }
@@ -51,7 +51,7 @@ set y2range [-0.1:1.5]
 set y2tics 0.5
 set lmargin 10
 set rmargin 10
-set xrange [-1:25]
+set xrange [-1:21]
 }]
     set panel 0
     foreach {title command} $panels {

@@ -20,7 +20,7 @@ set expected [dict create b3 8 b2 4 b1 2 b0 1 fr 1]
 for {set k 1} {$k <= 15} {incr k} {
     dict set expected t$k 16
 }
-set part_names {f1 f0 dump}
+set part_names $assignment::part_names
 set lengths {m1 7u m2 2u}
 set ports {}
 for {set k 15} {$k >= 1} {incr k -1} {

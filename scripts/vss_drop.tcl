@@ -52,7 +52,7 @@ proc vss::cuts {type length} {
 # The parts come back in the table's order, which is the order of the cell's columns, each with its M1 finger width
 # in um.
 proc vss::read_table {table size} {
-    lassign [assignment::load $table {f1 f0 dump}] grid table_parts
+    lassign [assignment::load $table $assignment::part_names] grid table_parts
     set parts [dict create]
     dict for {name widths} $table_parts {
         dict set parts $name [assignment::microns [dict get $widths m1]]
@@ -70,18 +70,17 @@ proc vss::read_table {table size} {
 
 # FRACTIONAL CELL
 # The current of each column of the fractional cell, from the M1 widths of its parts against the unit's two fingers,
-# and the top of each column's source strap, which in the right column reaches the lower of its two devices. The
-# heights follow the drawing of layout/unit_array.tcl.
+# and the top of each column's source strap, which in the right column reaches the lower of its two devices, from the
+# same procedure of layout/geometry.tcl that the drawing uses.
 proc vss::fraction_columns {parts} {
-    global m1_y m1_size fraction_stack
+    global m1_size
     variable unit_current
     set unit_width [dict get $m1_size w]
     lassign [dict values $parts] left upper lower
     set currents [list [expr {$unit_current * $left / (2.0 * $unit_width)}] \
         [expr {$unit_current * ($upper + $lower) / (2.0 * $unit_width)}]]
-    set upper_bottom [expr {$m1_y + ($unit_width - $upper) / 2.0 - $upper / 2.0 - 0.095}]
-    set lower_bottom [expr {$upper_bottom - $fraction_stack - $lower}]
-    set tops [list [expr {$m1_y + ($unit_width - $left) / 2.0 - $left / 2.0 + 0.08}] [expr {$lower_bottom + 0.175}]]
+    set rows [fraction_rows $left $upper $lower]
+    set tops [list [dict get $rows left_top] [dict get $rows right_top]]
     return [list $currents $tops]
 }
 

@@ -1,4 +1,7 @@
-namespace eval assignment {}
+namespace eval assignment {
+    # Parts of the fractional cell, in the order of its netlist ports
+    variable part_names {f1 f0 dump}
+}
 
 # The table holds the grid of tokens, a row a line, then a line for each part of the fractional cell:
 # part NAME m1 WIDTH m2 WIDTH, finger widths in um with the suffix u. The grid and the parts come back in the table's

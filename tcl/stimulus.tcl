@@ -8,8 +8,11 @@ namespace eval stimulus {
     variable lead 2
 
     # Full scale is held 3 us in the code sequences, the fs_tail row's reference and four time constants of the slowest
-    # bias node (the reference loop, 0.75 us at ss_hot), and 4 us in the settling run, more than five.
-    variable hold 30
+    # bias node (the reference loop, 0.75 us at ss_hot), and 4 us in the settling run, more than five. In the code
+    # sequences the clock stops for the first 2.6 us of the hold, since a held code needs no edge, and runs the last
+    # four cycles, so the held level is taken under a running clock as before.
+    variable hold 4
+    variable hold_pause 2.6e-6
     variable settle_hold 40
     variable settle_up_edge 2
     variable settle_down_edge 42
@@ -22,7 +25,8 @@ namespace eval stimulus {
     variable step_limit 5n
     variable integration ".option method=trap xmu=0.4"
 
-    # A stop of the clock after rising edge EDGE for SECONDS, as {EDGE SECONDS}; empty while the clock runs throughout.
+    # Stops of the clock, each after rising edge EDGE for SECONDS, as {EDGE SECONDS ...} in the order of the edges;
+    # empty while the clock runs throughout.
     variable pause {}
 
     # A deck that changes the range at edge 0 stops the clock after that edge for 15 us, so that ack (3.9 us at tt,
@@ -35,9 +39,14 @@ proc stimulus::edge {index} {
     variable period
     variable first_edge
     variable pause
+    if {[llength $pause] % 2} {
+        error "pause '$pause' is not a list of edges and seconds"
+    }
     set time [expr {$first_edge + $index * $period}]
-    if {[llength $pause] > 0 && $index > [lindex $pause 0]} {
-        set time [expr {$time + [lindex $pause 1]}]
+    foreach {after seconds} $pause {
+        if {$index > $after} {
+            set time [expr {$time + $seconds}]
+        }
     }
     return $time
 }
@@ -47,7 +56,7 @@ proc stimulus::format_time {seconds} {
 }
 
 # CLOCK AND RESET
-# A clock that stops is two pulse trains in series, the first cut off after the edge before the stop.
+# A clock that stops is a pulse train for each run of edges, in series, each cut off after the edge before its stop.
 proc stimulus::control_lines {} {
     variable period
     variable first_edge
@@ -59,16 +68,39 @@ proc stimulus::control_lines {} {
     if {[llength $pause] == 0} {
         set clock [list "vclk clk_src 0 pulse(0 {vddl} [format_time [expr {$first_edge - $edge_time / 2}]] $shape)"]
     } else {
-        set last [lindex $pause 0]
-        set restart [format_time [expr {[edge [expr {$last + 1}]] - $edge_time / 2}]]
-        set clock [list \
-            "vclk clk_first 0 pulse(0 {vddl} [format_time [expr {$first_edge - $edge_time / 2}]] $shape [expr {$last + 1}])" \
-            "vclk_restart clk_src clk_first pulse(0 {vddl} $restart $shape)"]
+        set clock {}
+        set first 0
+        set node clk_src
+        set train 0
+        foreach last [concat [dict keys $pause] end] {
+            set start [format_time [expr {[edge $first] - $edge_time / 2}]]
+            if {$last eq "end"} {
+                lappend clock "vclk$train $node 0 pulse(0 {vddl} $start $shape)"
+                break
+            }
+            set below clk_train[expr {$train + 1}]
+            lappend clock "vclk$train $node $below pulse(0 {vddl} $start $shape [expr {$last - $first + 1}])"
+            set node $below
+            set first [expr {$last + 1}]
+            incr train
+        }
     }
     return [list {*}$clock \
         "rclk clk_src clk 50" \
         "vrst rst_src 0 pwl(0 0 [format_time $reset_release] 0 [format_time [expr {$reset_release + $edge_time}]] {vddl})" \
         "rrst rst_src rst_n 50"]
+}
+
+# Clock stops of the code sequences: the held full scale, and before it the range change of a deck that makes one.
+proc stimulus::codes_pause {{range_change 0}} {
+    variable lead
+    variable hold_pause
+    variable range_pause
+    set stops [list $lead $hold_pause]
+    if {$range_change} {
+        set stops [concat $range_pause $stops]
+    }
+    return $stops
 }
 
 # RANGE LINE

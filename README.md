@@ -17,6 +17,14 @@ at vcn less one LV Vgs, just above what the unit stack needs, and every switch i
 segment, so the nodes sit within a few tens of millivolts of one another and barely move when a segment changes over,
 even with out at 0.8 V. f0's switch would need 0.19 um, below the kit's 0.3 um, so it is 0.3 um wide and 1.6 um long.
 
+A second full-scale range of a quarter of the current, 0.255 mA at 8 bits (1 uA steps) and 255.75 uA at 10 bits,
+serves Pt1000 sensors and high-impedance bridges. The range input is loaded with the code, and 1 selects the low range.
+ref_bias then joins 15 more fingers of the reference stack, on a midpoint of their own, to iref through an HV switch,
+so 10 uA gives 1 uA a unit, and ten more units of sink under the switch-rail follower, so the follower still carries
+current. The logic holds every segment at dump until ack, a copy of the range line delayed by an RC in range_hold
+(2 to 8 us), has followed the change, because the gate line needs microseconds to move while the segments switch
+within 10 ns.
+
 At power-up vcn and vsw come up with avdd, fed by a keep-alive sink and a start current on the bias mirror. Until vcn
 has passed about 0.6 V and dvdd is present, a start-up flag holds the reference node at 0 V, so the gate line always
 charges under a settled cascode gate and the out current rises to full scale without overshoot in any order of
@@ -28,11 +36,15 @@ ref_bias, the switches, the drivers and the logic are still schematics with esti
 ## Block diagram
 
 ```
-code[9:0], clk, rst_n
+code[9:0], range, clk, rst_n
    |
  dac_logic (dvdd) -- t[15:1], b[3:0], f[1:0] --> ls_driver x21 (dvdd to vsw)
- input register, 4-to-15 decoder                  | on, onb (0 V to vsw)
-                                                  v
+ input register, range hold,                      | on, onb (0 V to vsw)
+ 4-to-15 decoder                                  v
+   |  ^ ack
+   |  +-- range_hold (RC delay of rng)
+   | rng
+   v
  iref --> ref_bias --- vbn, vcn ---> unit_array ---> steer_pair x21 ---> out
              |                       16x16 units     seg nodes     \---> dump
              +-- vsw (switch rail)   + dummy ring    spare -------------^
@@ -41,12 +53,13 @@ code[9:0], clk, rst_n
 | Block | View | Contents |
 |---|---|---|
 | unit_sink | xschem | M1 21u/7u (2 fingers) under cascode M2 20u/2u, 4 uA |
-| ref_bias | xschem | M1R/M2R with 5 fingers each; bias mirror from a two-unit copy of vbn; vcn generator (M5 diode over triode M6) with 72 pF of MOS capacitors; vsw generator (switch replica on an LV follower from vcn) with four 75 um by 75 um MIM capacitors; keep-alive, start current and start-up flags; iref clamp of three diodes |
+| ref_bias | xschem | M1R/M2R with 5 fingers each; the low range's stack M1RL/M2RL of 15 fingers each on its own midpoint, joined to iref by an HV switch; bias mirror from a two-unit copy of vbn; vcn generator (M5 diode over triode M6) with 72 pF of MOS capacitors; vsw generator (switch replica on an LV follower from vcn) with four 75 um by 75 um MIM capacitors, and ten more units of sink under it in the low range; keep-alive, start current and start-up flags, the second flag latched until the next start; level shifter of the range line; iref clamp of three diodes |
+| range_hold | xschem | RC delay of the range line (rhigh 0.5 um by 1000 um, 40 um by 40 um MIM capacitor) and LV inverters, giving ack |
 | steer_pair | hand-written SPICE | two sg13_hv_nmos, 0.75 um wide for each unit of the segment and 1 um long (f0 0.3 um by 1.6 um), with a common source at the segment node |
 | ls_driver | xschem | LV inverter, HV input pair 10u/0.45u, latch PMOS 0.3u/1u, output inverters on vsw |
 | unit_array | SPICE typed out by `scripts/unit_array.tcl`, layout drawn in Magic by `layout/unit_array.tcl`, both from `array/assignment.txt` | 18 x 18 cells, 255 units and the fractional cell (f1, f0 and the spare) in a common centroid, dummy ring, vss mesh, gate lines shielded from the segment lines |
 | dac_core | hand-written SPICE | the analog blocks and the estimated wire loads outside the array |
-| dac_logic | SystemVerilog, synthesised by Yosys to sg13g2_stdcell | 10 flip-flops with asynchronous reset, 4-to-15 decoder |
+| dac_logic | SystemVerilog, synthesised by Yosys to sg13g2_stdcell | 11 flip-flops with asynchronous reset (code and range), the range hold, 4-to-15 decoder |
 | astutesink | hand-written SPICE | dac_logic and dac_core |
 
 ## Pins
@@ -57,11 +70,12 @@ code[9:0], clk, rst_n
 | dvdd | 1.08 to 1.32 V | logic, driver inputs, the LV follower that sets the segment node level; the DAC waits for it at start-up |
 | vss | 0 V | one ground for both domains and the substrate |
 | iref | 10 uA into the pin | sets the full scale, 102.3 times the current that enters |
-| out | 0.8 to 2.7 V | sinks the code times 1 uA with 10 uA into iref (T = code[9:6] segments of 64 uA, B = code[5:2] and F = code[1:0]) |
+| out | 0.8 to 2.7 V | sinks the code times 1 uA with 10 uA into iref (T = code[9:6] segments of 64 uA, B = code[5:2] and F = code[1:0]), a quarter of that in the 0.255 mA range |
 | dump | tied to avdd | takes the current of segments that are off and of the spare |
 | clk | 10 MHz | loads the code on its rising edge |
 | rst_n | active low, asynchronous | clears the register, so every segment goes to dump |
 | code[9:0] | code[9] is the MSB | an 8-bit code goes on code[9:2] with code[1:0] at 0 |
+| range | 0 or 1 | loaded with the code; 0 selects the 1.02 mA range, 1 the 0.255 mA range (a quarter of the current); rst_n selects 0 |
 
 ## Results
 
@@ -272,7 +286,7 @@ RUN_NAME=NAME` draws the datasheet's curves and writes its characteristics and e
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells ref_bias, unit_sink and ls_driver |
+| `xschem/` | leaf cells ref_bias, unit_sink, ls_driver and range_hold |
 | `array/assignment.txt`, `scripts/unit_array.tcl`, `spice/unit_array.spice` | array assignment table, its netlist script and the generated netlist |
 | `layout/` | the Magic script that draws the unit array from the same table, its dimensions, and the KLayout script of its picture |
 | `spice/` | steer_pair, dac_core and astutesink |
