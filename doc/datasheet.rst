@@ -4,8 +4,9 @@ astutesink datasheet
 astutesink is a 10-bit current-steering sink DAC for IHP SG13G2 that sets the excitation current of RTD and bridge
 sensors. Its out pin sinks 0 to 1.023 mA in 1 uA steps while it sits anywhere from 0.8 V to 2.7 V, and the full
 scale is 102.3 times the reference current that enters the iref pin (10 uA nominal). An 8-bit code on code[9:2] with
-code[1:0] at 0 gives 4 uA steps to 1.02 mA, and every row of the specification is taken that way. The analog core
-runs on sg13_hv devices from avdd, the input register and decoder on sg13g2_stdcell from dvdd.
+code[1:0] at 0 gives 4 uA steps to 1.02 mA, and every row of the specification is taken that way. A second range
+sinks a quarter of the current (0.255 mA at 8 bits, 1 uA steps) for Pt1000 sensors and high-impedance bridges. The
+analog core runs on sg13_hv devices from avdd, the input register and decoder on sg13g2_stdcell from dvdd.
 
 How it works
 ------------
@@ -28,16 +29,27 @@ At power-up vcn and vsw come up with avdd. A start-up flag holds the reference n
 0.6 V and dvdd is present, so the out current rises to full scale without overshoot in every order of supplies and
 reference.
 
+The range input selects the 0.255 mA range. ref_bias then joins a second reference stack of 15 fingers, on a
+midpoint of its own, to iref through an HV switch, so the 10 uA into iref spreads over 20 fingers and a unit carries
+1 uA. Every current of the bias generator that follows the gate line falls by four with it, so vcn falls by 0.13 to
+0.20 V and Vds(M1) stays within 1.3 to 1.7 VDSat. Ten more units of sink join the switch-rail follower's source, so the
+follower still carries current. Because the gate line takes microseconds to move while the segments switch within
+10 ns, the logic holds every segment at dump after a range change until ack, a copy of the range line delayed by an
+RC in range_hold, has followed it.
+
 Block diagram
 -------------
 
 ::
 
-   code[9:0], clk, rst_n
+   code[9:0], range, clk, rst_n
       |
     dac_logic (dvdd) -- t[15:1], b[3:0], f[1:0] --> ls_driver x21 (dvdd to vsw)
-    input register, 4-to-15 decoder                  | on, onb (0 V to vsw)
-                                                     v
+    input register, range hold,                      | on, onb (0 V to vsw)
+    4-to-15 decoder                                  v
+      | rng   ^ ack
+      |       +-- range_hold (RC delay of rng)
+      v
     iref --> ref_bias --- vbn, vcn ---> unit_array ---> steer_pair x21 ---> out
                 |                       18x18 cells     segment nodes   \---> dump
                 +-- vsw (switch rail)   + dummy ring    spare ---------------^
@@ -71,7 +83,7 @@ Pins
    * - out
      - analog output
      - 0.8 to 2.7 V
-     - sinks the code times a tenth of the current into iref
+     - sinks the code times a tenth of the current into iref, a fortieth in the 0.255 mA range
    * - dump
      - analog
      - tied to avdd
@@ -88,6 +100,10 @@ Pins
      - logic input
      - code[9] is the MSB
      - T = code[9:6], B = code[5:2], F = code[1:0]; an 8-bit code goes on code[9:2] with code[1:0] at 0
+   * - range
+     - logic input
+     - 0 or 1
+     - loaded with the code; 0 selects the 1.02 mA range, 1 the 0.255 mA range; rst_n selects 0
 
 Operating conditions
 --------------------
@@ -121,9 +137,9 @@ at tt.
 Electrical characteristics
 --------------------------
 
-The table below is written by ``make characteristics`` from run S8 of the README, a whole ``make cpu-minutes`` (the sign-off with every simulation clocked). "At tt" gives the typical corner's value, or the range over its mismatch samples. "Worst" is the value
+The table below is written by ``make characteristics`` from run S10 of the README, a whole ``make cpu-minutes`` (the sign-off with every simulation clocked). "At tt" gives the typical corner's value, or the range over its mismatch samples. "Worst" is the value
 nearest the limit over every corner and sample that the row names, and "Where" names that corner. The unit array is
-simulated as extracted from its layout (capacitance only). ref_bias, steer_pair, ls_driver and the synthesised logic
+simulated as extracted from its layout (capacitance only). ref_bias, range_hold, steer_pair, ls_driver and the synthesised logic
 are simulated as schematics or netlists with estimated wire loads, which is why signoff marks the rows "met on the
 schematic".
 
@@ -134,7 +150,7 @@ Transfer curve and linearity
 
 The ramp bench clocks all 256 8-bit codes through the whole circuit (logic, drivers, switches, array and bias) at tt
 with out held at 1.5 V, and takes each code's current 70 to 95 ns after its clock edge. The smallest step is
-0.999 LSB (code 245 of run S8), so the transfer curve is monotonic. The same ramp through all 1024 10-bit
+0.999 LSB (code 241 of run S10), so the transfer curve is monotonic. The same ramp through all 1024 10-bit
 codes (``make ramp10``, outside CI) gives a smallest step of 0.950 LSB of 10 bits at code 1005 (run R3).
 
 .. image:: transfer.png
@@ -147,20 +163,20 @@ within 1e-6 LSB. The plots show the eight mismatch samples at tt, with the worst
 
 .. image:: linearity.png
 
-The worst 8-bit INL over the four corners and eight samples at each is 0.104 LSB (ss_cold, sample 7) and the worst 8-bit DNL
-0.072 LSB (ss_cold, sample 7, run S8). The INL has the shape of a random walk over the fifteen thermometer segments, with no
+The worst 8-bit INL over the four corners and eight samples at each is 0.090 LSB (ss_cold, sample 8) and the worst 8-bit DNL
+0.084 LSB (ss_cold, sample 3, run S10). The INL has the shape of a random walk over the fifteen thermometer segments, with no
 bow, as expected of a common-centroid array whose gradients cancel.
 
 .. image:: linearity10.png
 
-At 10 bits the worst INL is 0.427 LSB of 10 bits (ss_cold, sample 7) and the worst DNL 0.349 LSB of 10 bits
-(ss_cold, sample 6, run S8), against the rows inl10 (1.0) and dnl10 (0.5). The largest DNL sits at a major carry, where
+At 10 bits the worst INL is 0.384 LSB of 10 bits and the worst DNL 0.324 LSB of 10 bits (both ss_cold, sample 8,
+run S10), against the rows inl10 (1.0) and dnl10 (0.5). The largest DNL sits at a major carry, where
 one 16-unit segment replaces 15.75 units, and the 10-bit error budget below predicts it from the unit sigma.
 
-The segment nodes sit at these levels at tt (levels bench, run S8), out at 1.5 V with every segment on it (code
+The segment nodes sit at these levels at tt (levels bench, run S10), out at 1.5 V with every segment on it (code
 1023) and dump at avdd with every segment on dump (code 0):
 
-.. list-table:: Segment node levels at tt, run S8
+.. list-table:: Segment node levels at tt, run S10
    :header-rows: 1
 
    * - Segments
@@ -207,9 +223,9 @@ Output compliance
 -----------------
 
 The full-scale current changes by at most 0.032 LSB as out sweeps from 0.8 V to 2.7 V (row compliance,
-ss_hot, run S8). At tt the slope of the curve below gives an output resistance of 168 Mohm between 1.2 and 1.8 V,
-falling to 22 Mohm between 0.8 and 0.9 V, where the segment node starts to lose headroom, and to 3.6 Mohm between
-2.5 and 2.7 V, where the current rises by about 0.06 uA (slopes from the compliance file of run S8).
+ss_hot, run S10). At tt the slope of the curve below gives an output resistance of 171 Mohm between 1.2 and 1.8 V,
+falling to 22 Mohm between 0.8 and 0.9 V, where the segment node starts to lose headroom, and to 3.7 Mohm between
+2.5 and 2.7 V, where the current rises by about 0.06 uA (slopes from the compliance file of run S10).
 
 .. image:: compliance.png
 
@@ -217,10 +233,10 @@ Settling
 --------
 
 With 1 kohm to avdd and 20 pF to ground, the step from code 0 to 255 and back settles to 0.5 LSB in 131 ns at
-tt and 134 ns at worst (run S8). The load's time constant (1 kohm and about 21 pF) sets this figure, because
+tt and 134 ns at worst (run S10). The load's time constant (1 kohm and about 21 pF) sets this figure, because
 ln(510) time constants are about 130 ns. After the rising step, out approaches its final value with a tail that lasts
 a few microseconds while vcn recovers from the kick of the segment nodes (see the note "Bias tail after a change
-of segments"). The fs_tail row holds that tail against the same code held 3 us: 0.016 LSB at tt and 0.017 LSB at ss_cold (run S8).
+of segments"). The fs_tail row holds that tail against the same code held 3 us: 0.019 LSB at tt and at ss_cold (run S10).
 
 .. image:: settling.png
 
@@ -229,10 +245,12 @@ Start-up
 
 The start-up bench holds code 255 and out at 1.5 V and brings up avdd, dvdd and the reference in three orders:
 together, the reference 5 us ahead of both supplies, and avdd 5 us ahead of dvdd. The out current reaches full scale
-within 0.5 LSB 12.9 us after both supplies pass 90 % at tt (13.8 us at worst, ss_hot, run S8), with no
+within 0.5 LSB 13.2 us after both supplies pass 90 % at tt (14.5 us at worst, ss_hot, run S10), with no
 overshoot (a peak of at most 1.0000001 times the final value). The doubled unit doubled the gate line that the
-reference charges, which is why start-up takes about twice as long as in the 8-bit release. At the crossings of process, supply
-and temperature that the corners do not hold, the slowest start-up is 16.4 us (sf, -40 C, avdd 3.6 V, run X2).
+reference charges, which is why start-up takes about twice as long as in the 8-bit release. The low range's stack
+and sink added 4 % to the gate line, and 0.7 us at ss_hot (13.8 us in run S8). At the crossings of process, supply
+and temperature that the corners do not hold, the slowest start-up was 16.4 us (sf, -40 C, avdd 3.6 V, run X2),
+before the low range was added. The crossings have not been run since.
 
 .. image:: startup.png
 
@@ -241,15 +259,208 @@ Until dvdd is present both switches of every pair are off and the segment nodes 
 drivers resolve, the out switches join the nodes to out, which charges them toward their working level. With avdd
 5 us ahead of dvdd at tt the pulse peaks at 102 uA and decays over about 100 ns, and out sources 5.3 uA just before
 it while the switch gates rise (startup_trace bench, run T1). The charge into out before the main rise is at most
-18.5 pC over the three orders and four corners (run S8), 16.5 pC at tt. It comes only at power-up, and a sensor interface that
+18.0 pC over the three orders and four corners (run S10), 14.1 pC at tt. It comes only at power-up, and a sensor interface that
 samples during start-up must wait for the startup row's settling time in any case.
 
 Power
 -----
 
-Both supplies draw 325 uW at tt with the code alternating between 0 and 255 at 10 MHz (run S8). avdd takes 294 uW for
-the bias generator and the drivers, dvdd 32 uW for the logic, the driver inputs and the follower of the switch rail.
+Both supplies draw 326 uW at tt with the code alternating between 0 and 255 at 10 MHz (run S10). avdd takes 294 uW for
+the bias generator and the drivers, dvdd 33 uW for the logic, the driver inputs and the follower of the switch rail.
 The array's own 1.02 mA enters through out and dump, which the figure leaves out.
+
+The 0.255 mA range
+------------------
+
+The range input is loaded with the code on the rising edge of clk, and 1 selects the 0.255 mA range, a quarter of
+the current: 1 uA a unit, 255 uA at 8-bit code 255 and 255.75 uA at 10-bit code 1023, for Pt1000 sensors and
+high-impedance bridges. rst_n selects the 1.02 mA range. Every row of the specification is taken in the 1.02 mA
+range, and the rows below are the project's own. Each holds at every corner it names (run S10).
+
+.. list-table:: Rows of the 0.255 mA range, run S10
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - At tt
+     - Worst
+     - Where
+   * - fs_error_low, full scale against 25.5 times the current into iref
+     - -3 to 3 %
+     - -0.37 to 0.18 %
+     - -0.41 %
+     - ss_cold, sample 5
+   * - inl_low, 8-bit codes, out at 1.5 V
+     - at most 1 LSB (1 uA)
+     - 0.081 to 0.132 LSB
+     - 0.147 LSB
+     - ss_cold, sample 8
+   * - dnl_low
+     - at most 0.5 LSB
+     - 0.057 to 0.123 LSB
+     - 0.137 LSB
+     - ss_cold, sample 3
+   * - compliance_low, code 255, out from 0.8 to 2.7 V
+     - at most 0.5 LSB
+     - 0.053 LSB
+     - 0.088 LSB
+     - ss_hot
+   * - follower_low, current of the switch-rail follower
+     - at least 1 uA
+     - 5.61 uA
+     - 5.60 uA
+     - ff_hot
+   * - range_ratio, unit current of the two ranges
+     - 3.88 to 4.12
+     - 4.0001
+     - 4.0007
+     - ss_cold
+   * - range_switch, error 20 us after a range change
+     - at most 0.5 LSB of the new range
+     - 0.0001 LSB
+     - 0.0057 LSB
+     - ff_hot
+   * - range_switch_peak, peak against the larger final current
+     - at most 1.1
+     - 1.002
+     - 1.005
+     - ff_hot
+   * - start_flag_low, stu2 through the range changes
+     - at most 0.3 V
+     - 0.014 V
+     - 0.017 V
+     - ff_hot
+   * - codes_range_low, the codes sequence, out at 0.8 V
+     - at most 1 LSB
+     - not run
+     - 0.207 LSB
+     - ss_hot
+   * - dnl10_low (stretch), 10-bit codes
+     - 0.5 LSB of 10 bits
+     - 0.293 to 0.486 LSB
+     - 0.538 LSB, 4 of 32 above 0.5
+     - ss_cold, sample 8
+   * - model_inl_low (stretch)
+     - at most 0.2 LSB
+     - 1.2e-6 LSB
+     - 1.2e-6 LSB
+     - tt, sample 2
+
+The bias generator follows the range. The op bench gives, at 10 uA into iref with the segment nodes at 1.5 V:
+
+.. list-table:: Bias in both ranges, op bench, run S10
+   :header-rows: 1
+
+   * - Corner
+     - vcn (V)
+     - vsw (V)
+     - Follower (uA)
+     - Vds/VDSat of M1R
+     - vcn, 0.255 mA (V)
+     - vsw, 0.255 mA (V)
+     - Follower, 0.255 mA (uA)
+     - Vds/VDSat, 0.255 mA
+   * - tt
+     - 0.995
+     - 1.637
+     - 8.52
+     - 1.44
+     - 0.851
+     - 1.398
+     - 5.61
+     - 1.59
+   * - ss_cold
+     - 1.060
+     - 1.670
+     - 9.29
+     - 1.46
+     - 0.927
+     - 1.447
+     - 6.23
+     - 1.66
+   * - ss_hot
+     - 1.000
+     - 1.608
+     - 12.11
+     - 1.33
+     - 0.802
+     - 1.269
+     - 9.02
+     - 1.30
+   * - ff_hot
+     - 0.916
+     - 1.587
+     - 8.59
+     - 1.40
+     - 0.745
+     - 1.309
+     - 5.60
+     - 1.48
+
+M1R is the reference finger, at the unit's current density under the same cascode, and stands for the unit's M1,
+whose devices the extracted array renumbers. The start-up flag stu2 latches once vcn has passed its trip point, and
+only stu clears it, so the lower vcn of the 0.255 mA range does not bring the start current back. The op bench shows
+stu2 at 11 to 17 mV in both ranges. An operating point does not know the latch's history, though, and stu2 there is
+the comparator alone, which at ff_hot trips in the 0.255 mA range without the latch (run N1 of the README, 1.13 V).
+
+INL and DNL of the 8-bit codes in the 0.255 mA range, eight mismatch samples at tt:
+
+.. image:: linearity_low.png
+
+The INL has the same shape as in the 1.02 mA range and about 1.6 times its size. At 1 uA a unit sits at a higher
+gm/Id, so the unit sigma rises from 0.38 to 0.51 % to 0.59 to 0.82 % (the error budget below). The 10-bit DNL of this
+range reaches 0.538 LSB of 10 bits at ss_cold, over the 0.5 of its stretch row in 4 of 32 samples, since a major
+carry in this range carries the larger unit sigma.
+
+.. image:: compliance_low.png
+
+The full-scale current of the 0.255 mA range changes by at most 0.088 LSB of 1 uA from 0.8 V to 2.7 V (ss_hot). At
+tt its output resistance is 1.4 Gohm between 1.2 and 1.8 V, 0.68 Gohm between 0.8 and 0.9 V and 5.6 Mohm between
+2.5 and 2.7 V, where the current rises by 0.04 uA (run S10).
+
+A change of range moves the gate line between about 0.73 V and 0.62 V (tt) within about 3 us, while the segments
+switch within 10 ns. The logic therefore holds every segment at dump from the edge that loads the change until ack,
+the range line delayed by an RC in range_hold, has followed it. The range_switch bench runs dac_core with its driver
+inputs and the range line from sources through 50 ohm, driven as the logic would drive them, and takes code 255
+written with the 0.255 mA range as the first write after reset, then a change to the 1.02 mA range and back:
+
+.. image:: range_switch.png
+
+.. list-table:: Hold after a range change, range_switch bench, run S10
+   :header-rows: 1
+
+   * - Corner
+     - First write after reset (us)
+     - To 1.02 mA (us)
+     - To 0.255 mA (us)
+     - Peak against the larger final current
+   * - tt
+     - 7.9
+     - 3.2
+     - 7.3
+     - 1.002
+   * - ss_cold
+     - 11.5
+     - 4.0
+     - 9.4
+     - 1.004
+   * - ss_hot
+     - 8.6
+     - 3.3
+     - 7.9
+     - 1.005
+   * - ff_hot
+     - 4.5
+     - 1.9
+     - 4.4
+     - 1.005
+
+The hold toward the 0.255 mA range is the longer one, because the RC node reaches the first inverter's threshold,
+which lies below half of dvdd, later when it falls than when it rises. That is the direction that needs the hold:
+toward the 1.02 mA range the current only rises. The hold is shortest at ff_hot, where the resistor of the RC is at
+its low end. 20 us after each edge the current is within 0.006 LSB of its final value at
+every corner. Because the hold runs on the RC and not on clock cycles, the DAC reaches the written code with the
+clock stopped.
 
 Model of the analog core
 ------------------------
@@ -275,32 +486,46 @@ built from the ladder. In the 0.255 mA range the transistors run the ladder alon
 8-bit INL curves there is the stretch row model_inl_low. The model_linearity row reads a second bench, model_fit,
 that runs only the block simulations and the model's own sweeps.
 
-.. list-table:: Model parameters at tt, run S8
+.. list-table:: Model parameters at tt, run S10
    :header-rows: 1
 
    * - Parameter
      - Sample 1
      - Sample 2
+     - Sample 1, 0.255 mA range
+     - Sample 2, 0.255 mA range
    * - R_in (kohm)
-     - 73.83
-     - 73.81
+     - 73.71
+     - 73.77
+     - 62.28
+     - 62.31
    * - r_k of the 16-unit segments
-     - 6.407 to 6.439
-     - 6.407 to 6.425
+     - 6.337 to 6.370
+     - 6.382 to 6.408
+     - 1.588 to 1.602
+     - 1.598 to 1.608
    * - r_k of b3, b2, b1, b0, f1, f0
-     - 3.218, 1.603, 0.804, 0.398, 0.201, 0.099
-     - 3.199, 1.604, 0.801, 0.398, 0.199, 0.097
+     - 3.172, 1.586, 0.789, 0.399, 0.201, 0.096
+     - 3.190, 1.592, 0.798, 0.402, 0.200, 0.096
+     - 0.796, 0.398, 0.197, 0.101, 0.051, 0.024
+     - 0.799, 0.398, 0.200, 0.101, 0.050, 0.024
    * - 1/g_k of the 16-unit segments (Gohm)
-     - 2.49 to 2.55
-     - 2.52 to 2.58
+     - 2.60 to 2.68
+     - 2.46 to 2.54
+     - 28.3 to 29.0
+     - 19.0 to 20.3
    * - 1/g_k of b3, b2, b1, b0, f1, f0 (Gohm)
-     - 4.9, 9.9, 18.2, 33.0, 44.9, 107
-     - 5.0, 9.7, 18.7, 32.2, 48.1, 116
+     - 5.2, 10.2, 20.1, 33.2, 48.4, 118
+     - 5.0, 9.5, 18.0, 31.6, 46.1, 112
+     - 56, 110, 214, 359, 534, 1288
+     - 40, 77, 146, 263, 427, 992
    * - Full-scale output resistance at 8 bits (Mohm)
-     - 157.9
-     - 159.5
+     - 165.8
+     - 156.6
+     - 1795
+     - 1251
 
-The model agrees with the transistors to 1.0e-6 LSB at 8 bits and 5.3e-6 LSB at 10 bits (run S8), far inside the 0.2 LSB of its row, because in DC with
+The model agrees with the transistors to 5.9e-7 LSB at 8 bits and 2.6e-6 LSB at 10 bits (run S10), far inside the 0.2 LSB of its row, because in DC with
 out held the segments do not interact. What the model leaves out:
 
 - It is static. Settling, glitches, clock feedthrough and start-up are simulated on transistors only.
@@ -312,7 +537,7 @@ out held the segments do not interact. What the model leaves out:
 
 The spectrum below is the model driven by a full-scale sine of 41 cycles in 4096 samples at 100 kS/s (codes
 round(127.5 + 127.5 sin(2 pi 41 n / 4096))) into 1 kohm to avdd and 20 pF, with each code held one sample period and
-its current taken mid-period. SFDR is 67.43 and 67.38 dBc for the two samples of run S8, against the stretch row's
+its current taken mid-period. SFDR is 67.36 and 67.42 dBc for the two samples of run S10, against the stretch row's
 55 dBc. The same codes as ideal levels give 67.40 dBc, so rounding to 8 bits sets the figure and the model's mismatch
 and output resistance add little. Note that with this load out swings from 2.29 V to 3.3 V, above the compliance
 window, where the model extends its straight line and the transistors would lose some of their output resistance.
@@ -323,7 +548,7 @@ Error budget
 ------------
 
 Unit mismatch and finite output resistance are the two ways the core spends its 1 LSB of INL. The tables are written
-by ``make error-budget`` from run S8.
+by ``make error-budget`` from run S10.
 
 - Mismatch. Each linearity sample gives fifteen 16-unit segment currents. Their spread, times four, is the spread of
   one unit, and an endpoint-fitted INL at mid-scale then has a sigma of sqrt(255)/2 unit sigmas. Three of those stand
@@ -336,7 +561,7 @@ by ``make error-budget`` from run S8.
 
 .. include:: error_budget.rst
 
-Mismatch is the larger share. The unit sigma of 0.42 to 0.55 % predicts a 3-sigma INL of 0.10 to 0.13 LSB, and the
+Mismatch is the larger share. The unit sigma of 0.38 to 0.51 % predicts a 3-sigma INL of 0.09 to 0.12 LSB, and the
 worst of the eight samples at each corner lies below it. Output resistance costs little. The unit stack alone, at
 0.91 to 1.38 Gohm by both the formula and the slope (which agree within 1.2 %), would bend the curve by at most
 0.033 LSB with out swinging across the whole window. The switch multiplies a segment's output resistance many times
@@ -349,17 +574,34 @@ worst DNL and INL of 10 bits. The M1 of twice the release's area was chosen for 
 section on the 10-bit DNL compares it with 5 + 5 segmentation). The last table gives the same comparison from this
 run's unit, whose area is already doubled.
 
+In the 0.255 mA range a unit carries 1 uA at a higher gm/Id, so the same area gives 1.55 to 1.62 times the unit
+sigma of the 1.02 mA range, 0.59 to 0.82 %. That predicts a 3-sigma INL of 0.14 to 0.20 LSB of 1 uA against 0.11 to
+0.15 LSB measured, inside the 1 LSB of inl_low. The reference stack grows to twenty fingers, so the full-scale error
+grows less than the unit sigma (fs_error_low at most -0.41 %). A major carry of 10 bits in this range reaches 0.54
+LSB at ss_cold, over the 0.5 of the stretch row dnl10_low.
+
 Logic
 -----
 
-dac_logic is a 10-bit register with an asynchronous active-low reset and a 4-to-15 thermometer decoder
-(t[k] = code[9:6] >= k, b = code[5:2], f = code[1:0]), synthesised by Yosys to sg13g2_stdcell. The figures below
-come from run S8. Its testbench runs in Icarus around a reference model written apart from the RTL: every code up and
-down, every code followed by its complement, every 8-bit code on code[9:2] followed by its complement, steps across
-each segment boundary, asynchronous resets in both clock phases, and 2000 codes from a fixed seed. It checks 13,377
-times and found 0 mismatches. The reset test starts with clock, code and reset unknown and counts
-every output bit that is not a clean 0 after reset, on the RTL and on the gate netlist with the kit's cell models
-(0 unknown outputs).
+dac_logic is an 11-bit register (code and range) with an asynchronous active-low reset and a 4-to-15 thermometer
+decoder (t[k] = code[9:6] >= k, b = code[5:2], f = code[1:0]), synthesised by Yosys to sg13g2_stdcell. rng is the
+range bit of the register. While rng and ack differ, the decoder sees code 0, so every segment line is low and every
+segment sinks into dump, and once ack has followed the lines show the register again with no clock edge. ack is
+asynchronous and the flow sets a false path from it.
+
+The figures below come from run S10. The testbench runs in Icarus around a reference model written apart from the
+RTL: every code up and down, every code followed by its complement, every 8-bit code on code[9:2] followed by its
+complement, steps across each segment boundary, asynchronous resets in both clock phases, 2000 codes from a fixed
+seed, and the range hold, with ack driven 1013 ns after rng: both changes, a range written back during the hold,
+writes during the hold, the release with the clock stopped, and code 255 with the low range as the first write after
+reset. It checks 13,701 times, 212 of them during a hold, and found 0 mismatches. The reset test starts with
+clock, code, range and reset unknown and ack unknown throughout, and counts every output bit that is not a clean 0
+after reset, on the RTL and on the gate netlist with the kit's cell models (0 unknown outputs).
+
+The hold is combinational, because it must end with the clock stopped, so at the edge that loads a range change
+with new segments a decoder line can lead the hold. On the whole circuit at ff_hot, code 255 written with the low
+range after reset lifted t1 to 0.95 V and b3 to 1.11 V for about half a nanosecond and out to 57.5 uA for about
+1 ns (run W1), against the 255 uA that follows.
 
 The stock OpenROAD flow takes the RTL to a routed block at 10 MHz, timed at the slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) corners with a 5 % derate. It reports 0 violations after detailed routing, a worst
@@ -369,7 +611,7 @@ for both corners.
 Area
 ----
 
-The drawn unit array with its dummy ring covers 152,879 um2 (run S8). The rest of the core is not drawn yet, so its
+The drawn unit array with its dummy ring covers 152,879 um2 (run S10). The rest of the core is not drawn yet, so its
 area is an estimate from the device areas in its netlists:
 
 .. list-table::
@@ -389,8 +631,8 @@ area is an estimate from the device areas in its netlists:
      - 670 um2 of gate, at about four times that
      - 2,700
    * - dac_logic
-     - 934 um2 of cells after placement in the flow of run S8, routed in the space around them
-     - 1,700
+     - 1,134 um2 of cells after placement in the flow of run S10, routed in the space around them
+     - 2,000
    * - wiring between the blocks
      - about a tenth of the above
      - 21,000

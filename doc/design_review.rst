@@ -221,11 +221,12 @@ figures of the runs that closed them, and run S9 of the README gives every row a
      - high
      - The logic holds every segment at dump while the range line rng and ack differ. ack is rng delayed by an RC in
        range_hold, so the hold ends with the clock stopped. The first RC gave ack 2.2 us after the edge at ff_hot, when
-       the out current would have been 1.085 times final (run H1). The RC was doubled, to 3.2 to 5.7 us from the 1.02
-       mA to the 0.255 mA range and 1.9 to 2.5 us back (range_switch bench). The hold gates the decoder's input, and
-       at the edge the decoder's lines can lead the hold: on the whole circuit at ff_hot, code 255 written with the
-       low range after reset lifted t1 to 0.95 V and b3 to 1.11 V for about half a nanosecond and out to 57.5 uA for
-       about 1 ns (run W1), a fifth of the new final current.
+       the out current would have been 1.086 times final (run H1). The RC was doubled: the hold now lasts 4.4 to
+       11.5 us toward the 0.255 mA range and 1.9 to 4.0 us back, and the peak stays within 1.005 times the larger
+       final current (run S10). The hold gates the decoder's input, and at the edge the decoder's lines can lead the
+       hold: on the whole circuit at ff_hot, code 255 written with the low range after reset lifted t1 to 0.95 V and
+       b3 to 1.11 V for about half a nanosecond and out to 57.5 uA for about 1 ns (run W1), a fifth of the new final
+       current.
      - Rows range_switch and range_switch_peak (the first write after reset and both changes, every corner), and the
        hold checks of the logic testbench.
    * - M3
@@ -242,7 +243,7 @@ figures of the runs that closed them, and run S9 of the README gives every row a
      - G2 freed the time first. The 10-bit rows come from the 22-code linearity run that the 8-bit rows already use,
        and the 1024-code ramp runs outside CI (`make ramp10`). The range change runs on dac_core with sources on
        the driver inputs, and the codes sequence in the low range stops the clock while the gate line moves.
-     - The CPU table of the README and the CI wall time of the last run recorded there.
+     - The CPU table of the README (runs S9 and S10) and the CI wall time of the last run recorded there.
    * - M5
      - If the 15 extra reference fingers share midr while only five M2R drains stay connected, all 20 share the
        10 uA and full scale falls to a quarter in the high range.
@@ -251,6 +252,43 @@ figures of the runs that closed them, and run S9 of the README gives every row a
        of the two ranges is 3.9998 to 4.0007 (run O1).
      - Rows range_ratio, fs_error_low and the locked fs_error, and the fault stack_on_midr, which joins M1RL to midr
        and fails range_ratio.
+
+The low range as built was reviewed from the waveforms and bias nodes of its benches and from run S9, which gave Q1
+to Q3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Q1
+     - ngspice takes the kit's mismatch draws in netlist order, and dac_core placed ref_bias before the array, so the
+       16 devices of the low range moved every draw of the array. The new draws missed dnl10 at 0.512 LSB (tt,
+       sample 2, run D1).
+     - high
+     - The array is now the first block of dac_core, so no other block moves its draws. This restores no margin:
+       dnl10 is at most 0.324 LSB in run S10 and 0.357 LSB over 64 samples at tt (run Y1), but one draw in 80 at tt
+       has missed it. 5 + 5 segmentation would add the margin.
+     - Row dnl10, the note on mismatch draws moved by another block.
+   * - Q2
+     - The range stack M1RL and the sink M9L add gate area to vbn, which the reference charges at start-up. Start-up
+       at ss_hot rose from 13.8 us (run S8) to 14.9 us with M9L at the unit finger (run T2).
+     - low
+     - M9L is 120u/4u, the current of ten units at a third of their gate area, since it needs no match. Start-up is
+       14.5 us at ss_hot (run S10), and the low range adds 4 % to the gate line.
+     - Row startup.
+   * - Q3
+     - Run S9 took 1831 s, past the 30 minutes of CI, and at ss_cold the range_switch deck stopped at the end of a
+       hold, where its segment sources stepped with ack.
+     - medium
+     - The code sequences stop the clock for 2.6 us of their held full scale (runs K1 and K2 give the same figures to
+       0.00012 LSB), the range_switch deck takes 21 us after each edge, the rows of the two longest own benches come
+       first, and the deck's logic levels are steep tanh functions of their nodes. Run S10 took 1496 s.
+     - The CPU table of the README and row range_switch at ss_cold.
 
 10-bit DNL
 ----------

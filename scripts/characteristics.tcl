@@ -14,6 +14,9 @@ set sources {
     power {transistors, extracted array}
     ramp {transistors, extracted array}
     codes {transistors, extracted array}
+    codes_range {transistors, extracted array}
+    range_switch {transistors, extracted array}
+    op {transistors, extracted array}
     startup {transistors, extracted array}
     levels {transistors, extracted array}
     refloop {transistors, schematics}

@@ -22,7 +22,7 @@ serves Pt1000 sensors and high-impedance bridges. The range input is loaded with
 ref_bias then joins 15 more fingers of the reference stack, on a midpoint of their own, to iref through an HV switch,
 so 10 uA gives 1 uA a unit, and ten more units of sink under the switch-rail follower, so the follower still carries
 current. The logic holds every segment at dump until ack, a copy of the range line delayed by an RC in range_hold
-(2 to 8 us), has followed the change, because the gate line needs microseconds to move while the segments switch
+(1.9 to 11.5 us), has followed the change, because the gate line needs microseconds to move while the segments switch
 within 10 ns.
 
 At power-up vcn and vsw come up with avdd, fed by a keep-alive sink and a start current on the bias mirror. Until vcn
@@ -82,89 +82,135 @@ code[9:0], range, clk, rst_n
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, every row at tt and
 at its worst corner, the main curves, the model, the INL error budget and the area.
 
-Every figure below comes from run S8, a whole `make cpu-minutes` (the sign-off with every simulation clocked): the
-unit array as extracted from its layout (capacitance only), the schematics of ref_bias, unit_sink and ls_driver, the
-hand-written steer_pair, the synthesised logic netlist and the estimated wire loads outside the array. The model rows
-come from the Verilog-A model of dac_core with its parameters from block simulations of those transistors, the logic
-rows from Icarus and the stock OpenROAD flow. signoff's table marks each row "met on the schematic", since ref_bias,
-steer_pair and ls_driver have no layout yet; the array in every bench is the extracted one. The runs are named in a
-section below. The 8-bit rows take the code on code[9:2].
+Every figure below comes from run S10, a whole `make cpu-minutes` (the sign-off with every simulation clocked): the
+unit array as extracted from its layout (capacitance only), the schematics of ref_bias, unit_sink, ls_driver and
+range_hold, the hand-written steer_pair, the synthesised logic netlist and the estimated wire loads outside the array.
+The model rows come from the Verilog-A model of dac_core with its parameters from block simulations of those
+transistors, the logic rows from Icarus and the stock OpenROAD flow. signoff's table marks each row "met on the
+schematic", since ref_bias, steer_pair, ls_driver and range_hold have no layout yet; the array in every bench is the
+extracted one. The runs are named in a section below. The 8-bit rows take the code on code[9:2], and every row but
+those of the 0.255 mA range runs in the 1.02 mA range.
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
-| inl | at most 1 LSB | 0.104 LSB | ss_cold, sample 7 | S8 |
-| dnl | at most 0.5 LSB | 0.072 LSB | ss_cold, sample 7 | S8 |
-| fs_error | -3 % to 3 % | -0.72 % | ss_cold, sample 6 | S8 |
-| compliance | at most 0.5 LSB | 0.032 LSB | ss_hot | S8 |
-| settle_up | at most 500 ns | 134 ns | ss_hot | S8 |
-| settle_down | at most 500 ns | 133 ns | ss_hot | S8 |
-| power | at most 600 uW | 325 uW | tt | S8 |
-| ramp | at least 0.5 LSB | 0.999 LSB | tt, code 245 | S8 |
-| codes | at most 1 LSB | 0.099 LSB | ff_hot | S8 |
-| ref_loop | at least 45 deg | 88.9 deg | ss_hot | S8 |
-| startup | at most 20 us | 13.8 us | ss_hot | S8 |
-| model_inl | at most 0.2 LSB | 1.0e-6 LSB | tt, sample 1 | S8 |
-| sfdr (stretch) | at least 55 dBc | 67.38 dBc | tt, sample 2, model | S8 |
-| logic_bench | 0 | 0 of 13,377 checks | Icarus, RTL | S8 |
-| logic_reset | 0 | 0 | Icarus, RTL and gate netlist | S8 |
-| route | 0 | 0 | OpenROAD flow | S8 |
-| setup_slack | at least 0 ns | 78.3 ns | slow corner, 5 % derate | S8 |
-| hold_slack | at least 0 ns | 0.109 ns | fast corner, 5 % derate | S8 |
-| inl10 (own row) | at most 1 LSB of 10 bits | 0.427 LSB | ss_cold, sample 7 | S8 |
-| dnl10 (own row) | at most 0.5 LSB of 10 bits | 0.349 LSB | ss_cold, sample 6 | S8 |
-| driver_flip (own row) | at most 5 ns | 1.83 ns | ss_cold with avdd 3.6 V | S8 |
-| overlap_charge (own row) | at most 0.1 pC | 0.00086 pC | ff_hot | S8 |
-| fs_tail (own row) | at most 0.1 LSB | 0.017 LSB | ss_cold | S8 |
-| codes_low (own row) | at most 1 LSB | 0.075 LSB | ss_cold | S8 |
-| startup_peak (own row) | at most 1.1 | 1.000 | every corner | S8 |
-| model_linearity (own row) | at most 1 LSB | 0.070 LSB | tt, sample 1, model | S8 |
-| startup_charge (own stretch row) | none | 12.2 to 18.5 pC | tt is 16.5 pC | S8 |
-| level_spread (own stretch row) | none | 53.8 to 69.5 mV | tt is 53.9 mV | S8 |
-| unit_rout (own stretch row) | none | 0.91 to 1.37 Gohm | ss_cold to ff_hot | S8 |
-| mirror_ratio (unit_array) | 14.55 to 15.45 | 15.125 to 15.222 | greatest at tt, sample 7 | S8 |
-| fraction_weight (unit_array, own row) | 0.45 to 0.55 | 0.476 to 0.494 | lowest at ss_cold, sample 5 | S8 |
+| inl | at most 1 LSB | 0.090 LSB | ss_cold, sample 8 | S10 |
+| dnl | at most 0.5 LSB | 0.084 LSB | ss_cold, sample 3 | S10 |
+| fs_error | -3 % to 3 % | -0.78 % | ss_cold, sample 1 | S10 |
+| compliance | at most 0.5 LSB | 0.032 LSB | ss_hot | S10 |
+| settle_up | at most 500 ns | 134 ns | ss_hot | S10 |
+| settle_down | at most 500 ns | 133 ns | ss_hot | S10 |
+| power | at most 600 uW | 326 uW | tt | S10 |
+| ramp | at least 0.5 LSB | 0.999 LSB | tt, code 241 | S10 |
+| codes | at most 1 LSB | 0.102 LSB | ff_hot | S10 |
+| ref_loop | at least 45 deg | 89.0 deg | ss_hot | S10 |
+| startup | at most 20 us | 14.5 us | ss_hot | S10 |
+| model_inl | at most 0.2 LSB | 5.9e-7 LSB | tt, sample 1 | S10 |
+| sfdr (stretch) | at least 55 dBc | 67.36 dBc | tt, sample 1, model | S10 |
+| logic_bench | 0 | 0 of 13,701 checks | Icarus, RTL | S10 |
+| logic_reset | 0 | 0 | Icarus, RTL and gate netlist | S10 |
+| route | 0 | 0 | OpenROAD flow | S10 |
+| setup_slack | at least 0 ns | 78.3 ns | slow corner, 5 % derate | S10 |
+| hold_slack | at least 0 ns | 0.133 ns | fast corner, 5 % derate | S10 |
+| inl10 (own row) | at most 1 LSB of 10 bits | 0.384 LSB | ss_cold, sample 8 | S10 |
+| dnl10 (own row) | at most 0.5 LSB of 10 bits | 0.324 LSB | ss_cold, sample 8 | S10 |
+| driver_flip (own row) | at most 5 ns | 1.83 ns | ss_cold with avdd 3.6 V | S10 |
+| overlap_charge (own row) | at most 0.1 pC | 0.00088 pC | ff_hot | S10 |
+| fs_tail (own row) | at most 0.1 LSB | 0.019 LSB | ss_cold | S10 |
+| codes_low (own row) | at most 1 LSB | 0.078 LSB | ss_cold | S10 |
+| startup_peak (own row) | at most 1.1 | 1.000 | every corner | S10 |
+| model_linearity (own row) | at most 1 LSB | 0.073 LSB | tt, sample 1, model | S10 |
+| fs_error_low (own row) | -3 % to 3 % | -0.41 % | ss_cold, sample 5 | S10 |
+| inl_low (own row) | at most 1 LSB (1 uA) | 0.147 LSB | ss_cold, sample 8 | S10 |
+| dnl_low (own row) | at most 0.5 LSB (1 uA) | 0.137 LSB | ss_cold, sample 3 | S10 |
+| compliance_low (own row) | at most 0.5 LSB (1 uA) | 0.088 LSB | ss_hot | S10 |
+| follower_low (own row) | at least 1 uA | 5.60 uA | ff_hot | S10 |
+| range_ratio (own row) | 3.88 to 4.12 | 4.0007 | ss_cold | S10 |
+| range_switch (own row) | at most 0.5 LSB of the new range | 0.0057 LSB | ff_hot | S10 |
+| range_switch_peak (own row) | at most 1.1 | 1.005 | ff_hot | S10 |
+| start_flag_low (own row) | at most 0.3 V | 0.017 V | ff_hot | S10 |
+| codes_range_low (own row) | at most 1 LSB (1 uA) | 0.207 LSB | ss_hot, the row's one corner | S10 |
+| dnl10_low (own stretch row) | 0.5 LSB of 10 bits | 0.538 LSB, 4 of 32 samples above 0.5 | ss_cold, sample 8 | S10 |
+| model_inl_low (own stretch row) | at most 0.2 LSB | 1.2e-6 LSB | tt, sample 2, model | S10 |
+| startup_charge (own stretch row) | none | 11.5 to 18.0 pC | tt is 14.1 pC | S10 |
+| level_spread (own stretch row) | none | 53.8 to 69.5 mV | tt is 53.9 mV | S10 |
+| unit_rout (own stretch row) | none | 0.91 to 1.37 Gohm | ss_cold to ff_hot | S10 |
+| mirror_ratio (unit_array) | 14.55 to 15.45 | 15.125 to 15.222 | greatest at tt, sample 7 | S10 |
+| fraction_weight (unit_array, own row) | 0.45 to 0.55 | 0.476 to 0.494 | lowest at ss_cold, sample 5 | S10 |
 
 The inl, dnl, inl10 and dnl10 rows come from one DC sweep of 22 10-bit codes, each turning one more segment on, with
 every other code built from the segment currents (the note on the cold linearity sweep gives the reason and the
 comparison with all 256 codes). The model bench sweeps all 256 8-bit codes on the same transistors, and its curves
-match to 1e-6 LSB. The stretch row array_area reads 152,879 um2. Every planted fault (narrow_triode, crossed_bits and
-late_segment in the whole design, spare_tied_off and fraction_swapped in the drawn array) failed the row it aims at,
-and both configurations ended SIGNOFF PASS.
+match to 1e-6 LSB. The stretch row array_area reads 152,879 um2. Every planted fault (narrow_triode, crossed_bits,
+late_segment and stack_on_midr in the whole design, spare_tied_off and fraction_swapped in the drawn array) failed
+the row it aims at, and both configurations ended SIGNOFF PASS. The only row out of its limit is the stretch row
+dnl10_low, which gates nothing. In 2 of the 32 linearity runs (tt sample 6 and ff_hot sample 2, at the first code of
+the 1.02 mA range) and in the op bench at ss_cold (the 0.255 mA range), ngspice found the operating point only by its
+transient fallback, which signoff notes. Those runs' figures lie among the others of their corner.
 
-INL and DNL of all 1024 codes at tt, eight mismatch samples, built from the ladder of run S8:
+INL and DNL of all 1024 codes at tt, eight mismatch samples, built from the ladder of run S10:
 
 ![INL and DNL at 10 bits](doc/linearity10.png)
 
-The 10-bit error budget (`doc/error_budget.rst`, from run S8): a major carry, where one 16-unit segment replaces
+The 10-bit error budget (`doc/error_budget.rst`, from run S10): a major carry, where one 16-unit segment replaces
 15.75 units, has a sigma of sigma_u sqrt(31.75) units of 4 LSB, and the worst of 15 carries over 8 draws lies near
-3 sigma. The unit is the doubled one that the design review's section on the 10-bit DNL chose.
+3 sigma. The unit is the doubled one that the design review's section on the 10-bit DNL chose. dnl10 has little
+margin at the tail of the mismatch: a set of draws that the array took before it was placed first in dac_core missed
+it at 0.512 LSB (run D1, the note on mismatch draws moved by another block), while 64 samples at tt stay within
+0.357 LSB (run Y1).
 
 | Corner | Unit sigma (%) | Predicted worst DNL (LSB of 10 bits) | Measured worst DNL | Predicted INL | Measured worst INL |
 |---|---|---|---|---|---|
-| tt | 0.51 | 0.343 | 0.322 | 0.487 | 0.392 |
-| ss_cold | 0.55 | 0.372 | 0.349 | 0.528 | 0.427 |
-| ss_hot | 0.42 | 0.281 | 0.264 | 0.398 | 0.318 |
-| ff_hot | 0.43 | 0.294 | 0.277 | 0.417 | 0.333 |
+| tt | 0.47 | 0.316 | 0.299 | 0.448 | 0.353 |
+| ss_cold | 0.51 | 0.343 | 0.324 | 0.486 | 0.384 |
+| ss_hot | 0.38 | 0.257 | 0.245 | 0.365 | 0.286 |
+| ff_hot | 0.40 | 0.269 | 0.256 | 0.382 | 0.300 |
 
-Operating point at tt, 10 uA into iref, segment nodes at 1.5 V (run P2). M1 and M2 are one unit of the array.
+The bias in both ranges at tt, 10 uA into iref, segment nodes at 1.5 V (op bench, run S10). M1R, the reference
+finger at the unit's current density under the same cascode, stands for the unit's M1, whose devices the extracted
+array renumbers. The datasheet gives the four corners.
 
-| Device | Vgs (V) | Vds (V) | Id (uA) | VDSat (V) | Vth (V) | gm (uS) | gds (uS) |
-|---|---|---|---|---|---|---|---|
-| M1 | 0.733 | 0.267 | 4.00 | 0.183 | 0.562 | 38.6 | 0.300 |
-| M2 | 0.728 | 1.233 | 4.00 | 0.135 | 0.661 | 62.0 | 0.241 |
-| M1R | 0.733 | 0.264 | 10.0 | 0.183 | 0.562 | 96.6 | 0.775 |
-| M2R | 0.731 | 0.469 | 10.0 | 0.136 | 0.662 | 153 | 0.996 |
-| M5 | 0.731 | 0.731 | 32.0 | 0.136 | 0.661 | 489 | 2.43 |
-| M6 | 0.995 | 0.264 | 32.0 | 0.327 | 0.574 | 145 | 28.4 |
+| Quantity | 1.02 mA range | 0.255 mA range |
+|---|---|---|
+| unit current (uA) | 4.001 | 1.000 |
+| vbn (V) | 0.733 | 0.620 |
+| vcn (V) | 0.995 | 0.851 |
+| vsw (V) | 1.637 | 1.398 |
+| VDSat of M1R (V) | 0.183 | 0.133 |
+| Vds/VDSat of M1R | 1.44 | 1.59 |
+| switch-rail follower MF (uA) | 8.52 | 5.61 |
+| stu2 (V) | 0.014 | 0.014 |
 
-Vds(M1)/VDSat(M1) is 1.46, and vcn sits at 0.995 V.
-
-The transfer curve of run S8, with each step taken inside one part-ramp:
+The transfer curve of run S10, with each step taken inside one part-ramp:
 
 ![Transfer curve at tt](doc/transfer.png)
 
+### The 0.255 mA range
+
+INL and DNL of the 8-bit codes in the 0.255 mA range at tt, eight mismatch samples, and the full-scale current of
+that range across the compliance window, both from run S10:
+
+![INL and DNL in the 0.255 mA range](doc/linearity_low.png)
+
+![Compliance in the 0.255 mA range](doc/compliance_low.png)
+
+The error budget of the 0.255 mA range (`doc/error_budget.rst`, run S10): at 1 uA a unit has 1.55 to 1.62 times
+the sigma it has at 4 uA.
+
+| Corner | Unit sigma at 1 uA (%) | Against 4 uA | Predicted INL, 3 sigma (LSB of 1 uA) | Measured worst INL | Measured worst DNL (LSB of 10 bits) |
+|---|---|---|---|---|---|
+| tt | 0.74 | 1.59 | 0.178 | 0.132 | 0.486 |
+| ss_cold | 0.82 | 1.62 | 0.197 | 0.147 | 0.538 |
+| ss_hot | 0.59 | 1.56 | 0.142 | 0.105 | 0.389 |
+| ff_hot | 0.62 | 1.55 | 0.148 | 0.109 | 0.406 |
+
+The range changes of the range_switch bench at tt (run S10): code 255 written with the 0.255 mA range as the first
+write after reset, then the change to the 1.02 mA range and back. Every segment waits at dump until ack has followed
+the range line, 7.9, 3.2 and 7.3 us after the three edges at tt, and 1.9 to 11.5 us over the four corners.
+
+![Range changes](doc/range_switch.png)
+
 The drawn unit array (`doc/unit_array.png`, written by `layout/plot.py` from the GDS that `layout/unit_array.tcl`
-draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, DRC and LVS clean in run S8.
+draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, DRC and LVS clean in run S10.
 
 ![Unit array layout](doc/unit_array.png)
 
@@ -172,6 +218,19 @@ draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, D
 
 | Run | Command | Commit | What it printed |
 |---|---|---|---|
+| S10 | `make cpu-minutes`, the whole sign-off with every simulation clocked | 7627efe | the second range as built: astutesink SIGNOFF PASS with 35 of 35 spec items (1378 s) and 4 of 4 faults caught (116 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; 157.7 CPU minutes, 1496 s on 8 cores. codes_low at ss_cold stopped under the trapezoidal rule at 6.2 us and ran again by gear. The README's and the datasheet's figures, plots and tables come from this run |
+| S9 | `make cpu-minutes` | 9c173dc | astutesink SIGNOFF FAIL with 32 of 35 spec items (1713 s) and 4 of 4 faults caught: at ss_cold the range_switch deck stopped with the time step too small at the end of the hold, where its segment sources stepped with ack, so range_switch, range_switch_peak and start_flag_low had no value there. unit_array SIGNOFF PASS. 166.4 CPU minutes, 1831 s, with codes_range started last and running alone for its last 280 s. The GDS was written again, with the same geometry, while this run went on |
+| K1 | `signoff sim signoff/astutesink.toml codes --corner ss_cold` with the held full scale unclocked for 2.6 us | 9c173dc and that change | codes 0.09066 (0.09066 in S9), codes_low 0.077572 (0.077689) and fs_tail 0.019258 (0.019259) LSB; codes_low stopped under the trapezoidal rule at 6.2 us and ran again by gear |
+| K2 | `signoff sim signoff/astutesink.toml codes_range --corner ss_hot` with the same change | 9c173dc and that change | codes_range_low 0.206774 LSB (0.206775 in S9), 335 CPU seconds against 426 |
+| W1 | the codes_range command on a scratch copy whose deck writes code 255 with range 1 at the first edge after reset and stops the clock, 0 to 450 ns at ff_hot with a 20 ps step limit | 20e0b6c and that deck | the edge race of the range hold on the whole circuit: t1 at 0.95 V and b3 at 1.11 V for about half a nanosecond, on_t15 at 0.6 mV, out at most 57.5 uA |
+| Y1 | `signoff sim signoff/astutesink.toml linearity --corner tt -j 2 --samples 64` | 0b7f10f | 64 mismatch samples with the array placed first: inl 0.126, dnl 0.086, inl10 0.522, dnl10 0.357 LSB, fs_error -0.83 to 0.63 %, inl_low 0.202, dnl_low 0.138 LSB, fs_error_low -0.82 to 0.57 %, dnl10_low 0.559 LSB with 2 of 64 samples above 0.5 |
+| D2 | `signoff sim signoff/astutesink.toml linearity --corner tt -j 3` | 0b7f10f | the 8 samples of the row with the array placed first: dnl10 at most 0.299, inl10 0.353 LSB |
+| D1 | `signoff sim signoff/astutesink.toml linearity --corner tt` | 956032c | the range stack placed before the array in netlist order: dnl10 0.512 LSB at sample 2, over its 0.5 (the note on mismatch draws moved by another block) |
+| O1 | `signoff sim signoff/astutesink.toml op --corner CORNER` at the four corners | 9c173dc | follower 8.5 to 12.1 uA and 5.6 to 9.0 uA in the 0.255 mA range, range_ratio 3.9998 to 4.0007, vcn lower by 0.13 to 0.20 V in the 0.255 mA range |
+| N1 | `signoff sim signoff/astutesink.toml range_switch --corner ff_hot` on a copy without MU6, the stu2 latch | 0b7f10f and that change | stu2 at 1.13 V in the 0.255 mA range, against 0.017 V with the latch |
+| H1 | `signoff sim signoff/astutesink.toml range_switch --corner CORNER` with a scratch deck of code 255 held while the range changed, and the first RC (rhigh 500 um long) | 956032c | ack 3.9, 5.7, 4.3 and 2.2 us after the edge (tt, ss_cold, ss_hot, ff_hot); the gate line reached 1.07 times the final current 2 us after the edge at tt, and at ff_hot the current was 1.086 times final when ack came |
+| T3 | `signoff sim signoff/astutesink.toml startup_trace --corner tt` with the dvdd current printed | 9c173dc and that change | the switch-rail follower falls to 0.14 uA while the gate line charges, 0.88 uA when vsw peaks at 2.76 V (11.6 us), 8.4 uA at the end |
+| T2 | `signoff sim signoff/astutesink.toml startup --corner ss_hot` before and after M9L was shortened to 4 um | 0b7f10f and that change | startup 14.89 and then 14.49 us, against 13.8 us in S8 |
 | C9 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | ca1fef3 | the finished issue: 268 passed, 0 failed; lock check passed; astutesink SIGNOFF PASS with 25 of 25 spec items (1396 s) and 3 of 3 faults caught (51 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; LU.b and wide-line space checks with 0 violations; CI wall time 1467 s (24.5 min) on 8 cores. Every value in the spec/values.csv of both configurations equals that of run S8 |
 | C8 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | eb60bc6 | 268 passed, 0 failed; lock check passed; astutesink SIGNOFF PASS with 25 of 25 spec items (1374 s) and 3 of 3 faults caught (55 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; LU.b and wide-line space checks with 0 violations; CI wall time 1451 s (24.2 min) on 8 cores. All 227 values in its spec/values.csv equal those of run S8 |
 | S8 | `make cpu-minutes`, the whole sign-off with every simulation clocked | d81da4d | astutesink SIGNOFF PASS with 25 of 25 spec items (1421 s) and 3 of 3 faults caught (59 s), unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; 140.6 CPU minutes, 1481 s on 8 cores. Every value in its spec/values.csv equals that of run S7. The README's and the datasheet's figures, plots and tables come from this run |
@@ -203,29 +262,46 @@ draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, D
 
 CPU minutes of each bench of a whole `make cpu-minutes` run, all corners, samples and faults together, on one 8-core
 machine. The before (run U1) is the released design with its decks as they were, the after (run U4) the same 8-bit
-design with the G2 repair of the design review, and run S8 the 10-bit design as signed off. Each figure is the user
+design with the G2 repair of the design review, run S8 the 10-bit design as signed off, and runs S9 and S10 the
+design with the 0.255 mA range before and after the repairs below. Each figure is the user
 and system time of the bench's ngspice and Icarus runs and the flow's step logs; signoff's own DRC, LVS and
 extraction are not clocked.
 
-| Bench | Runs | U1 | U4 | S8 |
-|---|---|---|---|---|
-| codes | 4 corners, two sequences each | 63.2 | 49.0 | 49.8 |
-| ramp | 8 part-ramps at tt | 43.9 | 30.7 | 34.0 |
-| settling | 4 | 17.4 | 12.6 | 15.1 |
-| startup | 4, three supply orders each | 17.6 | 5.5 | 6.2 |
-| model | 2 samples at tt | 3.7 | 3.5 | 11.0 |
-| linearity | 32 (8 samples at 4 corners) | 5.9 | 7.0 | 7.8 |
-| fault crossed_bits | 2 samples at tt | 4.2 | 3.9 | 1.2 |
-| power | 1 | 3.0 | 2.6 | 3.1 |
-| array (unit_array) | 32 | 1.9 | 2.1 | 2.3 |
-| fraction and fault fraction_swapped (unit_array) | 32 each | | | 4.0 |
-| levels, model_fit | 4 and 2 | | | 2.3 |
-| compliance, refloop, overlap, driver, rout, flow, logic, faults narrow_triode and late_segment | | 2.9 | 3.1 | 3.8 |
-| total | | 163.9 | 120.1 | 140.6 |
-| wall time of the whole run | | 1565 s | 1316 s | 1481 s |
+| Bench | Runs | U1 | U4 | S8 | S9 | S10 |
+|---|---|---|---|---|---|---|
+| codes | 4 corners, two sequences each | 63.2 | 49.0 | 49.8 | 50.0 | 46.6 |
+| ramp | 8 part-ramps at tt | 43.9 | 30.7 | 34.0 | 36.1 | 35.7 |
+| settling | 4 | 17.4 | 12.6 | 15.1 | 16.7 | 15.8 |
+| startup | 4, three supply orders each | 17.6 | 5.5 | 6.2 | 7.5 | 7.6 |
+| model | 2 samples at tt | 3.7 | 3.5 | 11.0 | 5.7 | 5.6 |
+| linearity | 32 (8 samples at 4 corners), both ranges from S9 | 5.9 | 7.0 | 7.8 | 14.9 | 14.3 |
+| range_switch | 4 | | | | 8.1 | 7.1 |
+| codes_range | 1, at ss_hot | | | | 7.2 | 5.8 |
+| op and fault stack_on_midr | 4 each | | | | 2.0 | 1.9 |
+| fault crossed_bits | 2 samples at tt | 4.2 | 3.9 | 1.2 | 1.8 | 1.7 |
+| power | 1 | 3.0 | 2.6 | 3.1 | 3.1 | 2.9 |
+| array (unit_array) | 32 | 1.9 | 2.1 | 2.3 | 2.0 | 1.9 |
+| fraction and fault fraction_swapped (unit_array) | 32 each | | | 4.0 | 4.0 | 3.9 |
+| levels, model_fit | 4 and 2 | | | 2.3 | 2.7 | 2.4 |
+| compliance, refloop, overlap, driver, rout, flow, logic, faults narrow_triode and late_segment | | 2.9 | 3.1 | 3.8 | 4.7 | 4.4 |
+| total | | 163.9 | 120.1 | 140.6 | 166.4 | 157.7 |
+| wall time of the whole run | | 1565 s | 1316 s | 1481 s | 1831 s | 1496 s |
 
-The repair cut the CPU time by 27 % and the four longest benches (codes, ramp, startup, settling) from 142.1 to 97.8
-minutes, with every row and every hold that a row needs unchanged:
+The 0.255 mA range added 26 CPU minutes in run S9: the range_switch and codes_range benches, the second sweep of
+every linearity run and the op bench with its fault. The model bench fell by 5 minutes, because with the array placed
+first in dac_core its sample 2 no longer needs gmin stepping. Run S9 took 1831 s, past the 30 minutes that CI aims at.
+signoff started the benches in the order of their rows, so codes_range, the longest own bench, started last and ran
+alone for its last 280 s. Three repairs brought run S10 to 1496 s with every row still met:
+
+- The code sequences stop the clock for the first 2.6 us of their 3 us held full scale and run its last four cycles,
+  since a held code needs no edge. Runs K1 and K2 gave the codes, codes_low, fs_tail and codes_range_low figures of S9
+  to within 0.00012 LSB.
+- The range_switch deck takes 21 us after each edge in place of 30 us. Its row reads the current 20 us after.
+- The rows of codes_range and range_switch come first among the own rows, so their benches start as soon as the
+  locked rows' benches are under way.
+
+The G2 repair of the 8-bit design cut the CPU time by 27 % and the four longest benches (codes, ramp, startup,
+settling) from 142.1 to 97.8 minutes, with every row and every hold that a row needs unchanged:
 
 - The codes and ramp decks integrate by the trapezoidal rule, damped with xmu 0.4, where gear ran before, and every
   clocked deck has a 5 ns step limit instead of 2 ns. A deck that the trapezoidal rule stops is run again by gear (the
