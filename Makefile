@@ -186,7 +186,7 @@ linearity-full: all
 # CORNER CROSSINGS, OUTSIDE CI
 # Each block's shortest bench once at the crossings that the locked corners do not hold; the table goes into
 # doc/crossings_table.rst, failures too.
-CROSSING_BENCHES ?= refloop driver overlap compliance startup settling
+CROSSING_BENCHES ?= refloop driver overlap compliance startup settling range_switch op
 CROSSINGS ?=
 CROSSING_JOBS ?= 2
 crossings: all

@@ -53,14 +53,6 @@ set lmargin 10
 set rmargin 10
 set xrange [-1:21]
 }]
-    set panel 0
-    foreach {title command} $panels {
-        if {$panel == 2} {
-            append script "set xlabel \"time after the clock edge (us)\"\n"
-        }
-        append script $title\n$command\nunset\ key\n
-        incr panel
-    }
-    append script "unset multiplot\n"
+    append script [plot::panels $panels "time after the clock edge (us)"]
     plot::render $script $png 800,760
 }

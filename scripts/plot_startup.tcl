@@ -64,15 +64,6 @@ set lmargin 10
 set rmargin 10
 set xrange [0:@END@]
 }]
-    set last [expr {[llength $panels] / 2 - 1}]
-    set panel 0
-    foreach {title command} $panels {
-        if {$panel == $last} {
-            append script "set xlabel \"time (us)\"\n"
-        }
-        append script $title\n$command\nunset\ key\n
-        incr panel
-    }
-    append script "unset multiplot\n"
+    append script [plot::panels $panels "time (us)"]
     plot::render $script $png 800,[expr {160 + 200 * [llength $tables]}]
 }

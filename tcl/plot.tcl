@@ -65,6 +65,24 @@ proc plot::tic_step {span} {
     return $decade
 }
 
+# PANELS OF A MULTIPLOT
+# Each panel is a title line and a plot command, as one pair of panels; the last one gets the x label, and the key is
+# drawn in the first alone.
+proc plot::panels {panels xlabel} {
+    set last [expr {[llength $panels] / 2 - 1}]
+    set script ""
+    set panel 0
+    foreach {title command} $panels {
+        if {$panel == $last} {
+            append script "set xlabel \"$xlabel\"\n"
+        }
+        append script $title\n$command\nunset\ key\n
+        incr panel
+    }
+    append script "unset multiplot\n"
+    return $script
+}
+
 # OUTPUT
 proc plot::render {script png {size 800,560}} {
     if {[auto_execok gnuplot] eq ""} {

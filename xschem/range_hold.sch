@@ -48,7 +48,7 @@ C {lab_pin.sym} 2020 570 0 1 {name=p29 lab=ack}
 C {lab_pin.sym} 1980 600 0 0 {name=p30 lab=ackb}
 C {lab_pin.sym} 2020 630 0 1 {name=p31 lab=vss}
 C {lab_pin.sym} 2020 600 0 1 {name=p32 lab=vss}
-T {RC of the hold: rhigh, 0.5 um wide, and a MIM capacitor; the delay is R C ln 2 at the inverter's threshold} 870 290 0 0 0.2 0.2 {}
+T {RC of the hold, about 3 Mohm of rhigh and 2.4 pF: ack comes 4.4 us late at ff_hot, after the gate line has moved, and at most 11.5 us at ss_cold} 870 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 300 0 0 {name=RH w=0.5e-6 l=1000e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 270 0 1 {name=p40 lab=rngb}
 C {lab_pin.sym} 800 330 0 1 {name=p41 lab=rc}

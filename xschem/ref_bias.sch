@@ -178,13 +178,13 @@ C {iopin.sym} -300 -40 0 0 {name=p120 lab=vsw}
 C {iopin.sym} -300 -20 0 0 {name=p121 lab=avdd}
 C {iopin.sym} -300 0 0 0 {name=p122 lab=dvdd}
 C {iopin.sym} -300 20 0 0 {name=p123 lab=vss}
-T {range switch, on in the low range; at most 7.5 uA, so its drop of millivolts sits outside the matched stack} 470 1490 0 0 0.2 0.2 {}
+T {range switch, on in the low range; 7.5 uA there, so its drop of millivolts sits outside the matched stack} 470 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MRS l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 1 {name=p124 lab=iref}
 C {lab_pin.sym} 380 1500 0 0 {name=p125 lab=rngh}
 C {lab_pin.sym} 420 1530 0 1 {name=p126 lab=dl}
 C {lab_pin.sym} 420 1500 0 1 {name=p127 lab=vss}
-T {15 more fingers of the unit cascode finger, on a midpoint of their own (M5)} 870 1490 0 0 0.2 0.2 {}
+T {15 more fingers of the unit cascode finger, on a midpoint of their own, so the five of M2R keep theirs} 870 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1500 0 0 {name=M2RL l=2u w=150u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 1 {name=p128 lab=dl}
 C {lab_pin.sym} 780 1500 0 0 {name=p129 lab=vcn}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 1620 1470 0 1 {name=p136 lab=midrl}
 C {lab_pin.sym} 1580 1500 0 0 {name=p137 lab=stu}
 C {lab_pin.sym} 1620 1530 0 1 {name=p138 lab=vss}
 C {lab_pin.sym} 1620 1500 0 1 {name=p139 lab=vss}
-T {ten more units of current under the replica in the low range, so MF still sources current there (M1); W/L of M9 at 4 um, a third of its gate area on vbn} 2070 1490 0 0 0.2 0.2 {}
+T {ten more units of current under the replica in the low range, so MF still sources 5.6 uA or more there; M9's W/L at 4 um long, a third of the gate area on vbn} 2070 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1500 0 0 {name=M9L l=4u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1470 0 1 {name=p140 lab=d9l}
 C {lab_pin.sym} 1980 1500 0 0 {name=p141 lab=vbn}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 820 1770 0 1 {name=p152 lab=rngb}
 C {lab_pin.sym} 780 1800 0 0 {name=p153 lab=rng}
 C {lab_pin.sym} 820 1830 0 1 {name=p154 lab=vss}
 C {lab_pin.sym} 820 1800 0 1 {name=p155 lab=vss}
-T {level shifter to avdd: gates see only dvdd, 40 times the latch PMOS in W/L, to win at ss, -40 C, dvdd 1.08 V} 1270 1790 0 0 0.2 0.2 {}
+T {level shifter to avdd: gates see only dvdd, 30 times the latch PMOS in W/L, to win at ss, -40 C, dvdd 1.08 V} 1270 1790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MRN1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 1 {name=p156 lab=rngx}
 C {lab_pin.sym} 1180 1800 0 0 {name=p157 lab=rng}
@@ -247,7 +247,7 @@ C {lab_pin.sym} 20 2070 0 1 {name=p168 lab=avdd}
 C {lab_pin.sym} -20 2100 0 0 {name=p169 lab=rngx}
 C {lab_pin.sym} 20 2130 0 1 {name=p170 lab=rngh}
 C {lab_pin.sym} 20 2100 0 1 {name=p171 lab=avdd}
-T {holds stu2 low once it has fallen (M3), so a lower vcn in the low range or a kick cannot bring the start current back} 470 2090 0 0 0.2 0.2 {}
+T {holds stu2 low once it has fallen, so a lower vcn in the low range or a kick cannot bring the start current back} 470 2090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 2100 0 0 {name=MU6 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2070 0 1 {name=p172 lab=stu2}
 C {lab_pin.sym} 380 2100 0 0 {name=p173 lab=stl}

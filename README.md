@@ -218,6 +218,7 @@ draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, D
 
 | Run | Command | Commit | What it printed |
 |---|---|---|---|
+| C10 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | f6cb618 | 312 passed, 0 failed; lock check passed; astutesink SIGNOFF PASS with 35 of 35 spec items (1564 s) and 4 of 4 faults caught (158 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; LU.b and wide-line space checks with 0 violations; CI wall time 1739 s (29.0 min) on 8 cores. codes at ss_cold took 1159 s, the last bench to end, because codes_low there stopped under the trapezoidal rule and ran again by gear |
 | S10 | `make cpu-minutes`, the whole sign-off with every simulation clocked | 7627efe | the second range as built: astutesink SIGNOFF PASS with 35 of 35 spec items (1378 s) and 4 of 4 faults caught (116 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; 157.7 CPU minutes, 1496 s on 8 cores. codes_low at ss_cold stopped under the trapezoidal rule at 6.2 us and ran again by gear. The README's and the datasheet's figures, plots and tables come from this run |
 | S9 | `make cpu-minutes` | 9c173dc | astutesink SIGNOFF FAIL with 32 of 35 spec items (1713 s) and 4 of 4 faults caught: at ss_cold the range_switch deck stopped with the time step too small at the end of the hold, where its segment sources stepped with ack, so range_switch, range_switch_peak and start_flag_low had no value there. unit_array SIGNOFF PASS. 166.4 CPU minutes, 1831 s, with codes_range started last and running alone for its last 280 s. The GDS was written again, with the same geometry, while this run went on |
 | K1 | `signoff sim signoff/astutesink.toml codes --corner ss_cold` with the held full scale unclocked for 2.6 us | 9c173dc and that change | codes 0.09066 (0.09066 in S9), codes_low 0.077572 (0.077689) and fs_tail 0.019258 (0.019259) LSB; codes_low stopped under the trapezoidal rule at 6.2 us and ran again by gear |
