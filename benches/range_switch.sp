@@ -27,16 +27,16 @@ vrange range_step 0 pwl(0 0 1u 0 1.002u 1 22u 1 22.002u 0 43u 0 43.002u 1)
 vrange_force range range_step dc 0
 
 * REGISTER OUTPUTS AS THE LOGIC DRIVES THEM
-* Every segment line is held at 0 while the range line and ack differ. Each logic level is a steep tanh of its node,
-* so the lines stay continuous in ack, and the register's edge is given 100 ps through 50 ohm and 2 pF. Each line has
-* its own 50 ohm.
+* Every segment line is held at 0 while the range line and ack differ. Each logic level is a tanh of its node, that of
+* ack 0.2 V wide because ack comes from an inverter in tens of picoseconds, and the lines rise in about 1 ns, as from
+* a logic driver, through 50 ohm and 20 pF. Each line has its own 50 ohm.
 brng rng_src 0 v = {vddl} * v(range)
 rrng rng_src rng 50
-bseg seg_ideal 0 v = {vddl} * level(v(full), 0.5) * (level(v(range), 0.5) * level(v(ack), {vddl} / 2)
-+ + (1 - level(v(range), 0.5)) * (1 - level(v(ack), {vddl} / 2)))
+bseg seg_ideal 0 v = {vddl} * level(v(full), 0.5, 0.02) * (level(v(range), 0.5, 0.02) * level(v(ack), {vddl} / 2, 0.2)
++ + (1 - level(v(range), 0.5, 0.02)) * (1 - level(v(ack), {vddl} / 2, 0.2)))
 rseg seg_ideal seg_src 50
-cseg seg_src 0 2p
-.func level(x, threshold) {0.5 * (1 + tanh((x - threshold) / 0.02))}
+cseg seg_src 0 20p
+.func level(x, threshold, width) {0.5 * (1 + tanh((x - threshold) / width))}
 rt15 seg_src t15 50
 rt14 seg_src t14 50
 rt13 seg_src t13 50

@@ -18,6 +18,8 @@ The locked corners tie each process to one supply and one temperature, with the 
      - driver
    * - whole circuit with dac_logic
      - settling
+   * - ref_bias in the 0.255 mA range, range_hold
+     - op, range_switch
 
 Crossings
 ---------
@@ -26,7 +28,7 @@ The crossings are the corners of crossings/astutesink.toml:
 
 - ss_cold_high and ff_hot_low reverse the pairing of the locked corners. Slow and cold silicon gets both high supplies, and fast and hot silicon both low ones.
 - sf and fs (slow NMOS with fast PMOS, and the reverse) run at -40 C and at 125 C with typical passives. Each runs at both low supplies (``_low``) and at the high avdd with the low dvdd (``_split``). The split supply is the driver's case of a weak input pair against a strong latch. The low one leaves the least headroom to the PMOS mirror of the bias generator and to the driver's pull-ups, and the driver's flip time turned out longer there, so both are kept.
-- ss_cold_bcs and ff_hot_wcs put best-case passives under slow transistors and worst-case ones under fast transistors. Each keeps the temperature and supplies of a locked corner (ss_cold and ff_hot), so a change against that corner comes from the passives. The design's passives are the four MIM capacitors on the switch rail and the kit's cparasitic wire loads, which both follow the cap corner. The capacitors on vcn are MOS devices and follow the transistors. No kit resistor or HBT is used, so res and hbt move nothing.
+- ss_cold_bcs and ff_hot_wcs put best-case passives under slow transistors and worst-case ones under fast transistors. Each keeps the temperature and supplies of a locked corner (ss_cold and ff_hot), so a change against that corner comes from the passives. The design's passives are the four MIM capacitors on the switch rail and the kit's cparasitic wire loads, which both follow the cap corner. The capacitors on vcn are MOS devices and follow the transistors. The resistor of range_hold (rhigh) follows the res corner and sets the hold after a range change. No HBT is used, so hbt moves nothing.
 
 The first table of the results is read back from the decks that ran, and shows the model sections that each crossing loaded. The kit has no skewed diode corner, so sf and fs load the typical diode models.
 
@@ -41,6 +43,67 @@ The verdicts are signoff's own. A run that misses a row, stops on an ngspice err
 
 Findings
 --------
+
+Run X3 (``make crossings CROSSING_JOBS=8`` at commit b385898, with the 0.255 mA range, 96 runs at 12 crossings)
+failed 5 runs. Three are findings in the design and stand in signoff/pending:
+
+- At avdd 3.6 V and -40 C the switch-rail follower keeps less of its share. M8 copies the bias mirror's input, which
+  holds the keep-alive current, and both grow with avdd. In the 0.255 mA range the follower carries 0.90 uA at
+  fs_cold_split, under the 1 uA of follower_low, against 5.6 uA or more at the locked corners, and 2.3 and 2.9 uA at
+  sf_cold_split and ss_cold_high. It carries 3.6 uA there in the 1.02 mA range.
+- With the follower weak, vsw rises, to 1.555 V at ss_cold_high in the 0.255 mA range against 1.447 V at ss_cold, and
+  the out switches leave saturation at out = 0.8 V. compliance_low reads 0.82 LSB there, over its 0.5 LSB, all of it
+  between 0.85 and 0.8 V. At fs_cold_split the range_switch row reads 0.22 LSB and a peak of 1.065, inside their
+  limits but far from the locked corners' figures.
+- The settling bench at fs_cold_split found no operating point of the whole circuit, even by ngspice's transient
+  fallback, where run X2 found one on the design before the 0.255 mA range.
+
+A larger M9L would give the follower its share back in the 0.255 mA range, and the keep-alive could follow avdd
+less. Neither was made in this issue. The other two failures were the range_switch deck, which stopped with the time
+step too small at sf_cold_split and ss_cold_bcs when every segment turned on at the end of a hold. Its segment lines
+now rise in about 1 ns and its logic level of ack is 0.2 V wide, and both crossings ran through (run A2), with the
+figures at the locked corners unchanged to 0.002 LSB (run A1).
+
+The other benches passed at every crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Range over the crossings
+     - Limit
+   * - refloop
+     - phase margin
+     - 89.0 to 89.3 deg
+     - at least 45 deg
+   * - driver
+     - flip time
+     - 1.54 to 2.72 ns
+     - at most 5 ns
+   * - overlap
+     - error charge
+     - 0.0003 to 0.0009 pC
+     - at most 0.1 pC
+   * - compliance
+     - full-scale change, 1.02 mA range
+     - 0.017 to 0.030 LSB
+     - at most 0.5 LSB
+   * - startup
+     - settling, and peak against final
+     - 12.7 to 16.1 us, 1.0000 to 1.0000
+     - at most 20 us, at most 1.1
+   * - settling
+     - step up, step down (11 crossings)
+     - 130.2 to 132.3 ns, 131.0 to 132.0 ns
+     - at most 500 ns
+   * - range_switch
+     - hold toward the 0.255 mA range, and back (10 crossings)
+     - 4.5 to 11.8 us, 1.8 to 4.0 us
+     - none
+
+Run X2 of the design before the 0.255 mA range follows.
+
 
 Run X2 (``make crossings CROSSING_JOBS=8`` at commit eb60bc6, the 10-bit design with the doubled unit, 72 runs at
 12 crossings) passed every row at every crossing. The worst figure of each bench over the crossings was:
@@ -84,7 +147,7 @@ corner (ss_hot, run S8). Run X1 of the 8-bit design, at commit 162e400, gave 6.4
 Two earlier runs of the same set, on the way to commit 162e400, stopped the settling bench at sf, -40 C on a node of the
 logic at a clock edge ("Timestep too small"), once at avdd 3.0 V and once at 3.6 V. The logic netlist had no wire
 loads; it now has them, and the case is kept in the note on the logic node stall. No block stopped working or missed
-a row at a crossing, so no row was added to the main configuration for the crossings.
+a row at a crossing in X2, so no row was added to the main configuration for the crossings.
 
 Results
 -------

@@ -249,8 +249,7 @@ within 0.5 LSB 13.2 us after both supplies pass 90 % at tt (14.5 us at worst, ss
 overshoot (a peak of at most 1.0000001 times the final value). The doubled unit doubled the gate line that the
 reference charges, which is why start-up takes about twice as long as in the 8-bit release. The low range's stack
 and sink added 4 % to the gate line, and 0.7 us at ss_hot (13.8 us in run S8). At the crossings of process, supply
-and temperature that the corners do not hold, the slowest start-up was 16.4 us (sf, -40 C, avdd 3.6 V, run X2),
-before the low range was added. The crossings have not been run since.
+and temperature that the corners do not hold, the slowest start-up is 16.1 us (sf, -40 C, avdd 3.6 V, run X3).
 
 .. image:: startup.png
 
@@ -275,7 +274,8 @@ The 0.255 mA range
 The range input is loaded with the code on the rising edge of clk, and 1 selects the 0.255 mA range, a quarter of
 the current: 1 uA a unit, 255 uA at 8-bit code 255 and 255.75 uA at 10-bit code 1023, for Pt1000 sensors and
 high-impedance bridges. rst_n selects the 1.02 mA range. Every row of the specification is taken in the 1.02 mA
-range, and the rows below are the project's own. Each holds at every corner it names (run S10).
+range, and the rows below are the project's own. Each holds at every corner it names (run S10, and run A1 for the
+range_switch deck as it now stands).
 
 .. list-table:: Rows of the 0.255 mA range, run S10
    :header-rows: 1
@@ -315,17 +315,17 @@ range, and the rows below are the project's own. Each holds at every corner it n
      - 4.0001
      - 4.0007
      - ss_cold
-   * - range_switch, error 20 us after a range change
+   * - range_switch, error 20 us after a range change (run A1)
      - at most 0.5 LSB of the new range
-     - 0.0001 LSB
+     - 0.0019 LSB
      - 0.0057 LSB
      - ff_hot
-   * - range_switch_peak, peak against the larger final current
+   * - range_switch_peak, peak against the larger final current (run A1)
      - at most 1.1
      - 1.002
      - 1.005
      - ff_hot
-   * - start_flag_low, stu2 through the range changes
+   * - start_flag_low, stu2 through the range changes (run A1)
      - at most 0.3 V
      - 0.014 V
      - 0.017 V
@@ -345,6 +345,12 @@ range, and the rows below are the project's own. Each holds at every corner it n
      - 1.2e-6 LSB
      - 1.2e-6 LSB
      - tt, sample 2
+
+At the crossings of process, supply and temperature that the corners do not hold (run X3 of doc/crossings.rst), the
+0.255 mA range is not yet met everywhere. At avdd 3.6 V and -40 C the switch-rail follower keeps less of its share:
+0.90 uA at fs, -40 C, avdd 3.6 V, dvdd 1.08 V, under the 1 uA of follower_low, and at ss, -40 C, avdd 3.6 V,
+dvdd 1.32 V the higher vsw lets the full scale fall by 0.82 LSB at out = 0.8 V, over the 0.5 LSB of compliance_low.
+Both stand on the pending list.
 
 The bias generator follows the range. The op bench gives, at 10 uA into iref with the segment nodes at 1.5 V:
 
@@ -426,7 +432,7 @@ written with the 0.255 mA range as the first write after reset, then a change to
 
 .. image:: range_switch.png
 
-.. list-table:: Hold after a range change, range_switch bench, run S10
+.. list-table:: Hold after a range change, range_switch bench, run A1
    :header-rows: 1
 
    * - Corner
@@ -443,12 +449,12 @@ written with the 0.255 mA range as the first write after reset, then a change to
      - 11.5
      - 4.0
      - 9.4
-     - 1.004
+     - 1.002
    * - ss_hot
      - 8.6
      - 3.3
      - 7.9
-     - 1.005
+     - 1.001
    * - ff_hot
      - 4.5
      - 1.9

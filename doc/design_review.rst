@@ -253,8 +253,8 @@ figures of the runs that closed them, and run S9 of the README gives every row a
      - Rows range_ratio, fs_error_low and the locked fs_error, and the fault stack_on_midr, which joins M1RL to midr
        and fails range_ratio.
 
-The low range as built was reviewed from the waveforms and bias nodes of its benches and from run S9, which gave Q1
-to Q3.
+The low range as built was reviewed from the waveforms and bias nodes of its benches, from run S9 and from the
+crossings of run X3, which gave Q1 to Q4.
 
 .. list-table::
    :header-rows: 1
@@ -289,6 +289,14 @@ to Q3.
        0.00012 LSB), the range_switch deck takes 21 us after each edge, the rows of the two longest own benches come
        first, and the deck's logic levels are steep tanh functions of their nodes. Run S10 took 1496 s.
      - The CPU table of the README and row range_switch at ss_cold.
+   * - Q4
+     - At avdd 3.6 V and -40 C, M8's share of the switch rail grows with the keep-alive and the follower keeps less:
+       0.90 uA in the 0.255 mA range at fs_cold_split, and vsw 1.555 V at ss_cold_high, where compliance_low reads
+       0.82 LSB. The settling bench found no operating point at fs_cold_split. All from run X3.
+     - high
+     - None yet. A larger M9L, or a keep-alive that follows avdd less, is the fix. The cases stand in
+       signoff/pending.
+     - The crossings of doc/crossings.rst (run X3), signoff/pending.
 
 10-bit DNL
 ----------

@@ -20,3 +20,10 @@ gear_reruns. signoff runs the settling and power decks itself with no second try
 2 ns in run U1. The trapezoidal rule is kept for the decks that run through, because it takes less CPU: 5.2 to 5.9
 minutes a sequence in run U4 against 6.9 for the one sequence that run U4 ran again by gear (codes_low at ss_cold,
 after 2.9 minutes of the stopped run).
+
+With the held full scale of the code sequences unclocked for 2.6 us of its 3 us, codes_low at ss_cold stops again,
+at 6.2 us on a flip-flop node of the logic, and runs again by gear (runs K1, S10 and C10). In C10 that made codes at
+ss_cold the last bench to end, 1159 s after its start. The stop depends on the time step's history and not on the
+circuit: with the same deck at ss_cold, a pause of 2.5 us or xmu 0.45 ran through and a pause of 2.7 us stopped in
+the same way (runs P3). Because any such change moves the stop to an edge that cannot be known before the run, the
+decks were left as run S10 ran them, and the rerun stays.

@@ -16,3 +16,9 @@ in run S10 at every corner with no stop. At the other corners the error 20 us af
 1e-5 LSB, and the peak ratio fell from 1.03 to 1.06 (S9) to 1.002 to 1.005 (S10). The stepped source had also lifted
 the out current for a fraction of a nanosecond at the edge that turns every segment off, to 1072 uA at tt, where
 the continuous lines now give at most 1017.6 uA against 1015.4 uA before the edge.
+
+The crossings of run X3 stopped the same deck twice more, at sf_cold_split and ss_cold_bcs, again at the end of a hold
+when every segment turns on. ack comes from an inverter in tens of picoseconds, and a logic level 20 mV wide turned
+that edge into a step of the segment lines in about a picosecond. Its logic level is now 0.2 V wide and the lines rise
+in about 1 ns through 50 ohm and 20 pF, as from a logic driver. Both crossings ran through (run A2), and at the four
+locked corners the error 20 us after an edge moved by at most 0.002 LSB and the peak ratio by at most 0.004 (run A1).

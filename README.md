@@ -125,9 +125,9 @@ those of the 0.255 mA range runs in the 1.02 mA range.
 | compliance_low (own row) | at most 0.5 LSB (1 uA) | 0.088 LSB | ss_hot | S10 |
 | follower_low (own row) | at least 1 uA | 5.60 uA | ff_hot | S10 |
 | range_ratio (own row) | 3.88 to 4.12 | 4.0007 | ss_cold | S10 |
-| range_switch (own row) | at most 0.5 LSB of the new range | 0.0057 LSB | ff_hot | S10 |
-| range_switch_peak (own row) | at most 1.1 | 1.005 | ff_hot | S10 |
-| start_flag_low (own row) | at most 0.3 V | 0.017 V | ff_hot | S10 |
+| range_switch (own row) | at most 0.5 LSB of the new range | 0.0057 LSB | ff_hot | A1 |
+| range_switch_peak (own row) | at most 1.1 | 1.005 | ff_hot | A1 |
+| start_flag_low (own row) | at most 0.3 V | 0.017 V | ff_hot | A1 |
 | codes_range_low (own row) | at most 1 LSB (1 uA) | 0.207 LSB | ss_hot, the row's one corner | S10 |
 | dnl10_low (own stretch row) | 0.5 LSB of 10 bits | 0.538 LSB, 4 of 32 samples above 0.5 | ss_cold, sample 8 | S10 |
 | model_inl_low (own stretch row) | at most 0.2 LSB | 1.2e-6 LSB | tt, sample 2, model | S10 |
@@ -145,7 +145,10 @@ late_segment and stack_on_midr in the whole design, spare_tied_off and fraction_
 the row it aims at, and both configurations ended SIGNOFF PASS. The only row out of its limit is the stretch row
 dnl10_low, which gates nothing. In 2 of the 32 linearity runs (tt sample 6 and ff_hot sample 2, at the first code of
 the 1.02 mA range) and in the op bench at ss_cold (the 0.255 mA range), ngspice found the operating point only by its
-transient fallback, which signoff notes. Those runs' figures lie among the others of their corner.
+transient fallback, which signoff notes. Those runs' figures lie among the others of their corner. At the crossings of
+process, supply and temperature outside the locked corners (run X3), the follower of the 0.255 mA range falls to
+0.90 uA at fs, -40 C, avdd 3.6 V, and compliance_low reads 0.82 LSB at ss, -40 C, avdd 3.6 V. Both stand in
+signoff/pending with the fix, a larger M9L, not yet made (case Q4 of the design review).
 
 INL and DNL of all 1024 codes at tt, eight mismatch samples, built from the ladder of run S10:
 
@@ -203,7 +206,7 @@ the sigma it has at 4 uA.
 | ss_hot | 0.59 | 1.56 | 0.142 | 0.105 | 0.389 |
 | ff_hot | 0.62 | 1.55 | 0.148 | 0.109 | 0.406 |
 
-The range changes of the range_switch bench at tt (run S10): code 255 written with the 0.255 mA range as the first
+The range changes of the range_switch bench at tt (run A1, the deck as it now stands, four corners): code 255 written with the 0.255 mA range as the first
 write after reset, then the change to the 1.02 mA range and back. Every segment waits at dump until ack has followed
 the range line, 7.9, 3.2 and 7.3 us after the three edges at tt, and 1.9 to 11.5 us over the four corners.
 
@@ -218,9 +221,13 @@ draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, D
 
 | Run | Command | Commit | What it printed |
 |---|---|---|---|
+| A2 | `signoff sim crossings/astutesink.toml range_switch --corner CORNER` at sf_cold_split and ss_cold_bcs, with the deck of run A1 | b385898 and that deck | both ran through: settle error 0.0010 and 0.0006 LSB, peak 1.059 and 1.003, stu2 at most 0.017 V |
+| A1 | `signoff sim signoff/astutesink.toml range_switch --corner CORNER` at the four corners, with the segment lines rising in about 1 ns (20 pF) and ack's logic level 0.2 V wide | b385898 and that deck | settle error at most 0.0057 LSB (ff_hot), peak at most 1.0049 (ff_hot), stu2 at most 0.017 V, holds as in S10; the deck that the last commit holds |
+| X3 | `make crossings CROSSING_JOBS=8` with range_switch and op added | b385898 | 96 runs at 12 crossings, 5 failed: follower_low 0.90 uA at fs_cold_split, compliance_low 0.82 LSB at ss_cold_high, settling at fs_cold_split without an operating point, and the range_switch deck stopped with the time step too small at sf_cold_split and ss_cold_bcs (`doc/crossings.rst`) |
 | C10 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | f6cb618 | 312 passed, 0 failed; lock check passed; astutesink SIGNOFF PASS with 35 of 35 spec items (1564 s) and 4 of 4 faults caught (158 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; LU.b and wide-line space checks with 0 violations; CI wall time 1739 s (29.0 min) on 8 cores. codes at ss_cold took 1159 s, the last bench to end, because codes_low there stopped under the trapezoidal rule and ran again by gear |
 | S10 | `make cpu-minutes`, the whole sign-off with every simulation clocked | 7627efe | the second range as built: astutesink SIGNOFF PASS with 35 of 35 spec items (1378 s) and 4 of 4 faults caught (116 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; 157.7 CPU minutes, 1496 s on 8 cores. codes_low at ss_cold stopped under the trapezoidal rule at 6.2 us and ran again by gear. The README's and the datasheet's figures, plots and tables come from this run |
 | S9 | `make cpu-minutes` | 9c173dc | astutesink SIGNOFF FAIL with 32 of 35 spec items (1713 s) and 4 of 4 faults caught: at ss_cold the range_switch deck stopped with the time step too small at the end of the hold, where its segment sources stepped with ack, so range_switch, range_switch_peak and start_flag_low had no value there. unit_array SIGNOFF PASS. 166.4 CPU minutes, 1831 s, with codes_range started last and running alone for its last 280 s. The GDS was written again, with the same geometry, while this run went on |
+| P3 | `signoff sim signoff/astutesink.toml codes --corner ss_cold` with codes_low alone, on three scratch copies: the held full scale unclocked for 2.5 us, for 2.7 us, and xmu 0.45 with 2.6 us | f6cb618 and those changes | 2.5 us and xmu 0.45 ran through under the trapezoidal rule (codes_low 0.077568 and 0.077635 LSB), 2.7 us stopped and ran again by gear; not kept |
 | K1 | `signoff sim signoff/astutesink.toml codes --corner ss_cold` with the held full scale unclocked for 2.6 us | 9c173dc and that change | codes 0.09066 (0.09066 in S9), codes_low 0.077572 (0.077689) and fs_tail 0.019258 (0.019259) LSB; codes_low stopped under the trapezoidal rule at 6.2 us and ran again by gear |
 | K2 | `signoff sim signoff/astutesink.toml codes_range --corner ss_hot` with the same change | 9c173dc and that change | codes_range_low 0.206774 LSB (0.206775 in S9), 335 CPU seconds against 426 |
 | W1 | the codes_range command on a scratch copy whose deck writes code 255 with range 1 at the first edge after reset and stops the clock, 0 to 450 ns at ff_hot with a 20 ps step limit | 20e0b6c and that deck | the edge race of the range hold on the whole circuit: t1 at 0.95 V and b3 at 1.11 V for about half a nanosecond, on_t15 at 0.6 mV, out at most 57.5 uA |
