@@ -40,8 +40,8 @@ vf0 f0 0 1.5
 .control
 * The array is extracted, which renumbers its devices, so M1R and M1RL stand for the unit's M1: the same finger at
 * the same current density under the same cascode. Names of the low range end in _low. The operating point does not
-* know the stu2 latch's history, so stu2 shows its comparator alone; where that trips (ff_hot, low range) the start
-* current is on, which lowers the follower's current against the latched state after start-up.
+* know the stu2 latch's history, so stu2 may show its comparator alone. Where that trips, the start current is on,
+* which lowers the follower's current against the latched state after start-up.
 set suffix = ".nsg13_hv_nmos["
 set close = "]"
 set joint = "_"

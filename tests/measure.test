@@ -934,4 +934,37 @@ test sfdr-2.9 {tone at the Nyquist bin alone} -body {
     measure::sfdr {1 -1 1 -1 1 -1 1 -1}
 } -returnCodes error -result {measure::sfdr: bin 1 holds no power, the record holds no tone}
 
+# RANGE SWITCH POST SCRIPT
+# tests/cases/range_switch.txt holds the three edges of the range_switch deck (1, 22 and 43 us) against finals of
+# 250 uA and 1 mA: ack follows 5, 2 and 4 us after them, the current peaks at 260 uA after the first edge and at
+# 1.05 mA just after the third, and it sits 0.4 uA and 0.1 uA off its final value 20 us after the second and third,
+# 0.102 LSB of each range. stu2 reads 1 V before the first microsecond and 0.05 V at most after it.
+proc range_switch_figures {finals} {
+    post_figures range_switch_post.tcl [list [file join $::cases range_switch.txt] range_switch.txt \
+        [file join $::cases $finals] range_finals.txt]
+}
+
+test range_switch_post-1.1 {hold after each edge} -body {
+    set figures [range_switch_figures range_finals.txt]
+    lmap name {hold_first_us hold_up_us hold_down_us} {format %.4f [dict get $figures $name]}
+} -result {5.0000 2.0000 4.0000}
+
+test range_switch_post-1.2 {peaks against the larger final, the worst taken} -body {
+    set figures [range_switch_figures range_finals.txt]
+    lmap name {peak_first_ratio peak_up_ratio peak_down_ratio peak_ratio} {format %.4f [dict get $figures $name]}
+} -result {1.0400 1.0004 1.0500 1.0500}
+
+test range_switch_post-1.3 {error 20 us after each edge in LSB of the new range, the worst taken} -body {
+    set figures [range_switch_figures range_finals.txt]
+    lmap name {error_first_lsb error_up_lsb error_down_lsb settle_error_lsb} {format %.4f [dict get $figures $name]}
+} -result {0.0000 0.1020 0.1020 0.1020}
+
+test range_switch_post-1.4 {stu2 after the first microsecond only} -body {
+    format %.3f [dict get [range_switch_figures range_finals.txt] stu2_max_v]
+} -result 0.050
+
+test range_switch_post-2.1 {a finals table with one value} -body {
+    range_switch_figures range_finals_one.txt
+} -returnCodes error -match glob -result {*range_finals.txt holds 1 values, not the two final currents*}
+
 cleanupTests
