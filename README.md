@@ -221,6 +221,7 @@ draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, D
 
 | Run | Command | Commit | What it printed |
 |---|---|---|---|
+| C12 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | a63a46f | the finished issue: 317 passed, 0 failed; lock check passed; astutesink SIGNOFF PASS with 35 of 35 spec items (1296 s) and 4 of 4 faults caught (118 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; LU.b and wide-line space checks with 0 violations; CI wall time 1434 s (23.9 min) on 8 cores. All 382 values in its spec/values.csv equal those of run C11 |
 | C11 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | 8fc08b6 | 312 passed, 0 failed; lock check passed; astutesink SIGNOFF PASS with 35 of 35 spec items (1444 s) and 4 of 4 faults caught (111 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; LU.b and wide-line space checks with 0 violations; CI wall time 1577 s (26.3 min) on 8 cores. Of the 382 values in its spec/values.csv, all equal those of run S10 but the 12 of range_switch, range_switch_peak and start_flag_low, which equal those of run A1. codes_low at ss_cold ran again by gear |
 | A2 | `signoff sim crossings/astutesink.toml range_switch --corner CORNER` at sf_cold_split and ss_cold_bcs, with the deck of run A1 | b385898 and that deck | both ran through: settle error 0.0010 and 0.0006 LSB, peak 1.059 and 1.003, stu2 at most 0.017 V |
 | A1 | `signoff sim signoff/astutesink.toml range_switch --corner CORNER` at the four corners, with the segment lines rising in about 1 ns (20 pF) and ack's logic level 0.2 V wide | b385898 and that deck | settle error at most 0.0057 LSB (ff_hot), peak at most 1.0049 (ff_hot), stu2 at most 0.017 V, holds as in S10; the deck that the last commit holds |
@@ -330,7 +331,8 @@ Every figure of run U4 is within 0.00015 LSB of run U1 in the LSB rows, within 1
 (the 5 ns step limit against 2 ns, both by gear) and within 0.01 us in startup. Run U1 shared the machine with other
 runs for most of its time and U4 did not, so their wall times are not a fair pair; the CI wall times are the ones to
 compare. Runs C8 and C9 of the 10-bit design took 1451 and 1467 s on 8 cores, against 1595 s for run C7 of the
-8-bit release, and runs C10 and C11 with the 0.255 mA range 1739 and 1577 s.
+8-bit release, and runs C10, C11 and C12 with the 0.255 mA range 1739, 1577 and 1434 s. The spread of these three
+runs of nearly the same decks is 300 s.
 
 ## Use
 
