@@ -32,7 +32,7 @@ reference.
 The range input selects the 0.255 mA range. ref_bias then joins a second reference stack of 15 fingers, on a
 midpoint of its own, to iref through an HV switch, so the 10 uA into iref spreads over 20 fingers and a unit carries
 1 uA. Every current of the bias generator that follows the gate line falls by four with it, so vcn falls by 0.13 to
-0.20 V and Vds(M1) stays within 1.3 to 1.7 VDSat. Ten more units of sink join the switch-rail follower's source, so the
+0.20 V and Vds(M1) stays within 1.3 to 1.7 VDSat (op bench, run S10). Ten more units of sink join the switch-rail follower's source, so the
 follower still carries current. Because the gate line takes microseconds to move while the segments switch within
 10 ns, the logic holds every segment at dump after a range change until ack, a copy of the range line delayed by an
 RC in range_hold, has followed it.

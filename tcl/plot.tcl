@@ -66,8 +66,8 @@ proc plot::tic_step {span} {
 }
 
 # PANELS OF A MULTIPLOT
-# Each panel is a title line and a plot command, as one pair of panels; the last one gets the x label, and the key is
-# drawn in the first alone.
+# panels holds a title line and a plot command for each panel. The last panel gets the x label, and the key is drawn
+# in the first alone.
 proc plot::panels {panels xlabel} {
     set last [expr {[llength $panels] / 2 - 1}]
     set script ""

@@ -29,8 +29,9 @@ namespace eval stimulus {
     # empty while the clock runs throughout.
     variable pause {}
 
-    # A deck that changes the range at edge 0 stops the clock after that edge for 15 us, so that ack (3.9 us at tt,
-    # 5.7 us at ss_cold) and the gate line (about 4 us) have come well before the next edge.
+    # A deck that changes the range at edge 0 stops the clock after that edge for 15 us, so that ack (7.9 us at tt,
+    # 8.6 us at ss_hot and 11.5 us at ss_cold, run A1 of the README) and the gate line (about 3 us) have come before
+    # the next edge.
     variable range_pause {0 15e-6}
 }
 

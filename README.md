@@ -22,7 +22,7 @@ serves Pt1000 sensors and high-impedance bridges. The range input is loaded with
 ref_bias then joins 15 more fingers of the reference stack, on a midpoint of their own, to iref through an HV switch,
 so 10 uA gives 1 uA a unit, and ten more units of sink under the switch-rail follower, so the follower still carries
 current. The logic holds every segment at dump until ack, a copy of the range line delayed by an RC in range_hold
-(1.9 to 11.5 us), has followed the change, because the gate line needs microseconds to move while the segments switch
+(1.9 to 11.5 us, run A1), has followed the change, because the gate line needs microseconds to move while the segments switch
 within 10 ns.
 
 At power-up vcn and vsw come up with avdd, fed by a keep-alive sink and a start current on the bias mirror. Until vcn
