@@ -3,7 +3,7 @@ levels: the 21 segment nodes at code 1023 with out at 1.5 V, and at code 0 with 
 .include ../spice/dac_core.spice
 
 xdut iref_pin out dump code code code code code code code code code code code code code code code code code code code
-+ code code 0 ack avdd dvdd 0 dac_core
++ code code 0 ack dvdd avdd dvdd 0 dac_core
 
 * SUPPLIES
 vavdd avdd 0 {vdd}

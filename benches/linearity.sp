@@ -8,7 +8,7 @@ linearity: 22 codes in one DC sweep through the drivers in each range, each stee
 .include ../spice/unit_array.spice
 .include ../spice/dac_core.spice
 
-xdut iref_pin out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 rng ack avdd dvdd 0 dac_core
+xdut iref_pin out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 rng ack dvdd avdd dvdd 0 dac_core
 
 * SUPPLIES
 vavdd avdd 0 {vdd}

@@ -79,8 +79,8 @@ set dut_ports [dict create \
     high "iref_pin out dump $segment_lines 0 avdd dvdd 0" \
     low "iref_pin out dump $segment_lines dvdd avdd dvdd 0"]
 set core_ports [dict create \
-    high "iref_pin out dump $segment_lines 0 ack avdd dvdd 0" \
-    low "iref_pin out dump $segment_lines rng ack avdd dvdd 0"]
+    high "iref_pin out dump $segment_lines 0 ack dvdd avdd dvdd 0" \
+    low "iref_pin out dump $segment_lines rng ack dvdd avdd dvdd 0"]
 set range_lines [dict create \
     high {} \
     low [list "vrange range 0 0" "brng rng 0 v = {vddl} * v(range)"]]

@@ -3,7 +3,7 @@ range_switch: code 255 written with the low range after reset, then the range ch
 .include ../spice/dac_core.spice
 
 xdut iref_pin out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6
-+ t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 rng ack avdd dvdd 0 dac_core
++ t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 rng ack dvdd avdd dvdd 0 dac_core
 
 * SUPPLIES
 vavdd avdd 0 {vdd}

@@ -3,7 +3,7 @@ startup: supplies and reference in three orders, code 255, out held at 1.5 V
 .include ../spice/dac_core.spice
 
 xdut iref_pin out dump high high high high high high high high high high high high high high high high high high high
-+ 0 0 0 ack avdd dvdd 0 dac_core
++ 0 0 0 ack dvdd avdd dvdd 0 dac_core
 
 * RAMP STARTS
 * Each supply and the reference ramp up in 1 us from their own start time.

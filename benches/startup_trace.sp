@@ -3,7 +3,7 @@ startup_trace: the segment nodes, switch gates, switch rail and out current whil
 .include ../spice/dac_core.spice
 
 xdut iref_pin out dump high high high high high high high high high high high high high high high high high high high
-+ 0 0 0 ack avdd dvdd 0 dac_core
++ 0 0 0 ack dvdd avdd dvdd 0 dac_core
 
 * SUPPLIES
 vavdd avdd 0 pwl(0 0 1u 0 2u {vdd})

@@ -1,4 +1,4 @@
-.subckt dac_core iref out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 rng ack avdd dvdd vss
+.subckt dac_core iref out dump t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0 rng ack rst_n avdd dvdd vss
 
 * UNIT ARRAY
 * Placed first, so its mismatch draws, which ngspice takes in netlist order, stay the same when a device is added
@@ -12,7 +12,7 @@ xbias iref iref vcn vsw avdd dvdd vss rng ref_bias
 
 * RANGE HOLD
 * ack follows the range line rng a few microseconds late; the logic holds every segment at dump while they differ.
-xhold rng ack dvdd vss range_hold
+xhold rng ack rst_n iref dvdd vss range_hold
 
 * STEERING PAIRS
 xsw_t15 seg_t15 out dump on_t15 onb_t15 vss steer_pair

@@ -57,5 +57,13 @@ C {lab_pin.sym} 1200 270 0 1 {name=p42 lab=rc}
 C {lab_pin.sym} 1200 330 0 1 {name=p43 lab=vss}
 C {iopin.sym} -300 -100 0 0 {name=p50 lab=rng}
 C {iopin.sym} -300 -80 0 0 {name=p51 lab=ack}
-C {iopin.sym} -300 -60 0 0 {name=p52 lab=dvdd}
-C {iopin.sym} -300 -40 0 0 {name=p53 lab=vss}
+C {iopin.sym} -300 -60 0 0 {name=p54 lab=rst_n}
+C {iopin.sym} -300 -40 0 0 {name=p55 lab=vbn}
+C {iopin.sym} -300 -20 0 0 {name=p52 lab=dvdd}
+C {iopin.sym} -300 0 0 0 {name=p53 lab=vss}
+T {reset sets the node to the state of the 1.02 mA range, so ack equals rng from power-up} 1670 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=MR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 1 {name=p60 lab=dvdd}
+C {lab_pin.sym} 1580 300 0 0 {name=p61 lab=rst_n}
+C {lab_pin.sym} 1620 330 0 1 {name=p62 lab=rc}
+C {lab_pin.sym} 1620 300 0 1 {name=p63 lab=dvdd}
