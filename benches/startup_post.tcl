@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] .. tcl measure.tcl]
 set settles {}
 set peaks {}
 set charges {}
-foreach order {together reference_first avdd_first} {
+foreach order {together reference_first avdd_first dvdd_unpowered} {
     set columns [measure::read_columns [file join $env(SIGNOFF_DIR) startup_$order.txt]]
     set times [dict get $columns time]
     set sink [dict get $columns sink]
@@ -39,6 +39,13 @@ foreach order {together reference_first avdd_first} {
     puts "early_peak_${order}_ua = [expr {[tcl::mathfunc::max {*}$early] * 1e6}]"
     puts "main_rise_${order}_us = [expr {$rise * 1e6}]"
     lappend charges $charge
+
+    # HOLD AT POWER-UP
+    # Once rst_n is released, ack must be low, or the hold keeps every segment at dump after dvdd arrives. ack
+    # follows dvdd part of the way up before the preset takes hold, which rst_n covers.
+    set released [measure::first_crossing $times [dict get $columns v(rst_n)] [expr {0.5 * [lindex [dict get $columns v(dvdd)] end]}]]
+    set index [lsearch -sorted -real -bisect $times $released]
+    puts "ack_max_${order}_v = [tcl::mathfunc::max {*}[lrange [dict get $columns v(ack)] $index end]]"
 }
 puts "early_charge_pc = [expr {[tcl::mathfunc::max {*}[lmap charge $charges {expr {abs($charge)}}]] * 1e12}]"
 puts "peak_ratio = [tcl::mathfunc::max {*}$peaks]"

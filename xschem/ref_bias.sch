@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 270 0 1 {name=p25 lab=avdd}
 C {lab_pin.sym} -20 300 0 0 {name=p26 lab=pg}
 C {lab_pin.sym} 20 330 0 1 {name=p27 lab=pg}
 C {lab_pin.sym} 20 300 0 1 {name=p28 lab=avdd}
-T {keep-alive, 1.3 to 2.5 uA, so vcn and vsw come up before vbn} 470 290 0 0 0.2 0.2 {}
+T {keep-alive, 1.3 to 3.4 uA, so vcn comes up before vbn} 470 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MKA l=40u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=p29 lab=pg}
 C {lab_pin.sym} 380 300 0 0 {name=p30 lab=avdd}
@@ -134,10 +134,10 @@ C {lab_pin.sym} 1620 870 0 1 {name=p89 lab=stu2}
 C {lab_pin.sym} 1580 900 0 0 {name=p90 lab=vcn}
 C {lab_pin.sym} 1620 930 0 1 {name=p91 lab=vss}
 C {lab_pin.sym} 1620 900 0 1 {name=p92 lab=vss}
-T {three times the mirror input into the switch rail} 2070 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 900 0 0 {name=M8 l=4u w=12u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {four times its own copy of vbn, so the follower's share is a fixed part of the unit current with no keep-alive in it} 2070 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 900 0 0 {name=M8 l=4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 1 {name=p93 lab=avdd}
-C {lab_pin.sym} 1980 900 0 0 {name=p94 lab=pg}
+C {lab_pin.sym} 1980 900 0 0 {name=p94 lab=pgb}
 C {lab_pin.sym} 2020 930 0 1 {name=p95 lab=vsw}
 C {lab_pin.sym} 2020 900 0 1 {name=p96 lab=avdd}
 T {replica of the steering switch at the segment current density} 70 1190 0 0 0.2 0.2 {}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 1620 1470 0 1 {name=p136 lab=midrl}
 C {lab_pin.sym} 1580 1500 0 0 {name=p137 lab=stu}
 C {lab_pin.sym} 1620 1530 0 1 {name=p138 lab=vss}
 C {lab_pin.sym} 1620 1500 0 1 {name=p139 lab=vss}
-T {ten more units of current under the replica in the low range, so MF still sources 5.6 uA or more there; M9's W/L at 4 um long, a third of the gate area on vbn} 2070 1490 0 0 0.2 0.2 {}
+T {ten more units of current under the replica in the low range, where M9 alone leaves MF 2 uA; M9's W/L at 4 um long, a third of the gate area on vbn} 2070 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1500 0 0 {name=M9L l=4u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1470 0 1 {name=p140 lab=d9l}
 C {lab_pin.sym} 1980 1500 0 0 {name=p141 lab=vbn}
@@ -271,3 +271,15 @@ C {lab_pin.sym} 1580 2100 0 0 {name=p185 lab=stu}
 C {lab_pin.sym} 1620 2130 0 1 {name=p186 lab=vss}
 C {lab_pin.sym} 1620 2100 0 1 {name=p187 lab=vss}
 C {iopin.sym} -300 40 0 0 {name=p200 lab=rng}
+T {copy of vbn for the switch rail alone, two units; off while the gate line is held, so nothing reaches an absent dvdd} 2070 2090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2100 0 0 {name=M3B l=7u w=42u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2070 0 1 {name=p188 lab=pgb}
+C {lab_pin.sym} 1980 2100 0 0 {name=p189 lab=vbn}
+C {lab_pin.sym} 2020 2130 0 1 {name=p190 lab=vss}
+C {lab_pin.sym} 2020 2100 0 1 {name=p191 lab=vss}
+T {mirror input of the switch rail, as M4} 70 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=M4B l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=p192 lab=avdd}
+C {lab_pin.sym} -20 2400 0 0 {name=p193 lab=pgb}
+C {lab_pin.sym} 20 2430 0 1 {name=p194 lab=pgb}
+C {lab_pin.sym} 20 2400 0 1 {name=p195 lab=avdd}
