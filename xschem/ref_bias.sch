@@ -283,3 +283,27 @@ C {lab_pin.sym} 20 2370 0 1 {name=p192 lab=avdd}
 C {lab_pin.sym} -20 2400 0 0 {name=p193 lab=pgb}
 C {lab_pin.sym} 20 2430 0 1 {name=p194 lab=pgb}
 C {lab_pin.sym} 20 2400 0 1 {name=p195 lab=avdd}
+T {gate-line sense, four units of current at half the unit length: pulls vq down once vbn passes about a third of the low range's level} 470 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2400 0 0 {name=MV1 l=3.5u w=42u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=p196 lab=vq}
+C {lab_pin.sym} 380 2400 0 0 {name=p197 lab=vbn}
+C {lab_pin.sym} 420 2430 0 1 {name=p198 lab=vss}
+C {lab_pin.sym} 420 2400 0 1 {name=p199 lab=vss}
+T {long and weak pull-up of vq, about 1 uA} 870 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2400 0 0 {name=MV2 l=80u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 1 {name=p200 lab=avdd}
+C {lab_pin.sym} 780 2400 0 0 {name=p201 lab=vss}
+C {lab_pin.sym} 820 2430 0 1 {name=p202 lab=vq}
+C {lab_pin.sym} 820 2400 0 1 {name=p203 lab=avdd}
+T {start current of the switch rail while the gate line is low, so the segment nodes stand before any unit conducts} 1270 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2400 0 0 {name=MKB l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 1 {name=p204 lab=pgb}
+C {lab_pin.sym} 1180 2400 0 0 {name=p205 lab=vq}
+C {lab_pin.sym} 1220 2430 0 1 {name=p206 lab=kb}
+C {lab_pin.sym} 1220 2400 0 1 {name=p207 lab=vss}
+T {only with dvdd present, so nothing reaches it while it is absent; wide for 0.2 V of overdrive at ss, -40 C} 1670 2390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2400 0 0 {name=MKS l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 1 {name=p208 lab=kb}
+C {lab_pin.sym} 1580 2400 0 0 {name=p209 lab=dvdd}
+C {lab_pin.sym} 1620 2430 0 1 {name=p210 lab=vss}
+C {lab_pin.sym} 1620 2400 0 1 {name=p211 lab=vss}
