@@ -16,6 +16,7 @@ module logic_reset;
 
     int checks = 0;
     int unknown = 0;
+    bit watching = 1'b0;
 
     logic [0:7] clk_levels = 8'b1x0x1z0x;   // clk in reset, first level on the left
 
@@ -38,8 +39,8 @@ module logic_reset;
 `endif
 
     // COUNT
-    // Every output bit that is not a clean 0 counts, X and Z among them, rng too.
-    task automatic check(input string step);
+    // Every output bit that is not a clean 0 counts, X and Z among them, rng too unless the low range was loaded.
+    task automatic check(input string step, input logic rng_expected = 1'b0);
         int bad;
         bad = 0;
         for (int k = 1; k <= 15; k++)
@@ -51,13 +52,18 @@ module logic_reset;
         for (int k = 0; k < 2; k++)
             if (f[k] !== 1'b0)
                 bad++;
-        if (rng !== 1'b0)
+        if (rng !== rng_expected)
             bad++;
         checks++;
         unknown += bad;
         if (bad > 0)
             $display("unknown at %0d ns (%s): t %b b %b f %b rng %b", $time, step, t, b, f, rng);
     endtask
+
+    // Every change of a line while watching is checked as well, so a pulse of no simulated time counts too.
+    always @(t or b or f)
+        if (watching)
+            check("line moved after a range write", 1'b1);
 
     // ONE CLOCK IN RESET
     task automatic clock_in_reset(input logic [9:0] value, input logic range_value = 1'bx);
@@ -161,6 +167,25 @@ module logic_reset;
         clk = 1'b0;
         #(PERIOD / 2);
         clock_in_reset(10'bx);
+
+        // first write after reset, full scale with the low range, and the clock stopped after it. range_hold
+        // presets ack to 0 under rst_n, so every line must stay at 0 through the edge and after it.
+        ack = 1'b0;
+        clock_in_reset(10'h3FF, 1'b1);
+        #(PERIOD / 4);
+        rst_n = 1'b1;
+        #1.0;
+        check("released, low range on the input");
+        watching = 1'b1;
+        #(PERIOD / 4 - 1.0);
+        clk = 1'b1;
+        #1.0;
+        check("first write with the low range", 1'b1);
+        #(PERIOD / 2 - 1.0);
+        clk = 1'b0;
+        #(2 * PERIOD);
+        check("first write with the low range, clock stopped", 1'b1);
+        watching = 1'b0;
 
         $display("logic_reset: %0d checks, %0d unknown outputs", checks, unknown);
         $finish;

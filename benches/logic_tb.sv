@@ -50,41 +50,70 @@ module logic_tb;
     endfunction
 
     // COMPARE
-    // An X or Z on any output bit fails the case inequality, so it counts as a mismatch. While the model's range
-    // and ack differ, every line is expected at 0.
+    // An X or Z on any output bit fails the case inequality, so it counts as a mismatch. While ack differs from the
+    // range input or from the model's range, every line is expected at 0.
+    function automatic logic holding();
+        return (range !== ack) || (held_range !== ack);
+    endfunction
+
     task automatic check(input string step);
         logic [9:0]  shown;
-        logic        holding;
+        logic        held_lines;
         logic [15:1] t_expected;
         logic [3:0]  b_expected;
         logic [1:0]  f_expected;
-        holding = (held_range !== ack);
-        shown = holding ? 10'd0 : held;
+        held_lines = holding();
+        shown = held_lines ? 10'd0 : held;
         t_expected = thermometer(shown);
         b_expected = shown[5:2];
         f_expected = shown[1:0];
         checks++;
-        if (holding)
+        if (held_lines)
             hold_checks++;
         if (t !== t_expected || b !== b_expected || f !== f_expected || rng !== held_range) begin
             mismatches++;
-            if (holding)
+            if (held_lines)
                 hold_mismatches++;
             if (mismatches <= REPORTED)
-                $display("mismatch at %0d ns (%s): code_q %h range %b ack %b, t %b b %b f %b rng %b, expected t %b b %b f %b rng %b",
-                         $time, step, held, held_range, ack, t, b, f, rng, t_expected, b_expected, f_expected, held_range);
+                $display("mismatch at %0d ns (%s): code_q %h range_q %b range %b ack %b, t %b b %b f %b rng %b, expected t %b b %b f %b rng %b",
+                         $time, step, held, held_range, range, ack, t, b, f, rng, t_expected, b_expected, f_expected,
+                         held_range);
         end
     endtask
+
+    // LINES DURING A HOLD
+    // The lines are also checked at every change while the model holds, so a line that rises for no simulated
+    // time between two checks is a mismatch too.
+    always @(t or b or f)
+        if (holding() && rst_n === 1'b1) begin
+            checks++;
+            hold_checks++;
+            if (t !== 15'd0 || b !== 4'd0 || f !== 2'd0) begin
+                mismatches++;
+                hold_mismatches++;
+                if (mismatches <= REPORTED)
+                    $display("mismatch at %0d ns (line during a hold): range_q %b range %b ack %b, t %b b %b f %b",
+                             $time, held_range, range, ack, t, b, f);
+            end
+        end
 
     // ONE CLOCK
     // Code moves at the falling edge, half a period from the sampling edge. The outputs are checked just
     // before the rising edge, where they must still show the previous code, and just after it.
-    // The range input moves with the code.
+    // The range input moves with the code. A new range holds the lines at once, so they are checked just after it
+    // moves too.
     task automatic step_range(input logic [9:0] value, input logic range_value);
+        logic range_moved;
         @(negedge clk);
+        range_moved = (range_value !== range);
         code = value;
         range = range_value;
-        #(PERIOD / 2 - 1.0);
+        if (range_moved) begin
+            #1.0;
+            check("range input moved");
+            #(PERIOD / 2 - 2.0);
+        end else
+            #(PERIOD / 2 - 1.0);
         check("before edge");
         @(posedge clk);
         held = rst_n ? code : 10'd0;
@@ -120,6 +149,44 @@ module logic_tb;
         #(2 * PERIOD);
         check("released, clock stopped");
         clock_on = 1'b1;
+    endtask
+
+    // RANGE INPUT MOVED WITH NO CLOCK
+    // After a release with the clock stopped, the range input changes and returns with no edge. The lines must go
+    // to 0 at once, stay there past the range_hold delay, since rng and ack do not move, and show the code again
+    // as soon as the input returns.
+    task automatic range_moved_stopped(input logic [9:0] value, input logic range_value);
+        write_then_stop(value, range_value);
+        @(negedge clk);
+        clock_on = 1'b0;
+        range = ~range_value;
+        #1.0;
+        check("range input moved, clock stopped");
+        repeat (int'(4 * ACK_DELAY / PERIOD)) begin
+            #(PERIOD / 2);
+            check("range input moved, clock stopped");
+        end
+        range = range_value;
+        #1.0;
+        check("range input returned, clock stopped");
+        #(PERIOD);
+        check("range input returned, clock stopped");
+        clock_on = 1'b1;
+    endtask
+
+    // A range input that moves and returns between two edges holds the lines only while it differs.
+    task automatic range_pulse(input logic [9:0] value);
+        step(value);
+        @(negedge clk);
+        range = ~range;
+        #1.0;
+        check("range input pulse");
+        #(PERIOD / 4);
+        check("range input pulse");
+        range = ~range;
+        #1.0;
+        check("range input pulse over");
+        step(value);
     endtask
 
     // RESET IN A SEQUENCE
@@ -214,6 +281,12 @@ module logic_tb;
         write_then_stop(10'h001, 1'b1);
         write_then_stop(10'h3FC, 1'b0);
         write_then_stop(10'h040, 1'b0);
+
+        // range input moved after it was loaded, with the clock stopped and between two edges
+        range_moved_stopped(10'h3FC, 1'b1);
+        range_moved_stopped(10'h2A5, 1'b0);
+        range_pulse(10'h3FF);
+        range_pulse(10'h001);
 
         // reset in the low range, with ack still high at release
         step_range(10'h3FF, 1'b1);

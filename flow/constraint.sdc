@@ -35,3 +35,9 @@ set_output_delay {*}$outside -min 0 $outputs
 # ack is not timed. It is rng delayed by the RC of range_hold, so it bears no relation to clk, reaches no flip-flop
 # and only gates the segment lines, whose few nanoseconds of delay are nothing against the microseconds of the hold.
 set_false_path -from [get_ports ack]
+
+# RANGE TO THE SEGMENT LINES
+# range also reaches every segment line through the hold, with no register between. That path keeps the check from
+# the input delay to the output delay, because the hold must be at the lines before the next rising edge, which can
+# load the new range and the new code. After that edge, range must stay until rng has reached the hold, which the
+# port delays here do not check. The datasheet gives it as the hold time of the range input.

@@ -11,11 +11,12 @@ module dac_logic (
     output logic        rng
 );
 
-    logic [9:0] code_q;
-    logic       range_q;
-    logic       hold;
-    logic [9:0] shown;
-    logic [3:0] segments;
+    logic [9:0]  code_q;
+    logic        range_q;
+    logic [3:0]  segments;
+    logic [15:1] decoded;
+    logic        pending;    // range input not yet followed by ack
+    logic        changing;   // rng not yet followed by ack
 
     // INPUT REGISTER
     always_ff @(posedge clk or negedge rst_n) begin
@@ -30,22 +31,45 @@ module dac_logic (
 
     assign rng = range_q;
 
-    // RANGE HOLD
-    // Every segment is held at dump until ack has followed rng, and is released by ack itself, with no clock edge.
-    // A range change moves the gate line for microseconds while the segments switch within 10 ns, so code 255
-    // written with the low range after reset would otherwise sink nearly 1 mA for that time.
-    assign hold = rng ^ ack;
-    assign shown = hold ? 10'd0 : code_q;
-
     // SEGMENT DECODER
-    assign segments = shown[9:6];
+    assign segments = code_q[9:6];
 
     always_comb begin
         for (int k = 1; k <= 15; k++)
-            t[k] = (segments >= 4'(k));
+            decoded[k] = (segments >= 4'(k));
     end
 
-    assign b = shown[5:2];
-    assign f = shown[1:0];
+    // RANGE HOLD
+    // Every segment is held at dump until ack has followed the range, and ack alone releases it, because the gate
+    // line needs microseconds to move while the segments switch within 10 ns.
+    // The hold is taken from the range input as well as from rng, so it is asserted as soon as a new range reaches
+    // the input and stays asserted through the edge that loads it, since neither range nor ack moves there. From rng
+    // alone it came after the register, and the new code reached the lines about half a nanosecond ahead of it. The
+    // range input therefore acts on the segments before it is loaded, and one changed after it was loaded holds
+    // every segment at dump until it returns.
+    assign pending = range ^ ack;
+    assign changing = rng ^ ack;
+
+    segment_hold hold_gate (
+        .pending,
+        .changing,
+        .lines({decoded, code_q[5:0]}),
+        .gated({t, b, f})
+    );
+
+endmodule
+
+// Last gate of every segment line, under the range hold.
+// It is kept as a block of its own through synthesis, so that pending reaches every line through one gate and no
+// restructuring of the decoder can route a line around it.
+(* keep_hierarchy *)
+module segment_hold (
+    input  logic        pending,
+    input  logic        changing,
+    input  logic [20:0] lines,
+    output logic [20:0] gated
+);
+
+    assign gated = (pending | changing) ? 21'd0 : lines;
 
 endmodule

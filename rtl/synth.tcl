@@ -9,13 +9,21 @@ set build [file join $root build logic]
 
 # READ
 read_liberty -lib $liberty
-read_slang [file join $root rtl dac_logic.sv] --top dac_logic
+# read_slang flattens the design unless told to keep its hierarchy, and segment_hold must reach abc as a module of
+# its own.
+read_slang [file join $root rtl dac_logic.sv] --top dac_logic --keep-hierarchy
 hierarchy -check -top dac_logic
 
 # MAP
 synth -top dac_logic -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty
+
+# JOIN
+# The mapped segment_hold is flattened into the top, with an underscore in its net names where SPICE cannot take a dot.
+setattr -mod -unset keep_hierarchy *
+scratchpad -set flatten.separator _
+flatten
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 splitnets -ports
 opt_clean -purge

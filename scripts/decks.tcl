@@ -119,3 +119,27 @@ write_deck [file join $folder codes_range_low.sp] \
     "wrdata codes.txt sink" \
     ".endc"] [list $stimulus::integration] 0
 set stimulus::pause {}
+
+# RANGE EDGE
+# After reset, edge 0 loads code 255 with the low range and the clock stops, so every segment line must stay at 0
+# until ack follows, microseconds after the deck ends. A 50 ps step limit puts about ten points on a pulse of half a
+# nanosecond. With the old hold at ff_hot it gave the same line peak as 20 ps to 0.01 % in 45 % of the CPU time (runs
+# J1 and J2 of the README). signoff runs the deck with no second try, so it stays on gear.
+set stimulus::pause {0 1}
+set lines {}
+foreach name {t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0} {
+    lappend lines v(xdut.$name)
+}
+write_deck [file join $folder range_edge.sp] \
+    "range_edge: code 255 with the low range at the first edge after reset, then no clock, out held at 1.5 V" {255} [list \
+    "vout out 0 1.5" \
+    "" \
+    ".control" \
+    "save i(vout) v(dvdd) v(xdut.ack) $lines" \
+    "tran 1n [ns 0 250] 0 50p" \
+    "let sink = -i(vout)" \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "wrdata range_edge.txt sink v(dvdd) v(xdut.ack) $lines" \
+    ".endc"] {} 0
+set stimulus::pause {}

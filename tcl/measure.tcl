@@ -493,6 +493,34 @@ proc measure::window_mean {times values from to} {
     return [expr {$area / double($to - $from)}]
 }
 
+# Highest level of a piecewise-linear waveform over from..to and the time it is reached. The ends are interpolated,
+# so a sample beyond either end is not taken.
+proc measure::window_peak {times values from to} {
+    CheckWaveform window_peak $times $values
+    CheckNumber window_peak from $from
+    CheckNumber window_peak to $to
+    if {$to <= $from} {
+        Fail window_peak "window $from to $to is empty"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        Fail window_peak "window $from to $to is outside the data, [lindex $times 0] to [lindex $times end]"
+    }
+    set peak [Interpolate $times $values $from]
+    set at $from
+    foreach t $times v $values {
+        if {$t > $from && $t < $to && $v > $peak} {
+            set peak $v
+            set at $t
+        }
+    }
+    set last [Interpolate $times $values $to]
+    if {$last > $peak} {
+        set peak $last
+        set at $to
+    }
+    return [list $peak $at]
+}
+
 # First time the waveform reaches level, from either side.
 proc measure::first_crossing {times values level} {
     CheckWaveform first_crossing $times $values

@@ -344,6 +344,35 @@ test window_mean-2.3 {garbled sample} -body {
     measure::window_mean {0 1 2} {0 O 4} 0.5 1.5
 } -returnCodes error -result {measure::window_mean: values entry 1 is 'O', not a finite number}
 
+# WINDOW_PEAK
+test window_peak-1.1 {pulse inside the window} -body {
+    measure::window_peak {0 1e-9 1.2e-9 1.5e-9 3e-9} {0 0 0.9 0.1 0} 0.5e-9 2e-9
+} -match close -result {0.9 1.2e-9}
+
+test window_peak-1.2 {a pulse before the window is left out} -body {
+    measure::window_peak {0 1e-9 2e-9 3e-9 4e-9} {0 1.1 0 0.3 0} 2e-9 4e-9
+} -match close -result {0.3 3e-9}
+
+test window_peak-1.3 {rising edge cut by the end of the window} -body {
+    measure::window_peak {0 1 2} {0 2 4} 0 1.5
+} -match close -result {3.0 1.5}
+
+test window_peak-1.4 {negative waveform} -body {
+    measure::window_peak {0 1 2} {-3 -1 -2} 0 2
+} -match close -result {-1 1}
+
+test window_peak-2.1 {window outside the data} -body {
+    measure::window_peak {0 1 2} {0 1 0} 1 3
+} -returnCodes error -result {measure::window_peak: window 1 to 3 is outside the data, 0 to 2}
+
+test window_peak-2.2 {empty window} -body {
+    measure::window_peak {0 1 2} {0 1 0} 1 1
+} -returnCodes error -result {measure::window_peak: window 1 to 1 is empty}
+
+test window_peak-2.3 {garbled sample} -body {
+    measure::window_peak {0 1 2} {0 nan 0} 0 2
+} -returnCodes error -result {measure::window_peak: values entry 1 is 'nan', not a finite number}
+
 # FIRST_CROSSING
 test first_crossing-1.1 {rising supply passes 90 % of 3.3 V} -body {
     measure::first_crossing {0 1e-6 2e-6 3e-6} {0 0 3.3 3.3} 2.97
@@ -966,5 +995,58 @@ test range_switch_post-1.4 {stu2 after the first microsecond only} -body {
 test range_switch_post-2.1 {a finals table with one value} -body {
     range_switch_figures range_finals_one.txt
 } -returnCodes error -match glob -result {*range_finals.txt holds 1 values, not the two final currents*}
+
+# RANGE EDGE POST SCRIPT
+# tests/cases/range_edge.txt holds edge 0 of the range_edge deck at 200 ns with dvdd at 1.2 V: t1 reaches 0.3 V
+# 0.4 ns after the edge, b3 0.6 V 0.6 ns after it and out 57.5 uA with b3. f0 at 1.2 V and out at 200 uA come at
+# 100 ns, before the edge. range_edge_reversed.txt has t1 at 0.66 V and b3 at 0.3 V, dvdd at 1.32 V and out at 20 uA.
+proc range_edge_run {table} {
+    set folder [makeDirectory post_run]
+    if {$table ne ""} {
+        file copy -force [file join $::cases $table] [file join $folder range_edge.txt]
+    }
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    try {
+        set output [exec [info nameofexecutable] [file join $::here .. benches range_edge_post.tcl]]
+    } finally {
+        unset ::env(SIGNOFF_DIR)
+        array set ::env $saved
+        removeDirectory post_run
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name [format %.4g $value]
+        } elseif {[regexp {^peak line: (\w+)$} $line -> name]} {
+            dict set figures line $name
+        }
+    }
+    return $figures
+}
+
+test range_edge_post-1.1 {highest line after the edge against dvdd, an earlier pulse left out} -body {
+    range_edge_run range_edge.txt
+} -result {line b3 line_peak_v 0.6 line_peak_ns 0.6 line_peak_ratio 0.5 out_peak_ua 57.5}
+
+test range_edge_post-1.2 {the other line highest, another dvdd} -body {
+    range_edge_run range_edge_reversed.txt
+} -result {line t1 line_peak_v 0.66 line_peak_ns 0.4 line_peak_ratio 0.5 out_peak_ua 20}
+
+test range_edge_post-2.1 {ack rising within the deck} -body {
+    range_edge_run range_edge_ack.txt
+} -returnCodes error -match glob -result {*ack reaches 1.200 V before the end of the deck*}
+
+test range_edge_post-2.2 {a line missing from the table} -body {
+    range_edge_run range_edge_no_line.txt
+} -returnCodes error -match glob -result {*range_edge.txt has no column v(xdut.f0)*}
+
+test range_edge_post-2.3 {a garbled table} -body {
+    range_edge_run wrdata_garbled_field.txt
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test range_edge_post-2.4 {no table} -body {
+    range_edge_run {}
+} -returnCodes error -match glob -result {*cannot read*range_edge.txt*}
 
 cleanupTests
