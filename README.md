@@ -23,7 +23,8 @@ ref_bias then joins 15 more fingers of the reference stack, on a midpoint of the
 so 10 uA gives 1 uA a unit, and ten more units of sink under the switch-rail follower, so the follower still carries
 current. The logic holds every segment at dump until ack, a copy of the range line delayed by an RC in range_hold
 (1.9 to 11.5 us, run A1), has followed the change, because the gate line needs microseconds to move while the segments switch
-within 10 ns.
+within 10 ns. The hold is taken from the range input as well as from the register, so it is asserted before the clock
+edge that loads a new range, and no segment line moves at that edge (row range_edge, run J3).
 
 At power-up vcn and vsw come up with avdd, fed by a keep-alive sink and a start current on the bias mirror. Until vcn
 has passed about 0.6 V and dvdd is present, a start-up flag holds the reference node at 0 V, so the gate line always
@@ -128,6 +129,7 @@ those of the 0.255 mA range runs in the 1.02 mA range.
 | range_switch (own row) | at most 0.5 LSB of the new range | 0.0057 LSB | ff_hot | A1 |
 | range_switch_peak (own row) | at most 1.1 | 1.005 | ff_hot | A1 |
 | start_flag_low (own row) | at most 0.3 V | 0.017 V | ff_hot | A1 |
+| range_edge (own row) | at most 0.25 of dvdd | 0.00115 of dvdd | ff_hot | J3 |
 | codes_range_low (own row) | at most 1 LSB (1 uA) | 0.207 LSB | ss_hot, the row's one corner | S10 |
 | dnl10_low (own stretch row) | 0.5 LSB of 10 bits | 0.538 LSB, 4 of 32 samples above 0.5 | ss_cold, sample 8 | S10 |
 | model_inl_low (own stretch row) | at most 0.2 LSB | 1.2e-6 LSB | tt, sample 2, model | S10 |
@@ -221,6 +223,12 @@ draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, D
 
 | Run | Command | Commit | What it printed |
 |---|---|---|---|
+| J6 | `signoff sim signoff/astutesink.toml flow`, then OpenSTA on its final database with both Liberty corners and the final SPEF | e471abc | route_violations 0, setup_slack 57.94 ns (range to b[0] through the hold, slow corner), hold_slack 0.110 ns (removal of rst_n, fast corner). rng reaches the hold's NOR gate 0.81 ns after the rising edge at the clk pin (slow corner, max), and range reaches it 0.34 ns after a change at the pin (fast corner, min) |
+| J5 | `signoff sim signoff/astutesink.toml logic`, the same on a scratch copy with the late_segment patch, and benches/logic.tcl on a scratch copy with the dac_logic.sv of 1c36514 | e471abc | logic_tb 13,915 checks (414 during a hold), 0 mismatches; logic_reset 40 checks on the RTL and on the netlist, 0 outputs off 0. With late_segment logic_bench missed with 12,562 mismatches. With the old logic 126 mismatches of 13,932 checks, and 21 and 23 outputs off 0 in logic_reset on the RTL and the netlist, where the lines move in zero time at the edge that loads the low range |
+| J4 | `signoff sim signoff/astutesink.toml range_edge --corner ff_hot` with a 20 ps step limit | e471abc and that deck | line_peak_ratio 0.00119 (1.6 mV), out_peak_ua 0.026; 12.6 CPU minutes |
+| J3 | `signoff sim signoff/astutesink.toml range_edge --corner CORNER` at the four corners | e471abc | line_peak_ratio 0.00101 (tt), 0.00092 (ss_cold), 0.00086 (ss_hot) and 0.00115 (ff_hot), t2 the highest line but at ss_cold (t1); out_peak_ua at most 0.033 (ff_hot); 5.7 to 5.8 CPU minutes a corner |
+| J2 | J1 with the 50 ps step limit of the committed deck, at the four corners | e471abc, with the dac_logic.sv of 1c36514 | b3 the highest line at every corner: 0.863 (tt), 0.911 (ss_cold), 0.894 (ss_hot) and 0.842 (ff_hot) of dvdd, 0.45 to 1.06 ns after the edge; out_peak_ua 61.2, 65.1, 50.3 and 57.5; 5.6 to 5.9 CPU minutes a corner |
+| J1 | `signoff sim signoff/astutesink.toml range_edge --corner ff_hot` on a scratch copy with the dac_logic.sv of 1c36514, synthesised by the same script, and a 20 ps step limit | e471abc, with the dac_logic.sv of 1c36514 | b3 at 1.111 V, 0.842 of dvdd, 0.45 ns after the edge; out_peak_ua 58.5; 12.6 CPU minutes |
 | C12 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | a63a46f | the finished issue: 317 passed, 0 failed; lock check passed; astutesink SIGNOFF PASS with 35 of 35 spec items (1296 s) and 4 of 4 faults caught (118 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; LU.b and wide-line space checks with 0 violations; CI wall time 1434 s (23.9 min) on 8 cores. All 382 values in its spec/values.csv equal those of run C11 |
 | C11 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | 8fc08b6 | 312 passed, 0 failed; lock check passed; astutesink SIGNOFF PASS with 35 of 35 spec items (1444 s) and 4 of 4 faults caught (111 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; LU.b and wide-line space checks with 0 violations; CI wall time 1577 s (26.3 min) on 8 cores. Of the 382 values in its spec/values.csv, all equal those of run S10 but the 12 of range_switch, range_switch_peak and start_flag_low, which equal those of run A1. codes_low at ss_cold ran again by gear |
 | A2 | `signoff sim crossings/astutesink.toml range_switch --corner CORNER` at sf_cold_split and ss_cold_bcs, with the deck of run A1 | b385898 and that deck | both ran through: settle error 0.0010 and 0.0006 LSB, peak 1.059 and 1.003, stu2 at most 0.017 V |
