@@ -13,6 +13,7 @@ set times [column $columns time]
 
 # WINDOW
 # From the start of the clock's rise at edge 0, which loads the low range, to the end of the deck.
+set stimulus::first_edge $stimulus::range_edge_first
 set edge [stimulus::edge 0]
 set from [expr {$edge - $stimulus::edge_time / 2}]
 set to [lindex $times end]

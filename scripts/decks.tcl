@@ -122,10 +122,13 @@ set stimulus::pause {}
 
 # RANGE EDGE
 # After reset, edge 0 loads code 255 with the low range and the clock stops, so every segment line must stay at 0
-# until ack follows, microseconds after the deck ends. A 50 ps step limit puts about ten points on a pulse of half a
-# nanosecond. With the old hold at ff_hot it gave the same line peak as 20 ps to 0.01 % in 45 % of the CPU time (runs
-# J1 and J2 of the README). signoff runs the deck with no second try, so it stays on gear.
+# until ack follows, microseconds after the deck ends. The deck starts close to the edge (tcl/stimulus.tcl). A 100 ps
+# step limit puts about five points on a pulse of half a nanosecond, and on the old hold it gave the line peak of 20
+# and 50 ps (runs J1, J2 and J7 of the README). signoff runs the deck with no second try, so it stays on gear.
 set stimulus::pause {0 1}
+set saved [list $stimulus::first_edge $stimulus::reset_release]
+set stimulus::first_edge $stimulus::range_edge_first
+set stimulus::reset_release $stimulus::range_edge_reset
 set lines {}
 foreach name {t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 b3 b2 b1 b0 f1 f0} {
     lappend lines v(xdut.$name)
@@ -136,10 +139,11 @@ write_deck [file join $folder range_edge.sp] \
     "" \
     ".control" \
     "save i(vout) v(dvdd) v(xdut.ack) $lines" \
-    "tran 1n [ns 0 250] 0 50p" \
+    "tran 1n [ns 0 250] 0 100p" \
     "let sink = -i(vout)" \
     "set wr_singlescale" \
     "set wr_vecnames" \
     "wrdata range_edge.txt sink v(dvdd) v(xdut.ack) $lines" \
     ".endc"] {} 0
 set stimulus::pause {}
+lassign $saved stimulus::first_edge stimulus::reset_release

@@ -33,6 +33,11 @@ namespace eval stimulus {
     # 8.6 us at ss_hot and 11.5 us at ss_cold, run A1 of the README) and the gate line (about 3 us) have come before
     # the next edge.
     variable range_pause {0 15e-6}
+
+    # The range_edge deck ends its reset at 5 ns and loads the low range at 60 ns, because its fine step limit costs as
+    # much before the edge as after it.
+    variable range_edge_first 60e-9
+    variable range_edge_reset 5e-9
 }
 
 # Rising clock edge k, which loads code k of a sequence; the code is set up half a period earlier.
