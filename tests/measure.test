@@ -997,9 +997,9 @@ test range_switch_post-2.1 {a finals table with one value} -body {
 } -returnCodes error -match glob -result {*range_finals.txt holds 1 values, not the two final currents*}
 
 # RANGE EDGE POST SCRIPT
-# tests/cases/range_edge.txt holds edge 0 of the range_edge deck at 200 ns with dvdd at 1.2 V: t1 reaches 0.3 V
+# tests/cases/range_edge.txt holds edge 0 of the range_edge deck at 60 ns with dvdd at 1.2 V: t1 reaches 0.3 V
 # 0.4 ns after the edge, b3 0.6 V 0.6 ns after it and out 57.5 uA with b3. f0 at 1.2 V and out at 200 uA come at
-# 100 ns, before the edge. range_edge_reversed.txt has t1 at 0.66 V and b3 at 0.3 V, dvdd at 1.32 V and out at 20 uA.
+# 30 ns, before the edge. range_edge_reversed.txt has t1 at 0.66 V and b3 at 0.3 V, dvdd at 1.32 V and out at 20 uA.
 proc range_edge_run {table} {
     set folder [makeDirectory post_run]
     if {$table ne ""} {
