@@ -1,12 +1,13 @@
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 source [file join [file dirname [info script]] .. tcl stimulus.tcl]
+set stimulus::pause $stimulus::settle_pause
 
 set columns [measure::read_columns [file join $env(SIGNOFF_DIR) settling.txt]]
 set times [dict get $columns time]
 set out [dict get $columns v(out)]
 
 # FINAL LEVELS
-# Full scale from the last 25 ns of its 4 us hold. Code 0 steers every unit to dump, so out then sits at the supply
+# Full scale from the last 25 ns of its 4 us hold, under a running clock. Code 0 steers every unit to dump, so out then sits at the supply
 # through the load whatever the bias does; its level is taken in the last 25 ns before the step up, the state held
 # since the operating point.
 set up_edge [stimulus::edge $stimulus::settle_up_edge]

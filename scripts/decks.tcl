@@ -42,6 +42,7 @@ proc ns {index {offset 0}} {
 # SETTLING
 # Code 255 is held, so the step up settles to a level free of bias tails. Code 0 carries no unit current, so six
 # cycles, past the 500 ns limit, show the step down; its final level is the one before the step up.
+set stimulus::pause $stimulus::settle_pause
 set codes [concat [lrepeat $stimulus::settle_up_edge 0] [lrepeat $stimulus::settle_hold 255] [lrepeat 6 0]]
 write_deck [file join $folder settling.sp] "settling: code 0 to 255 and back at 10 MHz into 1 kohm and 20 pF" $codes [list \
     "* LOAD" \
@@ -56,6 +57,8 @@ write_deck [file join $folder settling.sp] "settling: code 0 to 255 and back at 
     "set wr_vecnames" \
     "wrdata settling.txt v(out)" \
     ".endc"]
+
+set stimulus::pause {}
 
 # POWER
 # Codes alternate 0 and 255 at every edge; the mean is taken over ten whole periods after reset.

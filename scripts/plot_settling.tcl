@@ -1,6 +1,7 @@
 set library [file join [file dirname [info script]] .. tcl]
 source [file join $library measure.tcl]
 source [file join $library stimulus.tcl]
+set stimulus::pause $stimulus::settle_pause
 source [file join $library plot.tcl]
 
 plot::main "usage: tclsh scripts/plot_settling.tcl SETTLING_TXT PNG (the settling bench writes settling.txt)" 2 {

@@ -10,12 +10,14 @@ namespace eval stimulus {
     # Full scale is held 3 us in the code sequences, the fs_tail row's reference and four time constants of the slowest
     # bias node (the reference loop, 0.75 us at ss_hot), and 4 us in the settling run, more than five. In the code
     # sequences the clock stops for the first 2.6 us of the hold, since a held code needs no edge, and runs the last
-    # four cycles, so the held level is taken under a running clock as before.
+    # four cycles, so the held level is taken under a running clock as before. The settling run keeps the clock for
+    # the first six cycles of its hold, past the 500 ns of the settle_up row, stops it for 3 us and runs the last four.
     variable hold 4
     variable hold_pause 2.6e-6
-    variable settle_hold 40
+    variable settle_hold 10
     variable settle_up_edge 2
-    variable settle_down_edge 42
+    variable settle_down_edge 12
+    variable settle_pause {7 3e-6}
     variable codes_sequence {0 1 2 4 8 16 32 64 128 254 253 251 247 239 223 191 127 48 80 96 112 144 160 176 192 208 224 240 15 255}
 
     # The codes and ramp decks integrate by the trapezoidal rule, damped with xmu 0.4 (0.5 is none), which took 5.2 to
