@@ -1,4 +1,4 @@
-startup: supplies and reference in four orders, code 255 through the logic's hold, out held at 1.5 V
+startup: supplies and reference in five orders and with no reference, code 255 through the logic's hold, out held at 1.5 V
 .include ../spice/unit_array.spice
 .include ../spice/dac_core.spice
 
@@ -41,14 +41,16 @@ cline high 0 20p
 .control
 * A 50 ns step limit, and the error control resolves the supply ramps and the early out current. Against a 10 ns limit
 * the settling times moved by under 0.01 us (runs U1 and U4 of the README).
-save i(vout) v(avdd) v(dvdd) v(ack) v(rst_n)
+* MF, the LV follower of the switch rail, has its gate on vcn, its drain on dvdd, its source on sref and its bulk on
+* vss.
+save i(vout) v(avdd) v(dvdd) v(ack) v(rst_n) i(vref_meter) v(xdut.vcn) v(xdut.xbias.sref)
 set wr_singlescale
 set wr_vecnames
 
 * together
 tran 50n 36u
 let sink = -i(vout)
-wrdata startup_together.txt sink v(avdd) v(dvdd) v(ack) v(rst_n)
+wrdata startup_together.txt sink v(avdd) v(dvdd) v(ack) v(rst_n) i(vref_meter) v(xdut.vcn) v(xdut.xbias.sref)
 
 * reference 5 us ahead of both supplies
 alterparam t_avdd = 6u
@@ -56,7 +58,7 @@ alterparam t_dvdd = 6u
 reset
 tran 50n 36u
 let sink = -i(vout)
-wrdata startup_reference_first.txt sink v(avdd) v(dvdd) v(ack) v(rst_n)
+wrdata startup_reference_first.txt sink v(avdd) v(dvdd) v(ack) v(rst_n) i(vref_meter) v(xdut.vcn) v(xdut.xbias.sref)
 
 * avdd 5 us ahead of dvdd
 alterparam t_avdd = 1u
@@ -64,13 +66,28 @@ alterparam t_dvdd = 6u
 reset
 tran 50n 36u
 let sink = -i(vout)
-wrdata startup_avdd_first.txt sink v(avdd) v(dvdd) v(ack) v(rst_n)
+wrdata startup_avdd_first.txt sink v(avdd) v(dvdd) v(ack) v(rst_n) i(vref_meter) v(xdut.vcn) v(xdut.xbias.sref)
 
 * avdd and the reference 50 us ahead of dvdd, whose regulator is off until then
 alterparam t_dvdd = 51u
 reset
 tran 50n 86u
 let sink = -i(vout)
-wrdata startup_dvdd_unpowered.txt sink v(avdd) v(dvdd) v(ack) v(rst_n)
+wrdata startup_dvdd_unpowered.txt sink v(avdd) v(dvdd) v(ack) v(rst_n) i(vref_meter) v(xdut.vcn) v(xdut.xbias.sref)
 meas tran dvdd_unpowered_max_v max v(dvdd) from=0 to=51u
+
+* both supplies, then the reference 10 us later
+alterparam t_dvdd = 1u
+alterparam t_ref = 11u
+reset
+tran 50n 46u
+let sink = -i(vout)
+wrdata startup_reference_late.txt sink v(avdd) v(dvdd) v(ack) v(rst_n) i(vref_meter) v(xdut.vcn) v(xdut.xbias.sref)
+
+* both supplies and no reference
+alterparam t_ref = 1
+reset
+tran 50n 60u
+let sink = -i(vout)
+wrdata startup_reference_absent.txt sink v(avdd) v(dvdd) v(ack) v(rst_n) i(vref_meter) v(xdut.vcn) v(xdut.xbias.sref)
 .endc

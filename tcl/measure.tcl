@@ -521,6 +521,40 @@ proc measure::window_peak {times values from to} {
     return [list $peak $at]
 }
 
+# Largest voltage between any two of the named waveforms, all on the same time points: the volts, the name of the
+# higher node, the name of the lower and the sample index.
+proc measure::largest_difference {waveforms} {
+    if {[catch {dict size $waveforms} count] || $count < 2} {
+        Fail largest_difference "needs at least two named waveforms"
+    }
+    set names [dict keys $waveforms]
+    set length [llength [dict get $waveforms [lindex $names 0]]]
+    foreach name $names {
+        set values [dict get $waveforms $name]
+        CheckNumbers largest_difference $name $values
+        if {[llength $values] != $length} {
+            Fail largest_difference "$name has [llength $values] values, [lindex $names 0] has $length"
+        }
+    }
+
+    set worst [list -1 {} {} -1]
+    for {set i 0} {$i < $count} {incr i} {
+        set first [lindex $names $i]
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            set second [lindex $names $j]
+            set index 0
+            foreach a [dict get $waveforms $first] b [dict get $waveforms $second] {
+                set volts [expr {abs($a - $b)}]
+                if {$volts > [lindex $worst 0]} {
+                    set worst [expr {$a >= $b ? [list $volts $first $second $index] : [list $volts $second $first $index]}]
+                }
+                incr index
+            }
+        }
+    }
+    return $worst
+}
+
 # First time the waveform reaches level, from either side.
 proc measure::first_crossing {times values level} {
     CheckWaveform first_crossing $times $values

@@ -373,6 +373,46 @@ test window_peak-2.3 {garbled sample} -body {
     measure::window_peak {0 1 2} {0 nan 0} 0 2
 } -returnCodes error -result {measure::window_peak: values entry 1 is 'nan', not a finite number}
 
+# LARGEST_DIFFERENCE
+# A follower's gate, drain, source and grounded bulk: the source is pulled to 2.5 V while the gate stays at 0.8 V.
+set follower {gate {0.8 0.8 0.8} drain {1.2 1.2 1.2} source {0.5 2.5 1.0} bulk {0 0 0}}
+
+test largest_difference-1.1 {source far above its grounded bulk} -body {
+    lassign [measure::largest_difference $follower] volts high low index
+    list [format %.3f $volts] $high $low $index
+} -result {2.500 source bulk 1}
+
+test largest_difference-1.2 {gate far above source: the higher node is named first} -body {
+    lassign [measure::largest_difference {gate {1.0 3.0} source {0.4 0.9}}] volts high low index
+    list [format %.3f $volts] $high $low $index
+} -result {2.100 gate source 1}
+
+test largest_difference-1.3 {the same pair in the other order} -body {
+    lassign [measure::largest_difference {source {0.4 0.9} gate {1.0 3.0}}] volts high low index
+    list [format %.3f $volts] $high $low $index
+} -result {2.100 gate source 1}
+
+test largest_difference-1.4 {the worst pair wins over a smaller one at a later sample} -body {
+    lassign [measure::largest_difference {a {0 1.6 0} b {0 0 1.2} c {0 0.1 1.0}}] volts high low index
+    list [format %.3f $volts] $high $low $index
+} -result {1.600 a b 1}
+
+test largest_difference-2.1 {one waveform alone} -body {
+    measure::largest_difference {gate {0.8 0.8}}
+} -returnCodes error -result {measure::largest_difference: needs at least two named waveforms}
+
+test largest_difference-2.2 {waveforms of unequal length} -body {
+    measure::largest_difference {gate {0.8 0.8} source {0.1}}
+} -returnCodes error -result {measure::largest_difference: source has 1 values, gate has 2}
+
+test largest_difference-2.3 {garbled sample} -body {
+    measure::largest_difference {gate {0.8 x} source {0.1 0.2}}
+} -returnCodes error -result {measure::largest_difference: gate entry 1 is 'x', not a finite number}
+
+test largest_difference-2.4 {not a dictionary} -body {
+    measure::largest_difference {gate {0.8 0.8} source}
+} -returnCodes error -result {measure::largest_difference: needs at least two named waveforms}
+
 # FIRST_CROSSING
 test first_crossing-1.1 {rising supply passes 90 % of 3.3 V} -body {
     measure::first_crossing {0 1e-6 2e-6 3e-6} {0 0 3.3 3.3} 2.97
