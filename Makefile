@@ -159,7 +159,7 @@ plot-settling:
 	tclsh scripts/plot_settling.tcl $(PLOT_RUN)/spec/settling/$(CORNER)/settling.txt doc/settling.png
 
 plot-startup:
-	tclsh scripts/plot_startup.tcl $(addprefix $(PLOT_RUN)/spec/startup/$(CORNER)/startup_,together.txt reference_first.txt avdd_first.txt) doc/startup.png
+	tclsh scripts/plot_startup.tcl $(addprefix $(PLOT_RUN)/spec/startup/$(CORNER)/startup_,together.txt reference_first.txt avdd_first.txt reference_late.txt) doc/startup.png
 
 plot-range-switch:
 	tclsh scripts/plot_range_switch.tcl $(PLOT_RUN)/spec/range_switch/$(CORNER)/range_switch.txt doc/range_switch.png

@@ -13,7 +13,7 @@ xdut iref_pin out dump high high high high high high high high high high high hi
 
 * SUPPLIES
 * dvdd comes from a regulator that is off until t_dvdd, seen as 1 Mohm to ground beside the logic's 2 nF of
-* decoupling, and then ramps through 1 ohm. The first three orders have no time before the ramp for dvdd to move.
+* decoupling, and then ramps through 1 ohm. Only the dvdd_unpowered order gives dvdd time to move before its ramp.
 vavdd avdd 0 pwl(0 0 {t_avdd} 0 {t_avdd + 1u} {vdd})
 vregulator regulator 0 pwl(0 0 {t_dvdd} 0 {t_dvdd + 1u} {vddl})
 bregulator regulator dvdd i = v(regulator, dvdd) / (time < {t_dvdd} ? 1meg : 1)

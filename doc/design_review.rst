@@ -297,6 +297,12 @@ crossings of run X3, which gave Q1 to Q4.
      - None yet. A larger M9L, or a keep-alive that follows avdd less, is the fix. The cases stand in
        signoff/pending.
      - The crossings of doc/crossings.rst (run X3), signoff/pending.
+   * - Q5
+     - With no reference the rail's start current never ends, and sref stands up to 2.8 V above vss, past MF's
+       1.5 V (run Z1).
+     - high
+     - MKR returns the start current to vss under the follower.
+     - Rows follower_terminals and startup_reference_late.
 
 10-bit DNL
 ----------

@@ -9,6 +9,7 @@ plot::main "usage: tclsh scripts/plot_startup.tcl STARTUP_TXT... PNG (the startu
         together "supplies and reference together"
         reference_first "reference 5 us ahead of both supplies"
         avdd_first "avdd 5 us ahead of dvdd"
+        reference_late "reference 10 us after both supplies"
     }
 
     # ONE PANEL FOR EACH SUPPLY ORDER

@@ -29,7 +29,9 @@ edge that loads a new range, and no segment line moves at that edge (row range_e
 At power-up vcn and vsw come up with avdd, fed by a keep-alive sink and a start current on the bias mirror. Until vcn
 has passed about 0.6 V and dvdd is present, a start-up flag holds the reference node at 0 V, so the gate line always
 charges under a settled cascode gate and the out current rises to full scale without overshoot in any order of
-supplies and reference.
+supplies and reference. The switch rail has a start current of its own until the gate line comes up, and MKR returns
+it to vss under the follower, so with the reference absent vsw and the follower's source stay near their working
+levels and the LV follower within its 1.5 V (row follower_terminals).
 
 The unit array with its dummy ring is drawn in Magic and every bench simulates it as extracted (capacitance only).
 ref_bias, the switches, the drivers and the logic are still schematics with estimated wire loads.
@@ -54,7 +56,7 @@ code[9:0], range, clk, rst_n
 | Block | View | Contents |
 |---|---|---|
 | unit_sink | xschem | M1 21u/7u (2 fingers) under cascode M2 20u/2u, 4 uA |
-| ref_bias | xschem | M1R/M2R with 5 fingers each; the low range's stack M1RL/M2RL of 15 fingers each on its own midpoint, joined to iref by an HV switch; bias mirror from a two-unit copy of vbn; vcn generator (M5 diode over triode M6) with 72 pF of MOS capacitors; vsw generator (switch replica on an LV follower from vcn) with four 75 um by 75 um MIM capacitors, and ten more units of sink under it in the low range; keep-alive, start current and start-up flags, the second flag latched until the next start; level shifter of the range line; iref clamp of three diodes |
+| ref_bias | xschem | M1R/M2R with 5 fingers each; the low range's stack M1RL/M2RL of 15 fingers each on its own midpoint, joined to iref by an HV switch; bias mirror from a two-unit copy of vbn; vcn generator (M5 diode over triode M6) with 72 pF of MOS capacitors; vsw generator (switch replica on an LV follower from vcn) with four 75 um by 75 um MIM capacitors, and ten more units of sink under it in the low range; keep-alive, start currents of the bias mirror and of the switch rail, the second returned to vss under the follower by MKR; start-up flags, the second latched until the next start; level shifter of the range line; iref clamp of three diodes |
 | range_hold | xschem | RC delay of the range line (rhigh 0.5 um by 1000 um, 40 um by 40 um MIM capacitor) and LV inverters, giving ack |
 | steer_pair | hand-written SPICE | two sg13_hv_nmos, 0.75 um wide for each unit of the segment and 1 um long (f0 0.3 um by 1.6 um), with a common source at the segment node |
 | ls_driver | xschem | LV inverter, HV input pair 10u/0.45u, latch PMOS 0.3u/1u, output inverters on vsw |
@@ -83,14 +85,14 @@ code[9:0], range, clk, rst_n
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, every row at tt and
 at its worst corner, the main curves, the model, the INL error budget and the area.
 
-Every figure below comes from run S10, a whole `make cpu-minutes` (the sign-off with every simulation clocked): the
-unit array as extracted from its layout (capacitance only), the schematics of ref_bias, unit_sink, ls_driver and
-range_hold, the hand-written steer_pair, the synthesised logic netlist and the estimated wire loads outside the array.
-The model rows come from the Verilog-A model of dac_core with its parameters from block simulations of those
-transistors, the logic rows from Icarus and the stock OpenROAD flow. signoff's table marks each row "met on the
-schematic", since ref_bias, steer_pair, ls_driver and range_hold have no layout yet; the array in every bench is the
-extracted one. The runs are named in a section below. The 8-bit rows take the code on code[9:2], and every row but
-those of the 0.255 mA range runs in the 1.02 mA range.
+Most figures below come from run S10, a whole `make cpu-minutes` (the sign-off with every simulation clocked), and the
+Run column names the run of each. Each was simulated on the unit array as extracted from its layout (capacitance
+only), the schematics of ref_bias, unit_sink, ls_driver and range_hold, the hand-written steer_pair, the synthesised
+logic netlist and the estimated wire loads outside the array. The model rows come from the Verilog-A model of dac_core
+with its parameters from block simulations of those transistors, the logic rows from Icarus and the stock OpenROAD
+flow. signoff's table marks each row "met on the schematic", since ref_bias, steer_pair, ls_driver and range_hold have
+no layout yet; the array in every bench is the extracted one. The runs are named in a section below. The 8-bit rows
+take the code on code[9:2], and every row but those of the 0.255 mA range runs in the 1.02 mA range.
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
@@ -119,6 +121,8 @@ those of the 0.255 mA range runs in the 1.02 mA range.
 | fs_tail (own row) | at most 0.1 LSB | 0.019 LSB | ss_cold | S10 |
 | codes_low (own row) | at most 1 LSB | 0.078 LSB | ss_cold | S10 |
 | startup_peak (own row) | at most 1.1 | 1.000 | every corner | S10 |
+| startup_reference_late (own row) | at most 20 us | 13.5 us | ss_hot | Z3 |
+| follower_terminals (own row) | at most 1.5 V | 1.32 V, dvdd from drain to bulk | ff_hot | Z3 |
 | model_linearity (own row) | at most 1 LSB | 0.073 LSB | tt, sample 1, model | S10 |
 | fs_error_low (own row) | -3 % to 3 % | -0.41 % | ss_cold, sample 5 | S10 |
 | inl_low (own row) | at most 1 LSB (1 uA) | 0.147 LSB | ss_cold, sample 8 | S10 |
@@ -223,6 +227,10 @@ draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, D
 
 | Run | Command | Commit | What it printed |
 |---|---|---|---|
+| Z4 | ngspice on scratch decks of dac_core with every line low, out at 1.5 V and no reference: 2 ms at tt and ss_cold with the comparator of run Z2, 12 us at the four corners and at ff, -40 C, avdd 3.6 V with MKR, and 12 us at tt, ss_cold, ff_hot and ff, -40 C, avdd 3.6 V on the ref_bias of b0acf38; a DC sweep of that comparator alone | 341e005 and those decks | comparator of Z2: trip 0.92 to 1.51 V, vsw 1.36 to 1.59 V and sref 0.80 to 1.08 V from 10 us to 2 ms at tt (1.57 to 1.69 V and 0.85 to 1.03 V at ss_cold), still rising. MKR: vsw 1.26 to 1.40 V, sref 0.33 to 0.39 V, MF 5.6 to 16.2 uA from dvdd; avdd 36.3 uA and dvdd 9.4 uA at tt, against 16.5 uA and 1 nA on b0acf38 |
+| Z3 | `signoff sim signoff/astutesink.toml startup -j 4`, the same with `--corner ff_hot --at temp=-40`, then op and compliance at the four corners and settling and range_switch at tt | 341e005 with MKR | follower_terminals 1.08 to 1.32 V (dvdd, drain to bulk) and 1.32 V at ff, -40 C, avdd 3.6 V; startup 13.06 to 14.68 us, startup_reference_late 12.25 to 13.48 us, startup_peak 1.0000001, dvdd_backfeed 0.11 mV, startup_charge 9.2 pC; compliance and compliance_low within 0.00002 LSB and follower_low_cold within 0.003 uA of run Z1; settle_up 130.9 ns, range_switch 0.0008 LSB at tt; 41.9 CPU minutes for the four startup corners |
+| Z2 | the startup commands of run Z3 with the comparator MV3 and MV4 on vsw in place of MKR | 341e005 and that change | follower_terminals 1.08 to 1.32 V within the bench's 58 us; not kept (the note on the LV follower beyond its rating) |
+| Z1 | `signoff sim signoff/astutesink.toml startup -j 4` and the same with `--corner ff_hot --at temp=-40`, with a line of the post script's printout reworded after the run; op and compliance at the four corners | 341e005, and b0acf38 (the same ref_bias) for op and compliance | follower_terminals missed at 2.24 to 2.81 V (sref above vss) and 2.88 V at ff, -40 C, avdd 3.6 V; with no reference MF's source 1.70 V above its gate at tt, 2.14 V at ff_hot and 1.87 V at ff, -40 C, avdd 3.6 V, and 1.80 V at tt with the reference 10 us late |
 | J6 | `signoff sim signoff/astutesink.toml flow`, then OpenSTA on its final database with both Liberty corners and the final SPEF | e471abc | route_violations 0, setup_slack 57.94 ns (range to b[0] through the hold, slow corner), hold_slack 0.110 ns (removal of rst_n, fast corner). rng reaches the hold's NOR gate 0.81 ns after the rising edge at the clk pin (slow corner, max), and range reaches it 0.34 ns after a change at the pin (fast corner, min) |
 | J5 | `signoff sim signoff/astutesink.toml logic`, the same on a scratch copy with the late_segment patch, and benches/logic.tcl on a scratch copy with the dac_logic.sv of 1c36514 | e471abc | logic_tb 13,915 checks (414 during a hold), 0 mismatches; logic_reset 40 checks on the RTL and on the netlist, 0 outputs off 0. With late_segment logic_bench missed with 12,562 mismatches. With the old logic 126 mismatches of 13,932 checks, and 21 and 23 outputs off 0 in logic_reset on the RTL and the netlist, where the lines move in zero time at the edge that loads the low range |
 | J4 | `signoff sim signoff/astutesink.toml range_edge --corner ff_hot` with a 20 ps step limit | e471abc and that deck | line_peak_ratio 0.00119 (1.6 mV), out_peak_ua 0.026; 12.6 CPU minutes |
