@@ -247,7 +247,7 @@ Start-up
 The start-up bench holds code 255 and out at 1.5 V and brings up avdd, dvdd and the reference in five orders:
 together, the reference 5 us ahead of both supplies, avdd 5 us ahead of dvdd, avdd and the reference 50 us ahead of
 an unpowered dvdd, and the reference 10 us after both supplies. The out current reaches full scale within 0.5 LSB
-13.2 us after both supplies pass 90 % at tt (14.7 us at worst, ss_hot, run Z3), and 12.4 us after a late reference
+13.2 us after both supplies pass 90 % at tt (14.7 us at worst, ss_hot, run Z7), and 12.4 us after a late reference
 passes 90 % (13.5 us at worst, ss_hot), with no overshoot (a peak of at most 1.0000001 times the final value). The
 doubled unit doubled the gate line that the reference charges, which is why start-up takes about twice as long as in
 the 8-bit release. The low range's stack
@@ -261,15 +261,15 @@ Until dvdd is present both switches of every pair are off and the segment nodes 
 drivers resolve, the out switches join the nodes to out, which charges them toward their working level. With avdd
 5 us ahead of dvdd at tt the pulse peaks at 102 uA and decays over about 100 ns, and out sources 5.3 uA just before
 it while the switch gates rise (startup_trace bench, run T1). The charge into out before the main rise is at most
-9.2 pC over the four orders with the reference up by the time both supplies are, at the four corners (run Z3), and
-8.3 pC at tt. It comes only at power-up, and a sensor interface that samples during start-up must wait for the startup
+9.2 pC over the four orders with the reference up by the time both supplies are, at the four corners (run Z7), and
+8.6 pC at tt. It comes only at power-up, and a sensor interface that samples during start-up must wait for the startup
 row's settling time in any case.
 
 While the reference is absent, the start current of the switch rail keeps flowing and MKR returns it to vss under
-the follower. vsw then holds at 1.26 to 1.40 V and the follower's source at 0.33 to 0.39 V at the four corners and
-at ff, -40 C, avdd 3.6 V, and avdd draws 36.3 uA and dvdd 9.4 uA at tt (runs Z3 and Z4). In every order, and with
+the follower. vsw then holds at 1.35 to 1.48 V and the follower's source at 0.37 to 0.47 V at the four corners and
+at ff, -40 C, avdd 3.6 V, and avdd draws 36.3 uA and dvdd 3.1 uA at tt (runs Z4 and Z7). In every order, and with
 both supplies up and no reference for 58 us, the largest voltage between two terminals of the LV follower MF is dvdd
-itself, from drain to bulk (row follower_terminals, 1.08 to 1.32 V against 1.5 V, run Z3).
+itself, from drain to bulk (row follower_terminals, 1.08 to 1.32 V against 1.5 V, run Z7).
 
 Power
 -----

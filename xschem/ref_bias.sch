@@ -307,8 +307,8 @@ C {lab_pin.sym} 1620 2370 0 1 {name=p208 lab=kb}
 C {lab_pin.sym} 1580 2400 0 0 {name=p209 lab=dvdd}
 C {lab_pin.sym} 1620 2430 0 1 {name=p210 lab=vss}
 C {lab_pin.sym} 1620 2400 0 1 {name=p211 lab=vss}
-T {return of the start current: while vq is high it sinks more than M8 passes, MF giving the rest, so sref stays at the follower's level and vsw one MS Vgs above it whether or not the gate line comes up} 70 2690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2700 0 0 {name=MKR l=2u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {return of the start current: while vq is high it sinks more than M8 passes, MF giving the rest, so sref stays below 0.5 V and vsw one MS Vgs above it whether or not the gate line comes up; at 0.6 um wide an operating point of the model bench failed gmin and source stepping} 70 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2700 0 0 {name=MKR l=2u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2670 0 1 {name=p212 lab=sref}
 C {lab_pin.sym} -20 2700 0 0 {name=p213 lab=vq}
 C {lab_pin.sym} 20 2730 0 1 {name=p214 lab=vss}

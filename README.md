@@ -121,8 +121,8 @@ take the code on code[9:2], and every row but those of the 0.255 mA range runs i
 | fs_tail (own row) | at most 0.1 LSB | 0.019 LSB | ss_cold | S10 |
 | codes_low (own row) | at most 1 LSB | 0.078 LSB | ss_cold | S10 |
 | startup_peak (own row) | at most 1.1 | 1.000 | every corner | S10 |
-| startup_reference_late (own row) | at most 20 us | 13.5 us | ss_hot | Z3 |
-| follower_terminals (own row) | at most 1.5 V | 1.32 V, dvdd from drain to bulk | ff_hot | Z3 |
+| startup_reference_late (own row) | at most 20 us | 13.5 us | ss_hot | Z7 |
+| follower_terminals (own row) | at most 1.5 V | 1.32 V, dvdd from drain to bulk | ff_hot | Z7 |
 | model_linearity (own row) | at most 1 LSB | 0.073 LSB | tt, sample 1, model | S10 |
 | fs_error_low (own row) | -3 % to 3 % | -0.41 % | ss_cold, sample 5 | S10 |
 | inl_low (own row) | at most 1 LSB (1 uA) | 0.147 LSB | ss_cold, sample 8 | S10 |
@@ -227,8 +227,12 @@ draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, D
 
 | Run | Command | Commit | What it printed |
 |---|---|---|---|
-| Z4 | ngspice on scratch decks of dac_core with every line low, out at 1.5 V and no reference: 2 ms at tt and ss_cold with the comparator of run Z2, 12 us at the four corners and at ff, -40 C, avdd 3.6 V with MKR, and 12 us at tt, ss_cold, ff_hot and ff, -40 C, avdd 3.6 V on the ref_bias of b0acf38; a DC sweep of that comparator alone | 341e005 and those decks | comparator of Z2: trip 0.92 to 1.51 V, vsw 1.36 to 1.59 V and sref 0.80 to 1.08 V from 10 us to 2 ms at tt (1.57 to 1.69 V and 0.85 to 1.03 V at ss_cold), still rising. MKR: vsw 1.26 to 1.40 V, sref 0.33 to 0.39 V, MF 5.6 to 16.2 uA from dvdd; avdd 36.3 uA and dvdd 9.4 uA at tt, against 16.5 uA and 1 nA on b0acf38 |
-| Z3 | `signoff sim signoff/astutesink.toml startup -j 4`, the same with `--corner ff_hot --at temp=-40`, then op and compliance at the four corners and settling and range_switch at tt | 341e005 with MKR | follower_terminals 1.08 to 1.32 V (dvdd, drain to bulk) and 1.32 V at ff, -40 C, avdd 3.6 V; startup 13.06 to 14.68 us, startup_reference_late 12.25 to 13.48 us, startup_peak 1.0000001, dvdd_backfeed 0.11 mV, startup_charge 9.2 pC; compliance and compliance_low within 0.00002 LSB and follower_low_cold within 0.003 uA of run Z1; settle_up 130.9 ns, range_switch 0.0008 LSB at tt; 41.9 CPU minutes for the four startup corners |
+| Z7 | `signoff sim signoff/astutesink.toml startup -j 4`, the same with `--corner ff_hot --at temp=-40`, op and compliance at the four corners, settling and range_switch at tt, and `signoff run signoff/astutesink.toml --only faults`, stopped in its clean baseline | efd6645 with MKR at 0.4u/2u | follower_terminals 1.08 to 1.32 V (dvdd, drain to bulk), 1.32 V at ff, -40 C, avdd 3.6 V; startup 13.06 to 14.68 us, startup_reference_late 12.25 to 13.48 us (11.95 at ff, -40 C, avdd 3.6 V), startup_peak 1.0000001, dvdd_backfeed 0.11 mV, startup_charge 9.2 pC; compliance and compliance_low within 0.00002 LSB and the follower rows within 0.006 uA of run Z1; settle_up 130.9 ns, range_switch 0.0008 LSB at tt; 38.4 CPU minutes for the four startup corners; with crossed_bits the model_fit bench ran through both samples, inl_max 4.04 and 4.06 LSB |
+| C13 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | efd6645, MKR 0.6u/2u | 338 passed, 0 failed; lock check passed; astutesink SIGNOFF FAIL: spec 35 of 41 items in 3288 s, with the ramp (its last pair of parts unfinished at 30 minutes), codes at ss_cold (codes_low run again by gear), codes_range at ss_hot and op at ss, -40 C, avdd 3.6 V stopped at their time-outs; faults 3 of 4, crossed_bits uncaught because the model bench's operating point of sample 2 failed source stepping. unit_array SIGNOFF PASS |
+| Z6 | the startup commands of run Z3 with MKR's source on kb | efd6645 and that change | dvdd_backfeed missed at 0.23 to 0.50 V; not kept |
+| Z5 | ngspice on copies of the model bench's blocks decks of mismatch sample 2 from run C13, with the crossed_bits patch, for MKR at 0.6u/2u, 0.6u/4u, 0.45u/2u, 0.4u/2u, 0.3u/3u and 0.3u/2u, off (gate on vss), shorted, and with its source on kb | efd6645 and those changes | the first operating point failed gmin and source stepping at 0.6u/2u and 0.6u/4u and was found in every other case; at 0.4u/2u the unpatched decks of sample 2 were found as well |
+| Z4 | ngspice on scratch decks of dac_core with every line low, out at 1.5 V and no reference: 2 ms at tt and ss_cold with the comparator of run Z2, 12 us at the four corners and at ff, -40 C, avdd 3.6 V with MKR 0.4u/2u, and 12 us at tt, ss_cold, ff_hot and ff, -40 C, avdd 3.6 V on the ref_bias of b0acf38; a DC sweep of that comparator alone | 341e005 and those decks | comparator of Z2: trip 0.92 to 1.51 V, vsw 1.36 to 1.59 V and sref 0.80 to 1.08 V from 10 us to 2 ms at tt (1.57 to 1.69 V and 0.85 to 1.03 V at ss_cold), still rising. MKR: vsw 1.35 to 1.48 V, sref 0.37 to 0.47 V, MF 1.3 to 6.3 uA from dvdd; avdd 36.3 uA and dvdd 3.1 uA at tt, against 16.5 uA and 1 nA on b0acf38 |
+| Z3 | `signoff sim signoff/astutesink.toml startup -j 4`, the same with `--corner ff_hot --at temp=-40`, then op and compliance at the four corners and settling and range_switch at tt | 341e005 with MKR 0.6u/2u | every startup row met; follower_terminals 1.08 to 1.32 V; op at ss, -40 C, avdd 3.6 V took 110 s; not kept after run C13 |
 | Z2 | the startup commands of run Z3 with the comparator MV3 and MV4 on vsw in place of MKR | 341e005 and that change | follower_terminals 1.08 to 1.32 V within the bench's 58 us; not kept (the note on the LV follower beyond its rating) |
 | Z1 | `signoff sim signoff/astutesink.toml startup -j 4` and the same with `--corner ff_hot --at temp=-40`, with a line of the post script's printout reworded after the run; op and compliance at the four corners | 341e005, and b0acf38 (the same ref_bias) for op and compliance | follower_terminals missed at 2.24 to 2.81 V (sref above vss) and 2.88 V at ff, -40 C, avdd 3.6 V; with no reference MF's source 1.70 V above its gate at tt, 2.14 V at ff_hot and 1.87 V at ff, -40 C, avdd 3.6 V, and 1.80 V at tt with the reference 10 us late |
 | J6 | `signoff sim signoff/astutesink.toml flow`, then OpenSTA on its final database with both Liberty corners and the final SPEF | e471abc | route_violations 0, setup_slack 57.94 ns (range to b[0] through the hold, slow corner), hold_slack 0.110 ns (removal of rst_n, fast corner). rng reaches the hold's NOR gate 0.81 ns after the rising edge at the clk pin (slow corner, max), and range reaches it 0.34 ns after a change at the pin (fast corner, min) |
