@@ -45,10 +45,11 @@ Findings
 --------
 
 Run X3 (``make crossings CROSSING_JOBS=8`` at commit b385898, with the 0.255 mA range, 96 runs at 12 crossings)
-failed 5 runs. Three are findings in the design and stand in signoff/pending:
+failed 5 runs. Three are findings in the design and stand in signoff/pending. They were made on the earlier ref_bias,
+before the switch rail had its own copy of vbn and its start current, and have not been run again on the present one:
 
-- At avdd 3.6 V and -40 C the switch-rail follower keeps less of its share. M8 copies the bias mirror's input, which
-  holds the keep-alive current, and both grow with avdd. In the 0.255 mA range the follower carries 0.90 uA at
+- At avdd 3.6 V and -40 C the switch-rail follower kept less of its share. M8 then copied the bias mirror's input,
+  which holds the keep-alive current, and both grow with avdd. In the 0.255 mA range the follower carries 0.90 uA at
   fs_cold_split, under the 1 uA of follower_low, against 5.6 uA or more at the locked corners, and 2.3 and 2.9 uA at
   sf_cold_split and ss_cold_high. It carries 3.6 uA there in the 1.02 mA range.
 - With the follower weak, vsw rises, to 1.555 V at ss_cold_high in the 0.255 mA range against 1.447 V at ss_cold, and
@@ -58,11 +59,13 @@ failed 5 runs. Three are findings in the design and stand in signoff/pending:
 - The settling bench at fs_cold_split found no operating point of the whole circuit, even by ngspice's transient
   fallback, where run X2 found one on the design before the 0.255 mA range.
 
-A larger M9L would give the follower its share back in the 0.255 mA range, and the keep-alive could follow avdd
-less. Neither was made in this issue. The other two failures were the range_switch deck, which stopped with the time
-step too small at sf_cold_split and ss_cold_bcs when every segment turned on at the end of a hold. Its segment lines
-now rise in about 1 ns and its logic level of ack is 0.2 V wide, and both crossings ran through (run A2), with the
-figures at the locked corners unchanged to 0.002 LSB (run A1).
+A larger M9L would have given the follower its share back in the 0.255 mA range, or a keep-alive that followed avdd
+less. Neither was made. The present ref_bias gives M8 its own copy of vbn, with no keep-alive in it. The row
+follower_low_cold holds -40 C and avdd 3.6 V on the processes of the four corners (10.83 uA at worst, run C14), and
+compliance_low_high the point ss_cold_high itself (0.079 LSB, run C14), but neither holds fs or sf. The other two
+failures were the range_switch deck, which stopped with the time step too small at sf_cold_split and ss_cold_bcs when
+every segment turned on at the end of a hold. Its segment lines now rise in about 1 ns and its logic level of ack is 0.2
+V wide, and both crossings ran through (run A2), with the figures at the locked corners unchanged to 0.002 LSB (run A1).
 
 The other benches passed at every crossing:
 

@@ -38,7 +38,7 @@ the array extracted from its layout, unless the row says otherwise.
      - medium
      - Three diode-connected sg13_hv_nmos clamp iref to vss (2.78 V at tt, 2.38 V at ff_hot with avdd off). Their
        leakage in operation is 1.7 nA at ff_hot.
-     - Row startup, order with the reference 5 us ahead of the supplies, and row fs_error at ff_hot.
+     - Row startup in its one order with the reference ahead of avdd, by 5 us, and row fs_error at ff_hot.
    * - R4
      - With VDSat of 0.20 V and 0.15 V at 27 C the lowest output at ss_hot is 0.74 V, inside the 0.8 V edge of the
        compliance window.
@@ -290,12 +290,13 @@ crossings of run X3, which gave Q1 to Q4.
        first, and the deck's logic levels are steep tanh functions of their nodes. Run S10 took 1496 s.
      - The CPU table of the README and row range_switch at ss_cold.
    * - Q4
-     - At avdd 3.6 V and -40 C, M8's share of the switch rail grows with the keep-alive and the follower keeps less:
-       0.90 uA in the 0.255 mA range at fs_cold_split, and vsw 1.555 V at ss_cold_high, where compliance_low reads
-       0.82 LSB. The settling bench found no operating point at fs_cold_split. All from run X3.
+     - At avdd 3.6 V and -40 C, M8's share of the switch rail grew with the keep-alive and the follower kept less:
+       0.90 uA in the 0.255 mA range at fs_cold_split, and vsw 1.555 V at ss_cold_high, where compliance_low read
+       0.82 LSB. The settling bench found no operating point at fs_cold_split. All from run X3, on the earlier
+       ref_bias.
      - high
-     - None yet. A larger M9L, or a keep-alive that follows avdd less, is the fix. The cases stand in
-       signoff/pending.
+     - M8 now copies a vbn of its own, with no keep-alive in it (rows follower_low_cold and compliance_low_high), but
+       the crossings have not been run again on the present ref_bias. The cases stand in signoff/pending.
      - The crossings of doc/crossings.rst (run X3), signoff/pending.
    * - Q5
      - With no reference the rail's start current never ends, and sref stands up to 2.8 V above vss, past MF's
@@ -303,6 +304,11 @@ crossings of run X3, which gave Q1 to Q4.
      - high
      - MKR returns the start current to vss under the follower.
      - Rows follower_terminals and startup_reference_late.
+   * - Q6
+     - A reference 50 us before avdd lifts out to 11.6 times full scale; 100 us ramps sink 430 pC (run Z8).
+     - medium
+     - Operating conditions bound the reference lead to 5 us; charge stated for 1 us ramps.
+     - Row startup.
 
 10-bit DNL
 ----------

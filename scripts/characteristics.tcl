@@ -16,6 +16,7 @@ set sources {
     codes {transistors, extracted array}
     codes_range {transistors, extracted array}
     range_switch {transistors, extracted array}
+    range_edge {transistors, extracted array}
     op {transistors, extracted array}
     startup {transistors, extracted array}
     levels {transistors, extracted array}
@@ -81,7 +82,8 @@ if {[dict exists $report checks spec notes]} {
 
 set rows {}
 foreach {row text stretch} $entries {
-    if {![regexp {^(\S+) (\S+) \((.*?)\) at ([^;]+)} $text -> worst unit limit where]} {
+    # The unit may be more than one word (range_edge's "of dvdd").
+    if {![regexp {^(\S+) (.+?) \((.*?)\) at ([^;]+)} $text -> worst unit limit where]} {
         error "cannot read the item of row $row: '$text'"
     }
     append limit $stretch

@@ -6,7 +6,7 @@ With both supplies up and no reference, the source of the switch-rail follower M
 sg13_lv_nmos, and the kit gives 1.5 V as the most that its LV devices take between any two terminals. The state lasts
 as long as the reference is absent. With the reference applied 10 us after both supplies, sref stood 1.80 V above vcn
 at tt until the gate line came up. At ff, -40 C, avdd 3.6 V, dvdd 1.32 V, the pre-charge of the rail alone lifted sref
-to 2.37 to 2.40 V above vss in every order with the reference present, and the reference_absent order read 1.87 V from
+to 2.37 to 2.40 V above vss in every order of the bench with the reference present, and the reference_absent order read 1.87 V from
 source to gate (run Z1). The startup bench had no order with the reference behind the supplies, and no bench read MF's
 terminals.
 
@@ -41,7 +41,8 @@ value. The largest voltage between two terminals of MF is now dvdd itself, from 
 every corner and at ff, -40 C, avdd 3.6 V, dvdd 1.32 V. Of the other pairs, the largest are 0.94 V between gate and
 source, 1.05 V between gate and drain and 1.19 V between drain and source (run Z7). Start-up in the four earlier
 orders moved by under 0.01 us at the four corners and fell by 1.2 us, to 12.0 to 12.5 us, at ff, -40 C, avdd 3.6 V.
-With the reference 10 us late it takes 11.9 to 13.5 us, 0.1 to 1.2 us less than before. No order overshoots.
+With the reference 10 us late it takes 11.9 to 13.5 us, 0.1 to 1.2 us less than before. None of the bench's orders
+overshoots.
 
 In normal operation vq is low and MKR is off. compliance and compliance_low moved by at most 0.00002 LSB, and
 follower_low and follower_low_cold by at most 0.006 uA (runs Z1 and Z7). The start current now flows as long as the

@@ -22,16 +22,20 @@ serves Pt1000 sensors and high-impedance bridges. The range input is loaded with
 ref_bias then joins 15 more fingers of the reference stack, on a midpoint of their own, to iref through an HV switch,
 so 10 uA gives 1 uA a unit, and ten more units of sink under the switch-rail follower, so the follower still carries
 current. The logic holds every segment at dump until ack, a copy of the range line delayed by an RC in range_hold
-(1.9 to 11.5 us, run A1), has followed the change, because the gate line needs microseconds to move while the segments switch
+(1.7 to 11.5 us, run C14), has followed the change, because the gate line needs microseconds to move while the segments switch
 within 10 ns. The hold is taken from the range input as well as from the register, so it is asserted before the clock
-edge that loads a new range, and no segment line moves at that edge (row range_edge, run J3).
+edge that loads a new range, and no segment line moves at that edge (row range_edge, run C14).
 
-At power-up vcn and vsw come up with avdd, fed by a keep-alive sink and a start current on the bias mirror. Until vcn
-has passed about 0.6 V and dvdd is present, a start-up flag holds the reference node at 0 V, so the gate line always
-charges under a settled cascode gate and the out current rises to full scale without overshoot in any order of
-supplies and reference. The switch rail has a start current of its own until the gate line comes up, and MKR returns
-it to vss under the follower, so with the reference absent vsw and the follower's source stay near their working
-levels and the LV follower within its 1.5 V (row follower_terminals).
+At power-up vcn comes up with avdd, fed by a keep-alive sink and a start current on the bias mirror. Until vcn has
+passed about 0.6 V and dvdd is present, a start-up flag holds the reference node at 0 V, so the gate line always
+charges under a settled cascode gate and the out current rises to full scale without overshoot in any order of the
+supplies, with the reference applied no more than 5 us before avdd. A reference applied longer before avdd, or kept
+on through an avdd dropout, charges the gate line toward the iref clamp. When avdd returns, out then overshoots to
+several times full scale, and vcn, the gate of the LV follower MF, rises past the 1.5 V that the kit allows its LV
+devices (run Z8), so the datasheet's operating conditions bound the order. The switch rail waits for the flag's
+release and then has a start current of its own until the gate line comes up, and MKR returns it to vss under the
+follower, so with the reference absent vsw and the follower's source stay near their working levels, and in each
+order of the startup bench the LV follower stays within its 1.5 V (row follower_terminals).
 
 The unit array with its dummy ring is drawn in Magic and every bench simulates it as extracted (capacitance only).
 ref_bias, the switches, the drivers and the logic are still schematics with estimated wire loads.
@@ -76,7 +80,7 @@ code[9:0], range, clk, rst_n
 | out | 0.8 to 2.7 V | sinks the code times 1 uA with 10 uA into iref (T = code[9:6] segments of 64 uA, B = code[5:2] and F = code[1:0]), a quarter of that in the 0.255 mA range |
 | dump | tied to avdd | takes the current of segments that are off and of the spare |
 | clk | 10 MHz | loads the code on its rising edge |
-| rst_n | active low, asynchronous | clears the register, so every segment goes to dump |
+| rst_n | active low, asynchronous | clears the register, so every segment goes to dump once dvdd is up |
 | code[9:0] | code[9] is the MSB | an 8-bit code goes on code[9:2] with code[1:0] at 0 |
 | range | 0 or 1 | loaded with the code; 0 selects the 1.02 mA range, 1 the 0.255 mA range (a quarter of the current); rst_n selects 0 |
 
@@ -85,8 +89,8 @@ code[9:0], range, clk, rst_n
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, every row at tt and
 at its worst corner, the main curves, the model, the INL error budget and the area.
 
-Most figures below come from run S10, a whole `make cpu-minutes` (the sign-off with every simulation clocked), and the
-Run column names the run of each. Each was simulated on the unit array as extracted from its layout (capacitance
+Most figures below come from run C14, a clean-clone CI run of the present netlists, and the Run column names the run
+of each. Each was simulated on the unit array as extracted from its layout (capacitance
 only), the schematics of ref_bias, unit_sink, ls_driver and range_hold, the hand-written steer_pair, the synthesised
 logic netlist and the estimated wire loads outside the array. The model rows come from the Verilog-A model of dac_core
 with its parameters from block simulations of those transistors, the logic rows from Icarus and the stock OpenROAD
@@ -96,52 +100,55 @@ take the code on code[9:2], and every row but those of the 0.255 mA range runs i
 
 | Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
-| inl | at most 1 LSB | 0.090 LSB | ss_cold, sample 8 | S10 |
-| dnl | at most 0.5 LSB | 0.084 LSB | ss_cold, sample 3 | S10 |
-| fs_error | -3 % to 3 % | -0.78 % | ss_cold, sample 1 | S10 |
-| compliance | at most 0.5 LSB | 0.032 LSB | ss_hot | S10 |
-| settle_up | at most 500 ns | 134 ns | ss_hot | S10 |
-| settle_down | at most 500 ns | 133 ns | ss_hot | S10 |
-| power | at most 600 uW | 326 uW | tt | S10 |
-| ramp | at least 0.5 LSB | 0.999 LSB | tt, code 241 | S10 |
-| codes | at most 1 LSB | 0.102 LSB | ff_hot | S10 |
-| ref_loop | at least 45 deg | 89.0 deg | ss_hot | S10 |
-| startup | at most 20 us | 14.5 us | ss_hot | S10 |
-| model_inl | at most 0.2 LSB | 5.9e-7 LSB | tt, sample 1 | S10 |
-| sfdr (stretch) | at least 55 dBc | 67.36 dBc | tt, sample 1, model | S10 |
-| logic_bench | 0 | 0 of 13,701 checks | Icarus, RTL | S10 |
-| logic_reset | 0 | 0 | Icarus, RTL and gate netlist | S10 |
-| route | 0 | 0 | OpenROAD flow | S10 |
-| setup_slack | at least 0 ns | 78.3 ns | slow corner, 5 % derate | S10 |
-| hold_slack | at least 0 ns | 0.133 ns | fast corner, 5 % derate | S10 |
-| inl10 (own row) | at most 1 LSB of 10 bits | 0.384 LSB | ss_cold, sample 8 | S10 |
-| dnl10 (own row) | at most 0.5 LSB of 10 bits | 0.324 LSB | ss_cold, sample 8 | S10 |
-| driver_flip (own row) | at most 5 ns | 1.83 ns | ss_cold with avdd 3.6 V | S10 |
-| overlap_charge (own row) | at most 0.1 pC | 0.00088 pC | ff_hot | S10 |
-| fs_tail (own row) | at most 0.1 LSB | 0.019 LSB | ss_cold | S10 |
-| codes_low (own row) | at most 1 LSB | 0.078 LSB | ss_cold | S10 |
-| startup_peak (own row) | at most 1.1 | 1.000 | every corner | S10 |
-| startup_reference_late (own row) | at most 20 us | 13.5 us | ss_hot | Z7 |
-| follower_terminals (own row) | at most 1.5 V | 1.32 V, dvdd from drain to bulk | ff_hot | Z7 |
-| model_linearity (own row) | at most 1 LSB | 0.073 LSB | tt, sample 1, model | S10 |
-| fs_error_low (own row) | -3 % to 3 % | -0.41 % | ss_cold, sample 5 | S10 |
-| inl_low (own row) | at most 1 LSB (1 uA) | 0.147 LSB | ss_cold, sample 8 | S10 |
-| dnl_low (own row) | at most 0.5 LSB (1 uA) | 0.137 LSB | ss_cold, sample 3 | S10 |
-| compliance_low (own row) | at most 0.5 LSB (1 uA) | 0.088 LSB | ss_hot | S10 |
-| follower_low (own row) | at least 1 uA | 5.60 uA | ff_hot | S10 |
-| range_ratio (own row) | 3.88 to 4.12 | 4.0007 | ss_cold | S10 |
-| range_switch (own row) | at most 0.5 LSB of the new range | 0.0057 LSB | ff_hot | A1 |
-| range_switch_peak (own row) | at most 1.1 | 1.005 | ff_hot | A1 |
-| start_flag_low (own row) | at most 0.3 V | 0.017 V | ff_hot | A1 |
-| range_edge (own row) | at most 0.25 of dvdd | 0.00115 of dvdd | ff_hot | J3 |
-| codes_range_low (own row) | at most 1 LSB (1 uA) | 0.207 LSB | ss_hot, the row's one corner | S10 |
-| dnl10_low (own stretch row) | 0.5 LSB of 10 bits | 0.538 LSB, 4 of 32 samples above 0.5 | ss_cold, sample 8 | S10 |
-| model_inl_low (own stretch row) | at most 0.2 LSB | 1.2e-6 LSB | tt, sample 2, model | S10 |
-| startup_charge (own stretch row) | none | 11.5 to 18.0 pC | tt is 14.1 pC | S10 |
-| level_spread (own stretch row) | none | 53.8 to 69.5 mV | tt is 53.9 mV | S10 |
-| unit_rout (own stretch row) | none | 0.91 to 1.37 Gohm | ss_cold to ff_hot | S10 |
-| mirror_ratio (unit_array) | 14.55 to 15.45 | 15.125 to 15.222 | greatest at tt, sample 7 | S10 |
-| fraction_weight (unit_array, own row) | 0.45 to 0.55 | 0.476 to 0.494 | lowest at ss_cold, sample 5 | S10 |
+| inl | at most 1 LSB | 0.090 LSB | ss_cold, sample 8 | C14 |
+| dnl | at most 0.5 LSB | 0.084 LSB | ss_cold, sample 3 | C14 |
+| fs_error | -3 % to 3 % | -0.78 % | ss_cold, sample 1 | C14 |
+| compliance | at most 0.5 LSB | 0.025 LSB | ss_cold | C14 |
+| settle_up | at most 500 ns | 134 ns | ss_hot | C14 |
+| settle_down | at most 500 ns | 133 ns | ss_hot | C14 |
+| power | at most 600 uW | 358 uW | tt | C14 |
+| ramp | at least 0.5 LSB | 0.999 LSB | tt, code 241 | C14 |
+| codes | at most 1 LSB | 0.099 LSB | ff_hot | C14 |
+| ref_loop | at least 45 deg | 89.0 deg | ss_hot | C14 |
+| startup | at most 20 us | 14.7 us | ss_hot | C14 |
+| model_inl | at most 0.2 LSB | 4.4e-7 LSB | tt, sample 1 | C14 |
+| sfdr (stretch) | at least 55 dBc | 67.36 dBc | tt, sample 1, model | C14 |
+| logic_bench | 0 | 0 of 13,915 checks | Icarus, RTL | C14 |
+| logic_reset | 0 | 0 | Icarus, RTL and gate netlist | C14 |
+| route | 0 | 0 | OpenROAD flow | C14 |
+| setup_slack | at least 0 ns | 57.9 ns | slow corner, 5 % derate | C14 |
+| hold_slack | at least 0 ns | 0.110 ns | fast corner, 5 % derate | C14 |
+| inl10 (own row) | at most 1 LSB of 10 bits | 0.383 LSB | ss_cold, sample 8 | C14 |
+| dnl10 (own row) | at most 0.5 LSB of 10 bits | 0.324 LSB | ss_cold, sample 8 | C14 |
+| driver_flip (own row) | at most 5 ns | 1.82 ns | ss_cold with avdd 3.6 V | C14 |
+| overlap_charge (own row) | at most 0.1 pC | 0.00094 pC | ff_hot | C14 |
+| fs_tail (own row) | at most 0.1 LSB | 0.016 LSB | tt | C14 |
+| codes_low (own row) | at most 1 LSB | 0.073 LSB | tt | C14 |
+| startup_peak (own row) | at most 1.1 | 1.000 | every corner | C14 |
+| startup_reference_late (own row) | at most 20 us | 13.5 us | ss_hot | C14 |
+| follower_terminals (own row) | at most 1.5 V | 1.32 V, dvdd from drain to bulk | ff_hot | C14 |
+| dvdd_backfeed (own row) | at most 0.1 V | 0.11 mV | ff_hot | C14 |
+| model_linearity (own row) | at most 1 LSB | 0.073 LSB | tt, sample 1, model | C14 |
+| fs_error_low (own row) | -3 % to 3 % | -0.42 % | ss_cold, sample 5 | C14 |
+| inl_low (own row) | at most 1 LSB (1 uA) | 0.147 LSB | ss_cold, sample 8 | C14 |
+| dnl_low (own row) | at most 0.5 LSB (1 uA) | 0.137 LSB | ss_cold, sample 3 | C14 |
+| compliance_low (own row) | at most 0.5 LSB (1 uA) | 0.113 LSB | ss_hot | C14 |
+| compliance_low_high (own row) | at most 0.5 LSB (1 uA) | 0.079 LSB | ss, -40 C, avdd 3.6 V, dvdd 1.32 V | C14 |
+| follower_low (own row) | at least 2 uA | 10.77 uA | ff_hot | C14 |
+| follower_low_cold (own row) | at least 2 uA | 10.83 uA | ff, -40 C, avdd 3.6 V | C14 |
+| range_ratio (own row) | 3.88 to 4.12 | 3.9998 | ss_hot | C14 |
+| range_switch (own row) | at most 0.5 LSB of the new range | 0.0097 LSB | ss_cold | C14 |
+| range_switch_peak (own row) | at most 1.1 | 1.004 | ff_hot | C14 |
+| start_flag_low (own row) | at most 0.3 V | 0.017 V | ff_hot | C14 |
+| range_edge (own row) | at most 0.25 of dvdd | 0.00119 of dvdd | ff_hot | C14 |
+| codes_range_low (own row) | at most 1 LSB (1 uA) | 0.171 LSB | ss_hot, the row's one corner | C14 |
+| dnl10_low (own stretch row) | 0.5 LSB of 10 bits | 0.538 LSB, 4 of 32 samples above 0.5 | ss_cold, sample 8 | C14 |
+| model_inl_low (own stretch row) | at most 0.2 LSB | 5.0e-7 LSB | tt, sample 1, model | C14 |
+| startup_charge (own stretch row) | none | 3.1 to 9.2 pC, supplies rising in 1 us | tt is 8.6 pC | C14 |
+| level_spread (own stretch row) | none | 53.9 to 69.6 mV | tt is 53.9 mV | C14 |
+| unit_rout (own stretch row) | none | 0.87 to 1.37 Gohm | ss_cold to ff_hot | C14 |
+| mirror_ratio (unit_array) | 14.55 to 15.45 | 15.125 to 15.222 | greatest at tt, sample 7 | C14 |
+| fraction_weight (unit_array, own row) | 0.45 to 0.55 | 0.476 to 0.494 | lowest at ss_cold, sample 5 | C14 |
 
 The inl, dnl, inl10 and dnl10 rows come from one DC sweep of 22 10-bit codes, each turning one more segment on, with
 every other code built from the segment currents (the note on the cold linearity sweep gives the reason and the
@@ -149,18 +156,23 @@ comparison with all 256 codes). The model bench sweeps all 256 8-bit codes on th
 match to 1e-6 LSB. The stretch row array_area reads 152,879 um2. Every planted fault (narrow_triode, crossed_bits,
 late_segment and stack_on_midr in the whole design, spare_tied_off and fraction_swapped in the drawn array) failed
 the row it aims at, and both configurations ended SIGNOFF PASS. The only row out of its limit is the stretch row
-dnl10_low, which gates nothing. In 2 of the 32 linearity runs (tt sample 6 and ff_hot sample 2, at the first code of
-the 1.02 mA range) and in the op bench at ss_cold (the 0.255 mA range), ngspice found the operating point only by its
-transient fallback, which signoff notes. Those runs' figures lie among the others of their corner. At the crossings of
-process, supply and temperature outside the locked corners (run X3), the follower of the 0.255 mA range falls to
-0.90 uA at fs, -40 C, avdd 3.6 V, and compliance_low reads 0.82 LSB at ss, -40 C, avdd 3.6 V. Both stand in
-signoff/pending with the fix, a larger M9L, not yet made (case Q4 of the design review).
+dnl10_low, which gates nothing. In the op bench at tt (the 0.255 mA range), in the range_switch bench at ss_cold and
+in the rout bench's drain sweep at ss_cold, ngspice found an operating point only by its transient fallback, which
+signoff notes. The op figures lie among those of the other corners. range_switch at ss_cold gives the row's largest
+error, 0.0097 LSB against 0.0008 to 0.0058 elsewhere, and the rout slope at ss_cold reads 5 % under the cascode
+formula, against 0.9 to 1.1 % at the other corners. At the crossings of process, supply and temperature outside the
+locked corners, run X3 found the follower of the 0.255 mA range at 0.90 uA at fs, -40 C, avdd 3.6 V, and
+compliance_low at 0.82 LSB at ss, -40 C, avdd 3.6 V, on the earlier ref_bias, whose M8 copied the bias mirror's
+input. The present ref_bias gives M8 its own copy of vbn. The row follower_low_cold holds -40 C and avdd 3.6 V on the
+processes of the four corners (10.83 uA at worst), and compliance_low_high the point ss, -40 C, avdd 3.6 V, dvdd
+1.32 V itself (0.079 LSB), but the crossings have not been run again on it. Both findings stand in signoff/pending
+(case Q4 of the design review).
 
-INL and DNL of all 1024 codes at tt, eight mismatch samples, built from the ladder of run S10:
+INL and DNL of all 1024 codes at tt, eight mismatch samples, built from the ladder of run C14:
 
 ![INL and DNL at 10 bits](doc/linearity10.png)
 
-The 10-bit error budget (`doc/error_budget.rst`, from run S10): a major carry, where one 16-unit segment replaces
+The 10-bit error budget (`doc/error_budget.rst`, from run C14): a major carry, where one 16-unit segment replaces
 15.75 units, has a sigma of sigma_u sqrt(31.75) units of 4 LSB, and the worst of 15 carries over 8 draws lies near
 3 sigma. The unit is the doubled one that the design review's section on the 10-bit DNL chose. dnl10 has little
 margin at the tail of the mismatch: a set of draws that the array took before it was placed first in dac_core missed
@@ -169,12 +181,12 @@ it at 0.512 LSB (run D1, the note on mismatch draws moved by another block), whi
 
 | Corner | Unit sigma (%) | Predicted worst DNL (LSB of 10 bits) | Measured worst DNL | Predicted INL | Measured worst INL |
 |---|---|---|---|---|---|
-| tt | 0.47 | 0.316 | 0.299 | 0.448 | 0.353 |
-| ss_cold | 0.51 | 0.343 | 0.324 | 0.486 | 0.384 |
+| tt | 0.47 | 0.316 | 0.299 | 0.448 | 0.352 |
+| ss_cold | 0.51 | 0.343 | 0.324 | 0.486 | 0.383 |
 | ss_hot | 0.38 | 0.257 | 0.245 | 0.365 | 0.286 |
-| ff_hot | 0.40 | 0.269 | 0.256 | 0.382 | 0.300 |
+| ff_hot | 0.40 | 0.269 | 0.256 | 0.382 | 0.299 |
 
-The bias in both ranges at tt, 10 uA into iref, segment nodes at 1.5 V (op bench, run S10). M1R, the reference
+The bias in both ranges at tt, 10 uA into iref, segment nodes at 1.5 V (op bench, run C14). M1R, the reference
 finger at the unit's current density under the same cascode, stands for the unit's M1, whose devices the extracted
 array renumbers. The datasheet gives the four corners.
 
@@ -183,43 +195,44 @@ array renumbers. The datasheet gives the four corners.
 | unit current (uA) | 4.001 | 1.000 |
 | vbn (V) | 0.733 | 0.620 |
 | vcn (V) | 0.995 | 0.851 |
-| vsw (V) | 1.637 | 1.398 |
+| vsw (V) | 1.652 | 1.294 |
 | VDSat of M1R (V) | 0.183 | 0.133 |
 | Vds/VDSat of M1R | 1.44 | 1.59 |
-| switch-rail follower MF (uA) | 8.52 | 5.61 |
+| switch-rail follower MF (uA) | 7.48 | 10.88 |
 | stu2 (V) | 0.014 | 0.014 |
 
-The transfer curve of run S10, with each step taken inside one part-ramp:
+The transfer curve of run C14, with each step taken inside one part-ramp:
 
 ![Transfer curve at tt](doc/transfer.png)
 
 ### The 0.255 mA range
 
 INL and DNL of the 8-bit codes in the 0.255 mA range at tt, eight mismatch samples, and the full-scale current of
-that range across the compliance window, both from run S10:
+that range across the compliance window, both from run C14:
 
 ![INL and DNL in the 0.255 mA range](doc/linearity_low.png)
 
 ![Compliance in the 0.255 mA range](doc/compliance_low.png)
 
-The error budget of the 0.255 mA range (`doc/error_budget.rst`, run S10): at 1 uA a unit has 1.55 to 1.62 times
+The error budget of the 0.255 mA range (`doc/error_budget.rst`, run C14): at 1 uA a unit has 1.55 to 1.62 times
 the sigma it has at 4 uA.
 
 | Corner | Unit sigma at 1 uA (%) | Against 4 uA | Predicted INL, 3 sigma (LSB of 1 uA) | Measured worst INL | Measured worst DNL (LSB of 10 bits) |
 |---|---|---|---|---|---|
-| tt | 0.74 | 1.59 | 0.178 | 0.132 | 0.486 |
+| tt | 0.74 | 1.59 | 0.178 | 0.132 | 0.487 |
 | ss_cold | 0.82 | 1.62 | 0.197 | 0.147 | 0.538 |
-| ss_hot | 0.59 | 1.56 | 0.142 | 0.105 | 0.389 |
-| ff_hot | 0.62 | 1.55 | 0.148 | 0.109 | 0.406 |
+| ss_hot | 0.59 | 1.55 | 0.142 | 0.105 | 0.389 |
+| ff_hot | 0.62 | 1.55 | 0.147 | 0.109 | 0.406 |
 
-The range changes of the range_switch bench at tt (run A1, the deck as it now stands, four corners): code 255 written with the 0.255 mA range as the first
-write after reset, then the change to the 1.02 mA range and back. Every segment waits at dump until ack has followed
-the range line, 7.9, 3.2 and 7.3 us after the three edges at tt, and 1.9 to 11.5 us over the four corners.
+The range changes of the range_switch bench at tt (run C14, four corners): code 255 written with the 0.255 mA range
+as the first write after reset, then the change to the 1.02 mA range and back. Every segment waits at dump until ack
+has followed the range line, 7.9, 3.2 and 7.3 us after the three edges at tt, and 1.7 to 11.5 us over the four
+corners.
 
 ![Range changes](doc/range_switch.png)
 
 The drawn unit array (`doc/unit_array.png`, written by `layout/plot.py` from the GDS that `layout/unit_array.tcl`
-draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, DRC and LVS clean in run S10.
+draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, DRC and LVS clean in run C14.
 
 ![Unit array layout](doc/unit_array.png)
 
@@ -227,6 +240,9 @@ draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, D
 
 | Run | Command | Commit | What it printed |
 |---|---|---|---|
+| C14 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | b68f430 | 338 passed, 0 failed; lock check passed; astutesink SIGNOFF PASS with 41 of 41 spec items (1550 s) and 4 of 4 faults caught (218 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; LU.b and wide-line space checks with 0 violations; CI wall time 1785 s (29.8 min) on 8 cores, with the scratch runs of Z8 beside it at nice 19 for its first 27 minutes. ngspice took its transient fallback in the op bench at tt (0.255 mA range), range_switch at ss_cold and the rout drain sweep at ss_cold. The README's and the datasheet's figures, plots and tables come from this run, drawn by `make plots RUN_NAME=C14` in its clone |
+| Z8 | `signoff sim signoff/astutesink.toml BENCH --corner tt` on a scratch copy with four decks made from benches/startup.sp, code 255 and out at 1.5 V: the reference 50 us ahead of both supplies; avdd off from 40 to 91 us under dvdd, the reference and code 255; both supplies rising together over 100 us with rst_n low until 1 us after the ramp; and that ramp again to 40 us with the latch of t8's driver saved | b68f430 and those decks | reference ahead: gate line 2.69 V when avdd came, out peak 11.6 times full scale and above 1.1 times it for 4.0 us, vcn 1.66 V and above 1.5 V for 1.1 us; avdd dropout: out peak 11.9 times full scale, vcn 1.66 V and above 1.5 V for 1.2 us; slow ramp: out peak 384 uA at 34.6 us (avdd 1.11 V, dvdd 0.40 V), above 38 uA for 1.9 us, 430 pC before the main rise, and a second spike of 16 uA for about 10 ns at 46.9 us; t8's latch with xb at avdd, x low and on following vsw while its line was at 0 |
+| T2 | `signoff sim signoff/astutesink.toml startup_trace --corner tt` | b68f430 | segment nodes at 0.23 V and vsw at 0.014 V before dvdd; out at most 0.034 uA and 0.0024 uA sourced while dvdd rises; stu released at 6.66 us; vsw peak 1.650 V at 29.5 us, its final level; follower 7.45 uA at the end and at least 2.04 uA after 8 us |
 | Z7 | `signoff sim signoff/astutesink.toml startup -j 4`, the same with `--corner ff_hot --at temp=-40`, op and compliance at the four corners, settling and range_switch at tt, and `signoff run signoff/astutesink.toml --only faults`, stopped in its clean baseline | efd6645 with MKR at 0.4u/2u | follower_terminals 1.08 to 1.32 V (dvdd, drain to bulk), 1.32 V at ff, -40 C, avdd 3.6 V; startup 13.06 to 14.68 us, startup_reference_late 12.25 to 13.48 us (11.95 at ff, -40 C, avdd 3.6 V), startup_peak 1.0000001, dvdd_backfeed 0.11 mV, startup_charge 9.2 pC; compliance and compliance_low within 0.00002 LSB and the follower rows within 0.006 uA of run Z1; settle_up 130.9 ns, range_switch 0.0008 LSB at tt; 38.4 CPU minutes for the four startup corners; with crossed_bits the model_fit bench ran through both samples, inl_max 4.04 and 4.06 LSB |
 | C13 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | efd6645, MKR 0.6u/2u | 338 passed, 0 failed; lock check passed; astutesink SIGNOFF FAIL: spec 35 of 41 items in 3288 s, with the ramp (its last pair of parts unfinished at 30 minutes), codes at ss_cold (codes_low run again by gear), codes_range at ss_hot and op at ss, -40 C, avdd 3.6 V stopped at their time-outs; faults 3 of 4, crossed_bits uncaught because the model bench's operating point of sample 2 failed source stepping. unit_array SIGNOFF PASS |
 | Z6 | the startup commands of run Z3 with MKR's source on kb | efd6645 and that change | dvdd_backfeed missed at 0.23 to 0.50 V; not kept |
@@ -247,7 +263,7 @@ draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, D
 | A1 | `signoff sim signoff/astutesink.toml range_switch --corner CORNER` at the four corners, with the segment lines rising in about 1 ns (20 pF) and ack's logic level 0.2 V wide | b385898 and that deck | settle error at most 0.0057 LSB (ff_hot), peak at most 1.0049 (ff_hot), stu2 at most 0.017 V, holds as in S10; the deck that the last commit holds |
 | X3 | `make crossings CROSSING_JOBS=8` with range_switch and op added | b385898 | 96 runs at 12 crossings, 5 failed: follower_low 0.90 uA at fs_cold_split, compliance_low 0.82 LSB at ss_cold_high, settling at fs_cold_split without an operating point, and the range_switch deck stopped with the time step too small at sf_cold_split and ss_cold_bcs (`doc/crossings.rst`) |
 | C10 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | f6cb618 | 312 passed, 0 failed; lock check passed; astutesink SIGNOFF PASS with 35 of 35 spec items (1564 s) and 4 of 4 faults caught (158 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; LU.b and wide-line space checks with 0 violations; CI wall time 1739 s (29.0 min) on 8 cores. codes at ss_cold took 1159 s, the last bench to end, because codes_low there stopped under the trapezoidal rule and ran again by gear |
-| S10 | `make cpu-minutes`, the whole sign-off with every simulation clocked | 7627efe | the second range as built: astutesink SIGNOFF PASS with 35 of 35 spec items (1378 s) and 4 of 4 faults caught (116 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; 157.7 CPU minutes, 1496 s on 8 cores. codes_low at ss_cold stopped under the trapezoidal rule at 6.2 us and ran again by gear. The README's and the datasheet's figures, plots and tables come from this run |
+| S10 | `make cpu-minutes`, the whole sign-off with every simulation clocked | 7627efe | the second range as built: astutesink SIGNOFF PASS with 35 of 35 spec items (1378 s) and 4 of 4 faults caught (116 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; 157.7 CPU minutes, 1496 s on 8 cores. codes_low at ss_cold stopped under the trapezoidal rule at 6.2 us and ran again by gear. The README's and the datasheet's figures, plots and tables came from this run until run C14, which replaced them on the present ref_bias |
 | S9 | `make cpu-minutes` | 9c173dc | astutesink SIGNOFF FAIL with 32 of 35 spec items (1713 s) and 4 of 4 faults caught: at ss_cold the range_switch deck stopped with the time step too small at the end of the hold, where its segment sources stepped with ack, so range_switch, range_switch_peak and start_flag_low had no value there. unit_array SIGNOFF PASS. 166.4 CPU minutes, 1831 s, with codes_range started last and running alone for its last 280 s. The GDS was written again, with the same geometry, while this run went on |
 | P3 | `signoff sim signoff/astutesink.toml codes --corner ss_cold` with codes_low alone, on three scratch copies: the held full scale unclocked for 2.5 us, for 2.7 us, and xmu 0.45 with 2.6 us | f6cb618 and those changes | 2.5 us and xmu 0.45 ran through under the trapezoidal rule (codes_low 0.077568 and 0.077635 LSB), 2.7 us stopped and ran again by gear; not kept |
 | K1 | `signoff sim signoff/astutesink.toml codes --corner ss_cold` with the held full scale unclocked for 2.6 us | 9c173dc and that change | codes 0.09066 (0.09066 in S9), codes_low 0.077572 (0.077689) and fs_tail 0.019258 (0.019259) LSB; codes_low stopped under the trapezoidal rule at 6.2 us and ran again by gear |
@@ -263,7 +279,7 @@ draws): 152,879 um2 with its dummy ring and the fractional cell at its centre, D
 | T2 | `signoff sim signoff/astutesink.toml startup --corner ss_hot` before and after M9L was shortened to 4 um | 0b7f10f and that change | startup 14.89 and then 14.49 us, against 13.8 us in S8 |
 | C9 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | ca1fef3 | the finished issue: 268 passed, 0 failed; lock check passed; astutesink SIGNOFF PASS with 25 of 25 spec items (1396 s) and 3 of 3 faults caught (51 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; LU.b and wide-line space checks with 0 violations; CI wall time 1467 s (24.5 min) on 8 cores. Every value in the spec/values.csv of both configurations equals that of run S8 |
 | C8 | `bash .ci/run` in a fresh clone beside the shared lock, with an empty HOME | eb60bc6 | 268 passed, 0 failed; lock check passed; astutesink SIGNOFF PASS with 25 of 25 spec items (1374 s) and 3 of 3 faults caught (55 s); unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; LU.b and wide-line space checks with 0 violations; CI wall time 1451 s (24.2 min) on 8 cores. All 227 values in its spec/values.csv equal those of run S8 |
-| S8 | `make cpu-minutes`, the whole sign-off with every simulation clocked | d81da4d | astutesink SIGNOFF PASS with 25 of 25 spec items (1421 s) and 3 of 3 faults caught (59 s), unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; 140.6 CPU minutes, 1481 s on 8 cores. Every value in its spec/values.csv equals that of run S7. The README's and the datasheet's figures, plots and tables come from this run |
+| S8 | `make cpu-minutes`, the whole sign-off with every simulation clocked | d81da4d | astutesink SIGNOFF PASS with 25 of 25 spec items (1421 s) and 3 of 3 faults caught (59 s), unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; 140.6 CPU minutes, 1481 s on 8 cores. Every value in its spec/values.csv equals that of run S7. The README's and the datasheet's figures, plots and tables came from this run until run S10 |
 | S7 | `make cpu-minutes` | e175370 | the first whole run of the 10-bit design: astutesink SIGNOFF PASS with 25 of 25 spec items (1360 s) and 3 of 3 faults caught (499 s), unit_array SIGNOFF PASS with 3 of 3 spec items and 2 of 2 faults caught; 142.8 CPU minutes, 1860 s. The model bench's sample 2 and the crossed_bits fault spent 8.4 and 7.4 CPU minutes in gmin stepping (the note on the model bench slowed by gmin stepping) |
 | M1 | `signoff sim signoff/astutesink.toml model --corner tt -j 1` with the 8-bit sweep split into two halves side by side, not kept | e175370 and that change | the figures of run S7; sample 2's halves took 269 and 272 s against 557 s in one deck |
 | I1, I2, I3 | ngspice alone on sample 2's sweep deck of run S7: itl2 at 400, itl2 at 150, and codes in an order that flips one driver at a time | e175370 | stopped early after 8, 16 and 10 gmin steppings, at about the rate of run S7 |
