@@ -49,12 +49,12 @@ failed 5 runs. Three are findings in the design and stand in signoff/pending. Th
 before the switch rail had its own copy of vbn and its start current, and have not been run again on the present one:
 
 - At avdd 3.6 V and -40 C the switch-rail follower kept less of its share. M8 then copied the bias mirror's input,
-  which holds the keep-alive current, and both grow with avdd. In the 0.255 mA range the follower carries 0.90 uA at
-  fs_cold_split, under the 1 uA of follower_low, against 5.6 uA or more at the locked corners, and 2.3 and 2.9 uA at
-  sf_cold_split and ss_cold_high. It carries 3.6 uA there in the 1.02 mA range.
-- With the follower weak, vsw rises, to 1.555 V at ss_cold_high in the 0.255 mA range against 1.447 V at ss_cold, and
-  the out switches leave saturation at out = 0.8 V. compliance_low reads 0.82 LSB there, over its 0.5 LSB, all of it
-  between 0.85 and 0.8 V. At fs_cold_split the range_switch row reads 0.22 LSB and a peak of 1.065, inside their
+  which holds the keep-alive current, and both grow with avdd. In the 0.255 mA range the follower carried 0.90 uA at
+  fs_cold_split, under the 1 uA that follower_low then asked, against 5.6 uA or more at the locked corners, and 2.3
+  and 2.9 uA at sf_cold_split and ss_cold_high. It carried 3.6 uA there in the 1.02 mA range.
+- With the follower weak, vsw rose, to 1.555 V at ss_cold_high in the 0.255 mA range against 1.447 V at ss_cold, and
+  the out switches left saturation at out = 0.8 V. compliance_low read 0.82 LSB there, over its 0.5 LSB, all of it
+  between 0.85 and 0.8 V. At fs_cold_split the range_switch row read 0.22 LSB and a peak of 1.065, inside their
   limits but far from the locked corners' figures.
 - The settling bench at fs_cold_split found no operating point of the whole circuit, even by ngspice's transient
   fallback, where run X2 found one on the design before the 0.255 mA range.
